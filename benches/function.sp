@@ -1,0 +1,91 @@
+* VCOM buffer whole-circuit run, supply ramp to mode changes
+.include $ROOT/cells/vcom_buffer.spice
+
+* event times
+.param edge=100n
+.param t_supply=20u
+.param t_bias={t_supply + 30u} t_bias_ramp=5u
+.param hold_lp=60u hold_fast=30u
+.param t_low={t_bias + t_bias_ramp + hold_lp}
+.param t_high={t_low + hold_lp}
+.param t_mid={t_high + hold_lp}
+.param t_fast={t_mid + hold_lp}
+.param t_fast_low={t_fast + hold_fast}
+.param t_fast_high={t_fast_low + hold_fast}
+.param t_back={t_fast_high + hold_fast}
+.param t_slow={t_back + hold_fast}
+.param t_end={t_slow + hold_lp}
+
+* hold ends
+.csparam t_low={t_low}
+.csparam t_high={t_high}
+.csparam t_mid={t_mid}
+.csparam t_fast={t_fast}
+.csparam t_fast_low={t_fast_low}
+.csparam t_fast_high={t_fast_high}
+.csparam t_back={t_back}
+.csparam t_slow={t_slow}
+.csparam t_end={t_end}
+
+vdd vdd 0 pwl(0 0 {t_supply} {vdd})
+
+vsrc src 0 pwl(0 1.0
++ {t_low} 1.0 {t_low + edge} 0.2
++ {t_high} 0.2 {t_high + edge} {vdd - 0.2}
++ {t_mid} {vdd - 0.2} {t_mid + edge} {vdd/2}
++ {t_fast_low} {vdd/2} {t_fast_low + edge} 0.3
++ {t_fast_high} 0.3 {t_fast_high + edge} {vdd - 0.3}
++ {t_back} {vdd - 0.3} {t_back + edge} 1.0)
+rsrc src vin 1k
+
+vmsrc msrc 0 pwl(0 0 {t_fast} 0 {t_fast + edge} {vdd} {t_slow} {vdd} {t_slow + edge} 0)
+rmode msrc mode 1k
+
+* IBIAS arrives after the supply
+ib vdd ibias pwl(0 0 {t_bias} 0 {t_bias + t_bias_ramp} 0.5u)
+rib vdd ibias 100meg
+
+xdut vdd 0 vin vout vout ibias mode vcom_buffer
+rl vout vc 200
+cl vc 0 1n
+
+.control
+set num_threads=1
+save v(vc) v(vin)
+tran 20n $&t_end 0 200n
+
+let error = abs(v(vc) - v(vin)) * 1000
+foreach n 1 2 3 4 5 6 7 8 9
+  let hold$n = -1
+end
+
+* each hold ends where the next edge starts
+meas tran hold1 find error at=$&t_low
+meas tran hold2 find error at=$&t_high
+meas tran hold3 find error at=$&t_mid
+meas tran hold4 find error at=$&t_fast
+meas tran hold5 find error at=$&t_fast_low
+meas tran hold6 find error at=$&t_fast_high
+meas tran hold7 find error at=$&t_back
+meas tran hold8 find error at=$&t_slow
+meas tran hold9 find error at=$&t_end
+
+let worst = 0
+set failed = 0
+foreach n 1 2 3 4 5 6 7 8 9
+  let value = hold$n
+  if value < 0
+    echo "function: hold $n not measured"
+    set failed = 1
+  else
+    echo hold{$n}_mv = $&value
+    if value > worst
+      let worst = value
+    end
+  end
+end
+if $failed = 0
+  echo "error_mv = $&worst"
+end
+.endc
+.end
