@@ -1,8 +1,11 @@
 * VCOM buffer DC error over the input range, both modes
 .include $ROOT/cells/vcom_buffer.spice
-.param mode=0 vstart=0.15 vstop={vdd - 0.15} vstep=50m
+.param mode=0 vstart=0.15 vstop={vdd - 0.15} vstep=50m vlow=0.5 vhigh={vdd - 0.5}
 .csparam vstart={vstart}
 .csparam vstop={vstop}
+.csparam vstep={vstep}
+.csparam vlow={vlow}
+.csparam vhigh={vhigh}
 vdd vdd 0 {vdd}
 vsrc src 0 {vdd/2}
 rsrc src vin 1k
@@ -15,15 +18,10 @@ rl vout vc 200
 cl vc 0 1n
 .dc vsrc {vstart} {vstop} {vstep}
 
-* Some mismatch draws leave a node without a usable pivot at one sweep point, so gmin and source
-* stepping fail there and the point comes from a transient op that has not settled. A 1 Tohm shunt
-* on every node removes that and moves the error by under a microvolt.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 save v(src) v(vin) v(vout)
-let npoints = floor((vstop - vstart)/50m + 0.5) + 1
+let npoints = floor((vstop - vstart)/vstep + 0.5) + 1
 set failed = 0
 
 foreach m 0 1
@@ -38,15 +36,15 @@ foreach m 0 1
   let n = length(sweep)
   let first = sweep[0]
   let last = sweep[n - 1]
-  if n < npoints | abs(first - vstart) > 1m | abs(last - vstop) > 1m
+  if n <> npoints | abs(first - vstart) > 1m | abs(last - vstop) > 1m
     echo "dc: mode $m swept $&n of $&npoints points, $&first V to $&last V"
     set failed = 1
   end
 
   * worst error, whole range and each end
   let error = abs(v(vout) - v(vin)) * 1000
-  let low = error * (sweep le 0.5 + 1m)
-  let high = error * (sweep ge vstop + 0.15 - 0.5 - 1m)
+  let low = error * (sweep le vlow + 1m)
+  let high = error * (sweep ge vhigh - 1m)
   let worst = vecmax(error)
   let worst_low = vecmax(low)
   let worst_high = vecmax(high)

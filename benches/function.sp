@@ -60,6 +60,8 @@ foreach n 1 2 3 4 5 6 7 8 9
 end
 
 * each hold ends where the next edge starts
+* hold1 is the start-up at 1.0 V, hold2 to hold4 low-power at 0.2 V, VDD - 0.2 V and VDD/2,
+* hold5 fast at VDD/2, hold6 to hold8 fast at 0.3 V, VDD - 0.3 V and 1.0 V, hold9 low-power at 1.0 V
 meas tran hold1 find error at=$&t_low
 meas tran hold2 find error at=$&t_high
 meas tran hold3 find error at=$&t_mid
@@ -70,6 +72,7 @@ meas tran hold7 find error at=$&t_back
 meas tran hold8 find error at=$&t_slow
 meas tran hold9 find error at=$&t_end
 
+* a failed meas keeps the sentinel, and then nothing is printed
 let worst = 0
 set failed = 0
 foreach n 1 2 3 4 5 6 7 8 9
@@ -77,14 +80,17 @@ foreach n 1 2 3 4 5 6 7 8 9
   if value < 0
     echo "function: hold $n not measured"
     set failed = 1
-  else
-    echo hold{$n}_mv = $&value
-    if value > worst
-      let worst = value
-    end
+  end
+  if value > worst
+    let worst = value
   end
 end
+
 if $failed = 0
+  foreach n 1 2 3 4 5 6 7 8 9
+    let value = hold$n
+    echo hold{$n}_mv = $&value
+  end
   echo "error_mv = $&worst"
 end
 .endc

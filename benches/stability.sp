@@ -27,6 +27,12 @@ foreach m 0 1
     alterparam mode=$m
     alterparam point=$p
     reset
+    op
+    let offset = abs(v(vout) - v(vin))
+    if offset > 50m
+      echo "stability: operating point off by $&offset V at mode $m, point $p"
+      let failed = 1
+    end
     ac dec 40 10 100meg
     let t = -v(vout)/v(vfb)
     let mag = vdb(t)
