@@ -2,10 +2,10 @@
 .subckt vcom_bias VDD VSS IBIAS MODE VBP VBN FAST FAST_B
 
 * mode decode
-xinv1p FAST_B MODE VDD VDD sg13_hv_pmos w=2u l=0.5u   ; static, any size holds the rail
-xinv1n FAST_B MODE VSS VSS sg13_hv_nmos w=1u l=0.5u
-xinv2p FAST FAST_B VDD VDD sg13_hv_pmos w=2u l=0.5u
-xinv2n FAST FAST_B VSS VSS sg13_hv_nmos w=1u l=0.5u
+xinv1p FAST_B MODE VDD VDD sg13_hv_pmos w=2u l=0.5u          ; static, small and short enough to switch in ns
+xinv1n FAST_B MODE VSS VSS sg13_hv_nmos w=1u l=0.5u      ; half the PMOS width, static input
+xinv2p FAST FAST_B VDD VDD sg13_hv_pmos w=2u l=0.5u      ; as xinv1p
+xinv2n FAST FAST_B VSS VSS sg13_hv_nmos w=1u l=0.5u      ; as xinv1n
 
 * reference diode, five units
 xmref IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=4u ng=4   ; 5 x 4u/4u at 0.5 uA

@@ -8,15 +8,15 @@ xout VDD VSS GP GN VBP VBN FAST FAST_B VOUT vcom_output
 
 * estimated wire loads
 xwvbp VBP VSS cap_cmim w=2u l=2u                         ; 6 fF, bias net spans the block
-xwvbn VBN VSS cap_cmim w=2u l=2u
-xwfast FAST VSS cap_cmim w=2u l=2u
-xwfastb FAST_B VSS cap_cmim w=2u l=2u
-xwnt NTAIL VSS cap_cmim w=1.5u l=1.5u
-xwpt PTAIL VSS cap_cmim w=1.5u l=1.5u
+xwvbn VBN VSS cap_cmim w=2u l=2u                         ; 6 fF, bias net spans the block
+xwfast FAST VSS cap_cmim w=2u l=2u                       ; 6 fF, mode line to the output stage
+xwfastb FAST_B VSS cap_cmim w=2u l=2u                    ; 6 fF, mode line to the output stage
+xwnt NTAIL VSS cap_cmim w=1.5u l=1.5u                    ; 3 fF, adaptive bias to tail
+xwpt PTAIL VSS cap_cmim w=1.5u l=1.5u                    ; 3 fF, adaptive bias to tail
 xwn1 N1 VSS cap_cmim w=1.5u l=1.5u                       ; 3 fF, pair to summing
-xwn2 N2 VSS cap_cmim w=1.5u l=1.5u
-xwp1 P1 VSS cap_cmim w=1.5u l=1.5u
-xwp2 P2 VSS cap_cmim w=1.5u l=1.5u
+xwn2 N2 VSS cap_cmim w=1.5u l=1.5u                       ; 3 fF, pair to summing
+xwp1 P1 VSS cap_cmim w=1.5u l=1.5u                       ; 3 fF, pair to summing
+xwp2 P2 VSS cap_cmim w=1.5u l=1.5u                       ; 3 fF, pair to summing
 xwgp GP VSS cap_cmim w=2u l=2u                           ; 6 fF, summing to MOP
-xwgn GN VSS cap_cmim w=2u l=2u
+xwgn GN VSS cap_cmim w=2u l=2u                           ; 6 fF, summing to MON
 .ends vcom_buffer
