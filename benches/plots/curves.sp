@@ -23,26 +23,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* tail and output currents, low-power
-save v(vin) @n.xdut.xin.xmbn.nsg13_hv_nmos[ids] @n.xdut.xin.xmbp.nsg13_hv_pmos[ids] @n.xdut.xout.xmop.nsg13_hv_pmos[ids] @n.xdut.xout.xmon.nsg13_hv_nmos[ids] i(vdd)
-dc vin 0 3.3 0.02
-let ntail = @n.xdut.xin.xmbn.nsg13_hv_nmos[ids] * 1e6
-let ptail = abs(@n.xdut.xin.xmbp.nsg13_hv_pmos[ids]) * 1e6
-let mop = abs(@n.xdut.xout.xmop.nsg13_hv_pmos[ids]) * 1e6
-let mon = @n.xdut.xout.xmon.nsg13_hv_nmos[ids] * 1e6
-let supply = -i(vdd) * 1e6
-wrdata curves_lp.dat ntail ptail mop mon supply
-
-* the same, fast
-alterparam mode=1
-reset
-save v(vin) @n.xdut.xin.xmbn.nsg13_hv_nmos[ids] @n.xdut.xin.xmbp.nsg13_hv_pmos[ids] @n.xdut.xout.xmop.nsg13_hv_pmos[ids] @n.xdut.xout.xmon.nsg13_hv_nmos[ids] i(vdd)
-dc vin 0 3.3 0.02
-let ntail = @n.xdut.xin.xmbn.nsg13_hv_nmos[ids] * 1e6
-let ptail = abs(@n.xdut.xin.xmbp.nsg13_hv_pmos[ids]) * 1e6
-let mop = abs(@n.xdut.xout.xmop.nsg13_hv_pmos[ids]) * 1e6
-let mon = @n.xdut.xout.xmon.nsg13_hv_nmos[ids] * 1e6
-let supply = -i(vdd) * 1e6
-wrdata curves_fast.dat ntail ptail mop mon supply
+* tail and output currents, each mode
+let mode_value = 0
+foreach name lp fast
+  alterparam mode=$&mode_value
+  reset
+  save v(vin) @n.xdut.xin.xmbn.nsg13_hv_nmos[ids] @n.xdut.xin.xmbp.nsg13_hv_pmos[ids] @n.xdut.xout.xmop.nsg13_hv_pmos[ids] @n.xdut.xout.xmon.nsg13_hv_nmos[ids] i(vdd)
+  dc vin 0 3.3 0.02
+  let ntail = @n.xdut.xin.xmbn.nsg13_hv_nmos[ids] * 1e6
+  let ptail = abs(@n.xdut.xin.xmbp.nsg13_hv_pmos[ids]) * 1e6
+  let mop = abs(@n.xdut.xout.xmop.nsg13_hv_pmos[ids]) * 1e6
+  let mon = @n.xdut.xout.xmon.nsg13_hv_nmos[ids] * 1e6
+  let supply = -i(vdd) * 1e6
+  wrdata curves_{$name}.dat ntail ptail mop mon supply
+  let mode_value = mode_value + 1
+end
 .endc
 .end

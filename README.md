@@ -46,7 +46,7 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`) on the sche
 
 Every row is held on the schematic until the layout is extracted. What is still open stands in signoff/pending, which CI prints.
 
-The tail currents against VIN show the adaptive biasing at work. Each tail carries about 0.6 uA in the middle of the range and about 1.2 uA once the other pair has cut off. The output devices' quiescent current rises by about 12% from VIN of 0.2 V to VDD - 0.2 V. Both plots come from `make plots` (ngspice at tt on the schematic, then gnuplot).
+The tail currents against VIN show the adaptive biasing at work. Each tail carries about 0.6 uA in the middle of the range and about 1.2 uA once the other pair has cut off. The output devices' quiescent current rises by about 11% from VIN of 0.2 V to VDD - 0.2 V in both modes. Both plots come from `make plots` (ngspice at tt on the schematic, then gnuplot).
 
 ![tail currents](doc/adaptive_tails.png)
 

@@ -15,3 +15,7 @@ The plot deck saved device currents with `save`, ran the low-power sweep, then `
 ## First planted fault was too weak
 
 The first fault we tried left out the cascodes of the GP sinks. With 4 um long mirrors that moved the low-power Iq only from 7.58 to 7.95 uA, below the limit, so it could not serve as a planted fault. The fault now in the configuration draws MON at the width of MOP, which breaks the four-replica ratio and lifts the low-power Iq to about 8.6 uA.
+
+## Stale datasheet plots
+
+The two PNG curves were made before the summing copies were scaled to 0.6, and were not remade after it, so the plotted supply current (about 7.6 uA) disagreed with the iq bench (7.23 uA). `make plots` remakes them from the cells, and both now show the circuit that the benches judge.
