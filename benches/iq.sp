@@ -1,11 +1,16 @@
 * VCOM buffer quiescent supply current, both modes
 .include $ROOT/cells/vcom_buffer.spice
-.param mode=0 point=1
+.param mode=0 point=1 open=0
 vdd vdd 0 pwl(0 0 10u {vdd})
 vsrc src 0 {point == 0 ? 0.2 : (point == 1 ? 1.65 : vdd - 0.2)}
 rsrc src vin 1k
-vmsrc msrc 0 pwl(0 0 10u {mode*vdd})
-rmode msrc mode 1k
+vmsrc msrc 0 pwl(0 0 10u {open ? vdd/2 : mode*vdd})
+rmode msrc mdrv 1k
+
+* open MODE: driven to mid-supply, then let go at 20 us
+smode mdrv mode mctl 0 release
+vmctl mctl 0 pwl(0 1 20u 1 20.1u {1 - open})
+.model release sw vt=0.5 vh=0.1 ron=1 roff=1e15
 ib vdd ibias 0.5u
 rib vdd ibias 100meg
 xdut vdd 0 vin vout vout ibias mode vcom_buffer
@@ -14,7 +19,7 @@ cl vc 0 1n
 
 .control
 set num_threads=1
-save v(vin) v(vout) i(vdd)
+save v(vin) v(vout) i(vdd) v(mode)
 set failed = 0
 
 * Low-power mode settles to 0.1 % within 13 us of the ramp at every corner. We run to 100 us and take the
@@ -53,7 +58,26 @@ foreach m 0 1
   end
 end
 
+* MODE left open from mid-supply must fall to low-power
+alterparam mode=0
+alterparam point=1
+alterparam open=1
+reset
+tran 50n 100u 0 500n
+let idd = -i(vdd) * 1e6
+let open_ua = -1
+let open_mode_v = -1
+meas tran open_ua avg idd from=80u to=100u
+meas tran open_mode_v find v(mode) at=100u
+if open_ua <= 0 | open_mode_v < 0
+  echo "iq: measure failed with MODE open"
+  set failed = 1
+end
+echo "MODE open: $&open_ua uA, MODE at $&open_mode_v V"
+
 if $failed = 0
+  echo "open_ua = $&open_ua"
+  echo "open_mode_v = $&open_mode_v"
   echo "lp_ua = $lp_1"
   echo "lp_ua_low = $lp_0"
   echo "lp_ua_high = $lp_2"

@@ -7,6 +7,10 @@ xinv1n FAST_B MODE VSS VSS sg13_hv_nmos w=1u l=0.5u      ; half the PMOS width, 
 xinv2p FAST FAST_B VDD VDD sg13_hv_pmos w=2u l=0.5u      ; as xinv1p
 xinv2n FAST FAST_B VSS VSS sg13_hv_nmos w=1u l=0.5u      ; as xinv1n
 
+* An open MODE pin must not leave the inverter between modes, so a weak copy of the reference diode
+* sinks a few nA from it and selects low-power.
+xmpd MODE IBIAS VSS VSS sg13_hv_nmos w=0.5u l=8u         ; 1/16 of a 4u/4u unit, about 6 nA
+
 * reference diode, five units
 xmref IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=4u ng=4   ; 5 x 4u/4u at 0.5 uA
 
