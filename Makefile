@@ -4,8 +4,22 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS := $(wildcard cells/*.spice)
 PLOTS := build/plots
 
-.PHONY: all main test signoff plots clean
+BLOCKS := vcom_bias vcom_adaptive_bias vcom_input vcom_summing vcom_output
+LAYOUT_DIR ?= build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all main test signoff plots layout clean
 all: main
+
+# Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
+layout: $(LAYOUT_DIR)/vcom_buffer.gds
+$(LAYOUT_DIR)/vcom_buffer.gds: $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@! grep "^Error" $(LAYOUT_DIR)/$*.log
+	test -s $@
 
 # function bench at tt
 main:
