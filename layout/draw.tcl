@@ -27,16 +27,20 @@ proc device {name type x y args} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# label centres of a generated cell, read back from its .mag
+# label centres of a cell, read back from its .mag (units of 0.01 um times its magscale)
 proc cell_labels {cell} {
     global cell_label_cache
     if {[info exists cell_label_cache($cell)]} { return $cell_label_cache($cell) }
-    writeall force $cell
+    if {![file exists $cell.mag]} { writeall force $cell }
     set channel [open $cell.mag r]
+    set scale 0.005
     set labels {}
     foreach line [split [read $channel] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {0.005 * $num / $den}]
+        }
         if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> x1 y1 x2 y2 text]} {
-            lappend labels $text [list [expr {($x1 + $x2) * 0.0025}] [expr {($y1 + $y2) * 0.0025}]]
+            lappend labels $text [list [expr {($x1 + $x2) * $scale}] [expr {($y1 + $y2) * $scale}]]
         }
     }
     close $channel
@@ -141,7 +145,7 @@ proc well_ring {x1 y1 x2 y2} {
     sg13g2::hvnwell_draw
 }
 
-proc finish {name} {
+proc finish {name {write_all 1}} {
     global build_dir
     units microns
     select top cell
@@ -149,6 +153,6 @@ proc finish {name} {
     lassign [box values] x1 y1 x2 y2
     set hint [list [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]]
     property MASKHINTS_THKOX {*}$hint
-    writeall force
+    if {$write_all} { writeall force } else { save $name }
     gds write $build_dir/$name.gds
 }
