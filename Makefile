@@ -8,7 +8,10 @@ BLOCKS := vcom_bias vcom_adaptive_bias vcom_input vcom_summing vcom_output
 LAYOUT_DIR ?= build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all main test signoff plots layout clean
+NETLIST := build/vcom_buffer.spice
+LEAVES := $(BLOCKS:%=cells/%.spice)
+
+.PHONY: all main test signoff crossings plots layout picture clean
 all: main
 
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
@@ -21,16 +24,25 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	@! grep "^Error" $(LAYOUT_DIR)/$*.log
 	test -s $@
 
+# whole schematic in one file, the leaves first, for LVS and the benches
+$(NETLIST): $(LEAVES) cells/vcom_buffer.spice
+	mkdir -p build
+	{ echo "* vcom_buffer with its blocks, written by make from cells/"; cat $^; } > $@
+
 # function bench at tt
-main:
+main: $(NETLIST)
 	signoff sim signoff/vcom.toml function --corner tt
 
 # own tests, then the whole sign-off
-test:
+test: layout $(NETLIST)
 	tclsh tests/run.tcl
 
-signoff:
+signoff: layout $(NETLIST)
 	signoff run signoff/vcom.toml
+
+# crossings of the specification's ranges, outside CI
+crossings: $(NETLIST)
+	signoff run crossings/vcom_crossings.toml
 
 # datasheet curves, committed as PNG; needs gnuplot
 plots: doc/adaptive_tails.png
