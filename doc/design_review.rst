@@ -69,3 +69,34 @@ covers each case, or says that it is not built yet.
        VOUT. The model bench also compares a 0.2 V to 1.65 V step and its reverse with the transistors,
        within 15%.
      - model bench. Not built yet, listed as model-midrange-step in signoff/pending.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read cell by cell and run whole at the four corners. Every transistor row held.
+Two findings needed repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - MODE left open, for example an unbonded pin. The input of the first mode inverter floats, so the
+       buffer can sit between modes. With MODE released at mid-supply the tt run held MODE at 1.60 V and
+       drew 111 uA through the inverters.
+     - wrong state after a board or integration slip
+     - A weak copy of the reference diode (xmpd, 0.5u/8u) sinks a few nA from MODE, so an open pin falls
+       to low-power. The fast-mode supply current did not move at the fourth digit (33.586 uA).
+     - iq bench, run with MODE driven to mid-supply and released at 20 us (figures iq.open_ua and
+       iq.open_mode_v): 7.23 uA with MODE at 0 V at tt.
+   * - C2
+     - The pending list left out three parts of the specification that were not built: the datasheet,
+       our own script that measures LU.b and the wide-metal spacing, and the sleep mode.
+     - unmet parts not printed
+     - Each stands under a key with no colon in signoff/pending until it is built.
+     - the pending list that CI prints
