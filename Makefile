@@ -56,5 +56,10 @@ $(PLOTS)/curves_lp.dat: benches/plots/curves.sp $(CELLS)
 	cd $(PLOTS) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b ../../benches/plots/curves.sp > curves.log 2>&1
 	grep -q "^Index\|ntail" $(PLOTS)/curves_lp.dat
 
+# layout picture for the documents
+picture: doc/layout.png
+doc/layout.png: $(LAYOUT_DIR)/vcom_buffer.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd lyp=$(KIT)/libs.tech/klayout/tech/sg13g2.lyp
+
 clean:
 	rm -rf build spec
