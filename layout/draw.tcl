@@ -7,7 +7,9 @@ set build_dir [pwd]
 array set device_origin {}
 array set device_cell {}
 
+# a fresh cell: a .mag left by an earlier run would keep its old shapes under the new ones
 proc open_cell {name} {
+    file delete -force $name.mag
     load $name -silent
     units microns
     box 0 0 0 0

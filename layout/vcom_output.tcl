@@ -27,8 +27,12 @@ set pad_x 54.5
 
 # Gate resistor array
 # Strips 1 to 10 are RGN and 11 to 20 RGP, each 50 um, with dummies 0 and 21.
+# RGP starts and ends on the top heads, next to the PMOS, and RGN on the bottom heads.
 set strip_count 22
-device rg rppd 1.5 2.05 w 0.5 l 50 nx $strip_count bar 0 guard 0 vias 0
+set array_box [device rg rppd 1.5 2.05 w 0.5 l 50 nx $strip_count bar 0 guard 0 vias 0]
+# Magic leaves EXTBlock out of the GDS around rppd, so we give it as a mask hint over the array.
+lassign $array_box x1 y1 x2 y2
+property MASKHINTS_EXTBLOCK [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
 for {set i 0} {$i < $strip_count} {incr i} {
     lassign [terminal rg R1_$i] strip_x($i) head_top
     set head_bottom [lindex [terminal rg R2_$i] 1]
@@ -75,7 +79,7 @@ tie_ring 0 0 $right $top
 well_ring $well_left $well_bottom $well_right $well_top
 tie_row 25.0 0 25.0 25.0
 
-# PMOS row A: switch, replica and MOP
+# PMOS row A: switch, replica and MOP, aligned at the top
 set row_a_top [expr {$well_top - 0.7}]
 set row_a [expr {$row_a_top - 13.24}]
 device sgp sg13_hv_pmos 25.7 [expr {$row_a_top - 3.24}] w 2 l 0.5 nf 1
@@ -125,12 +129,12 @@ wire m3 0.4 $xn_x $xn_b [lindex [strips rnf D 4] end] $xn_b
 
 foreach x [strap mon S 4 $vss_n1 2.0] { via 2 3 $x $vss_n1 1 3 }
 foreach x [strap rnd S 1 $vss_n1 2.0] { via 2 3 $x $vss_n1 1 3 }
-wire m3 2.0 [lindex [strips rnd S 1] 0] $vss_n1 $right $vss_n1
+wire m3 2.0 [lindex [strips rnd S 1] 0] $vss_n1 [expr {$right - 0.8}] $vss_n1
 foreach x [strap mon D 4 $vout_n1 2.0] { via 2 3 $x $vout_n1 1 3 }
 wire m3 2.0 [lindex [strips mon D 4] 0] $vout_n1 $vout_x $vout_n1
 
-foreach x [strap rpf S 2 $vss_n2 1.0] { via 2 3 $x $vss_n2 1 2 }
-wire m3 1.0 [lindex [strips rpf S 2] 0] $vss_n2 $vss_x $vss_n2
+foreach x [strap rpf S 2 $vss_n2 2.0] { via 2 3 $x $vss_n2 1 3 }
+wire m3 2.0 [lindex [strips rpf S 2] 0] $vss_n2 $vss_x $vss_n2
 strap rpf D 2 $xp_n2 0.4
 wire m3 0.4 $xp_x $xp_n2 [lindex [strips rpf D 2] end] $xp_n2
 
@@ -150,30 +154,32 @@ via 1 3 $right $vss_n1 1 3
 # Diode connections
 lassign [terminal rpd D0] x y
 set gate_y [lindex [terminal rpd G] 1]
-wire m1 0.3 $x [expr {$y + 5.8}] $x $gate_y
+rect m1 [expr {$x - 0.15}] [expr {$y + 5.8}] [expr {$x + 0.15}] [expr {$gate_y + 0.08}]
 lassign [terminal rnd D] x y
 set gate_y [lindex [terminal rnd G] 1]
 rect m1 [expr {$x - 0.15}] [expr {$y + 4.8}] [expr {$x + 0.4}] [expr {$gate_y + 0.08}]
 
 # Gate resistor nodes
-proc drop {name label line_y} {
-    lassign [terminal $name $label] x y
-    via 2 3 $x $line_y
-    wire m2 0.2 $x $line_y $x $y
+proc drop {name side nf line_y} {
+    global device_origin
+    set y [lindex $device_origin($name) 1]
+    foreach x [strips $name $side $nf] {
+        via 2 3 $x $line_y
+        wire m2 0.2 $x $line_y $x $y
+    }
 }
-drop sgp D $gpm_y
-drop sgp S $xp_y
-drop rpd D0 $xp_y
-drop rpd D2 $xp_y
+drop sgp D 1 $gpm_y
+drop sgp S 1 $xp_y
+drop rpd D 2 $xp_y
 wire m3 0.4 $gpm_start $gpm_y [lindex [terminal sgp D] 0] $gpm_y
-wire m3 0.4 $strip_x(11) $xp_y [lindex [terminal rpd D2] 0] $xp_y
+wire m3 0.4 $strip_x(11) $xp_y [lindex [strips rpd D 2] end] $xp_y
 via 2 3 $xp_x $xp_y
 wire m2 0.3 $xp_x $xp_n2 $xp_x $xp_y
 via 2 3 $xp_x $xp_n2
 
-drop sgn D $gnm_y
-drop sgn S $xn_y
-drop rnd D $xn_y
+drop sgn D 1 $gnm_y
+drop sgn S 1 $xn_y
+drop rnd D 1 $xn_y
 wire m3 0.4 $gnm_start $gnm_y [lindex [terminal sgn D] 0] $gnm_y
 wire m3 0.4 $strip_x(1) $xn_y [lindex [terminal rnd D] 0] $xn_y
 via 2 3 $xn_x $xn_y
@@ -181,10 +187,11 @@ wire m2 0.3 $xn_x $xn_y $xn_x $xn_b
 via 2 3 $xn_x $xn_b
 
 # Output gates
+# The via sits above the gate bar, because on the bar its pads come too close to the strips.
 lassign [terminal mop G] x y
 set x [lindex $device_origin(mop) 0]
 set via_y [expr {$y + 0.45}]
-wire m1 0.3 $x $y $x $via_y
+rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $via_y
 via 1 2 $x $via_y
 wire m2 0.3 $x $via_y $x $gp_y
 via 2 3 $x $gp_y
@@ -192,9 +199,17 @@ wire m3 0.4 $strip_x(20) $gp_y $pad_x $gp_y
 
 set x [lindex $device_origin(mon) 0]
 set y [expr {2 * [lindex $device_origin(mon) 1] - [lindex [terminal mon G] 1]}]
-wire m1 0.3 $x $y $x $gn_y
+rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $gn_y
 via 1 3 $x $gn_y
 wire m3 0.4 $strip_x(10) $gn_y $pad_x $gn_y
+
+# Spare gate contacts of the switches
+# The unused contact of a one-finger gate is below the Metal1 minimum area on its own.
+foreach {name side} {sgn -1 sgp 1} {
+    lassign $device_origin($name) x oy
+    set y [expr {$oy + $side * abs([lindex [terminal $name G] 1] - $oy)}]
+    rect m1 [expr {$x - 0.23}] [expr {$y - 0.08 * $side}] [expr {$x + 0.23}] [expr {$y + 0.28 * $side}]
+}
 
 # Bias and mode gates, each straight to its pad on Metal4
 proc gate_to_pad {name pad_y pad_x} {
@@ -202,12 +217,12 @@ proc gate_to_pad {name pad_y pad_x} {
     lassign $device_origin($name) x oy
     set gate_y [lindex [terminal $name G] 1]
     if {$pad_y < $oy} { set gate_y [expr {2 * $oy - $gate_y}] }
-    wire m1 0.3 $x $gate_y $x $pad_y
+    rect m1 [expr {$x - 0.2}] $gate_y [expr {$x + 0.2}] $pad_y
     via 1 4 $x $pad_y
     wire m4 0.4 $x $pad_y $pad_x $pad_y
 }
 set fast_y 11.5
-set vbn_y [expr {$row_n2 + 0.15 - 0.45}]
+set vbn_y [expr {$row_n2 - 0.3}]
 set vbp_y [expr {$row_b - 0.05}]
 set fast_b_y [expr {$row_a_top - 3.24 - 0.05}]
 gate_to_pad sgn $fast_y $pad_x
@@ -216,7 +231,7 @@ gate_to_pad rnf $vbp_y $pad_x
 gate_to_pad sgp $fast_b_y $pad_x
 
 # Ports
-foreach {name y} [list GN $gn_y GP $gp_y] { via 3 4 $pad_x $y }
+foreach y [list $gn_y $gp_y] { via 3 4 $pad_x $y }
 foreach {name y} [list GN $gn_y FAST $fast_y VBN $vbn_y VBP $vbp_y FAST_B $fast_b_y GP $gp_y] {
     pin $name m4 $pad_x $y 1.0
 }
