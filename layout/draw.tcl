@@ -24,30 +24,51 @@ proc device {name type x y args} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     select clear
-    set device_origin($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    set device_cell($name) [instance list celldef $name]
+    set cell [instance list celldef $name]
+    # a generated cell need not be centred on its origin, so take the offset from its own shapes
+    lassign [cell_centre $cell] cx cy
+    set device_origin($name) [list [expr {($x1 + $x2) / 2.0 - $cx}] [expr {($y1 + $y2) / 2.0 - $cy}]]
+    set device_cell($name) $cell
     return [list $x1 $y1 $x2 $y2]
 }
 
-# label centres of a cell, read back from its .mag (units of 0.01 um times its magscale)
-proc cell_labels {cell} {
-    global cell_label_cache
-    if {[info exists cell_label_cache($cell)]} { return $cell_label_cache($cell) }
+# read a cell's .mag once: label centres, and the centre of its shapes (units of 0.01 um times magscale)
+proc read_cell {cell} {
+    global cell_labels_of cell_centre_of
+    if {[info exists cell_labels_of($cell)]} return
     if {![file exists $cell.mag]} { writeall force $cell }
     set channel [open $cell.mag r]
-    set scale 0.005
+    set scale 0.01
     set labels {}
+    set xs {}
+    set ys {}
     foreach line [split [read $channel] \n] {
         if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-            set scale [expr {0.005 * $num / $den}]
-        }
-        if {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> x1 y1 x2 y2 text]} {
-            lappend labels $text [list [expr {($x1 + $x2) * $scale}] [expr {($y1 + $y2) * $scale}]]
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend xs $x1 $x2
+            lappend ys $y1 $y2
+        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> x1 y1 x2 y2 text]} {
+            lappend labels $text [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
         }
     }
     close $channel
-    set cell_label_cache($cell) $labels
-    return $labels
+    set cell_labels_of($cell) $labels
+    set cell_centre_of($cell) [list \
+        [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) * $scale / 2.0}] \
+        [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) * $scale / 2.0}]]
+}
+
+proc cell_labels {cell} {
+    global cell_labels_of
+    read_cell $cell
+    return $cell_labels_of($cell)
+}
+
+proc cell_centre {cell} {
+    global cell_centre_of
+    read_cell $cell
+    return $cell_centre_of($cell)
 }
 
 # absolute position of a device terminal (first label of that name)

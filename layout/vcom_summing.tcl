@@ -5,6 +5,7 @@ open_cell vcom_summing
 set row_x0 0.0
 set track_pitch 0.65
 set diff_gap 0.6
+# type, rail, well margin of the cell, rail below centre, first track above centre
 array set row_style {
     pmos {sg13_hv_pmos VDD 0.62 1.6 1.6}
     nmos {sg13_hv_nmos VSS 0.0 1.15 1.2}
@@ -32,7 +33,7 @@ proc mirror_row {kind w l gate pattern roles} {
 }
 
 # One row: devices left to right centred on yc, the rail in Metal2 below,
-# one Metal3 track per net above in the given order; returns the row's top
+# one Metal3 track per net above in the given order (- leaves a slot empty); returns the row's top
 proc lay_row {row kind yc nets devices} {
     global row_x0 track_pitch diff_gap tracks rails track_y row_right
     lassign $::row_style($kind) type rail margin rail_drop first_track
@@ -44,6 +45,7 @@ proc lay_row {row kind yc nets devices} {
         set x_max($net) -1e9
         incr k
     }
+    set nets [lsearch -all -inline -not -exact $nets -]
     set links {}
     set x $row_x0
     set run {}
@@ -137,13 +139,13 @@ set top [lay_row p1_load nmos $yc {P1 fpc FP VCN VCP} [concat \
 }]]
 
 set yc [next_row $top nmos]
-set top [lay_row fn_fold nmos $yc {GP FN gpc GN VCN} [concat \
+set top [lay_row fn_fold nmos $yc {GP - FN gpc VCN - GN} [concat \
     [mirror_row nmos 0.8 4 FN xFGHHFGGHFx {F {xfnd FN} G {xgpc gpc} H {xgnc GN}}] {
     {xgpcc 0.8 1 3 GP VCN gpc}
 }]]
 
 set yc [next_row $top nmos]
-set top [lay_row p2_load nmos $yc {P2 gpd GN GP VCN VCP} [concat \
+set top [lay_row p2_load nmos $yc {P2 gpd VCN VCP - GP - GN} [concat \
     [mirror_row nmos 0.8 4 P2 xADBDADBDBDAx {D {xdp2 P2} A {xgpd gpd} B {xgnd GN}}] {
     {xcs2 0.4 4 1 VCP P2 VSS}
     {xgpdc 0.8 1 3 GP VCN gpd}
@@ -153,14 +155,14 @@ set y_tie_top [expr {$top + 1.0}]
 # PMOS rows in one N-well
 set y_well_bottom [expr {$y_tie_top + 2.5}]
 set yc [next_row [expr {$y_well_bottom + 1.0}] pmos]
-set top [lay_row n2_load pmos $yc {N2 GP gna cf GN VCP} [concat \
+set top [lay_row n2_load pmos $yc {N2 gna cf VCP - GP - GN} [concat \
     [mirror_row pmos 1.6 2 N2 xADBDADBDBDAx {D {xdn2 N2} A {xgpa GP} B {xgna gna}}] {
     {xcf2 0.8 2 1 cf N2 VDD}
     {xgnac 1.6 1 3 GN VCP gna}
 }]]
 
 set yc [next_row $top pmos]
-set top [lay_row fp_fold pmos $yc {GN FP GP gnb VCP pb VCN} [concat \
+set top [lay_row fp_fold pmos $yc {FP gnb VCP pb VCN - GP - GN} [concat \
     [mirror_row pmos 1.6 2 FP xFGHHFGGHFx {F {xfpd FP} G {xgpb GP} H {xgnb gnb}}] {
     {xgnbc 1.6 1 3 GN VCP gnb}
     {xcpt 1.6 1 2 VCP VCP pb}
@@ -184,15 +186,16 @@ tie_ring $x_ring_left $y_tie_bottom $x_tie_right $y_tie_top
 well_ring $x_ring_left $y_well_bottom $x_well_right $y_well_top
 
 # Spines, supply column and pads
+# GP and GN rise right beside the PMOS rows, over the longer NMOS rows, to keep the gate nodes light
+set spine_x [dict create GP [expr {$x_well_right + 1.8}] GN [expr {$x_well_right + 2.8}]]
 set x_spine [expr {max($x_tie_right, $x_well_right + 0.77) + 1.5}]
-set spine_x {}
-foreach net {GP GN VCP VCN cf FN FP} {
+foreach net {VCP VCN cf FN FP} {
     dict set spine_x $net $x_spine
     set x_spine [expr {$x_spine + 1.0}]
 }
 set x_supply [expr {$x_spine + 1.0}]
 set x_pad [expr {$x_supply + 3.0}]
-set pad_tracks {P1 p1_load GP fn_fold P2 p2_load N2 n2_load GN fp_fold N1 n1_load}
+set pad_tracks {P1 p1_load GP fn_fold P2 p2_load N2 n2_load N1 n1_load}
 
 # tracks out to their spine or pad
 foreach track $tracks {
@@ -200,7 +203,8 @@ foreach track $tracks {
     if {[dict exists $spine_x $net]} {
         set sx [dict get $spine_x $net]
         via 3 4 $sx $ty
-        set x2 $sx
+        set x1 [expr {min($x1, $sx)}]
+        set x2 [expr {max($x2, $sx)}]
         lappend spine_span($net) $ty
     }
     foreach {port row} $pad_tracks {
@@ -212,6 +216,16 @@ foreach track $tracks {
     }
     wire m3 0.3 $x1 $ty $x2 $ty
 }
+
+# GN leaves its spine through the gap between the rings
+set y_gn [expr {($y_tie_top + $y_well_bottom) / 2.0}]
+set sx [dict get $spine_x GN]
+via 3 4 $sx $y_gn
+wire m3 0.3 $sx $y_gn $x_pad $y_gn
+via 3 4 $x_pad $y_gn
+pin GN m4 $x_pad $y_gn 1.0
+lappend spine_span(GN) $y_gn
+
 dict for {net sx} $spine_x {
     set ys [lsort -real $spine_span($net)]
     wire m4 0.4 $sx [lindex $ys 0] $sx [lindex $ys end]
@@ -242,7 +256,9 @@ rect m4 [expr {$x_supply - 1.0}] [expr {$y_vdd - 1.5}] $x_pad [expr {$y_vdd + 1.
 pin VSS m4 $x_pad $y_vss 3.0
 pin VDD m4 $x_pad $y_vdd 3.0
 
+# pad centres for the log
 foreach {port row} $pad_tracks { puts "pad $port $x_pad $track_y($row,$port)" }
+puts "pad GN $x_pad $y_gn"
 puts "pad VSS $x_pad $y_vss"
 puts "pad VDD $x_pad $y_vdd"
 
