@@ -19,3 +19,41 @@ The first fault we tried left out the cascodes of the GP sinks. With 4 um long m
 ## Stale datasheet plots
 
 The two PNG curves were made before the summing copies were scaled to 0.6, and were not remade after it, so the plotted supply current (about 7.6 uA) disagreed with the iq bench (7.23 uA). `make plots` remakes them from the cells, and both now show the circuit that the benches judge.
+
+## Layout
+
+The failures below were met while drawing the blocks. Each was found by the kit's DRC deck, by LVS or by
+the extracted runs, and each is fixed in the scripts.
+
+- The MOS generator's Metal2 gate bar sits closer than M2.b (0.21 um) to the Metal2 of the source and
+  drain strips. Every device is now drawn with `viagate 0`, so the gate bar is Metal1 alone, and the
+  scripts put their own Via1 on it.
+- Separate tie rings and wells grew ThickGateOx slivers narrower than TGO.f (0.86 um) between them. Each
+  cell now gets one ThickGateOx area over its whole extent, given to Magic as a mask hint.
+- The first mask hint came out many times too large. Magic reads the values of `property MASKHINTS_*` in
+  the current units, so they are now given in um.
+- The top script first read the pad labels of the blocks at half scale. A block's .mag has no magscale line
+  and counts in 0.01 um, while a generated device's counts in 0.005 um. The label reader now takes the scale
+  from the file.
+- A PMOS drawn with its gate contact on one side only is not centred on its origin, so terminals taken from
+  the bbox centre were 0.095 um off and a gate tap broke M1.b. The origin is now taken from the centre of
+  the generated cell's own shapes.
+- A rerun of a changed script painted over the shapes of the previous run, because Magic loaded the old
+  .mag. The scripts now start from a fresh cell.
+- Magic wrote the rppd array without EXTBlock (GDS 111/0), which fails Rppd.d. The output stage gives it
+  as a mask hint 0.4 um around the array.
+- Extra Via2 cuts laid over a strap's own cut left cuts 0.05 um apart (V2.b). Wide straps now use odd cut
+  counts, whose middle cut is the strap's.
+- Metal1 notches and small areas: a gate stub beside a via pad (M1.b), the spare gate contact of a
+  one-finger device (0.074 um2, M1.d), the contact strips of a 0.4 um finger (M1.d) and the source strip of
+  the 0.5 um pull-down (Metal2, M2.d). Each is padded or moved in its script.
+- The first cut of the summing stage put 49 fF and 57 fF of wiring on GP and GN, from tracks 0.35 um
+  from their neighbours and 80 um runs to the pad column. Moving their Metal4 columns next to the PMOS rows
+  and leaving an empty track beside each brought them to 24 fF and 25 fF (Magic's extraction).
+
+## Planted fault no longer caught after extraction
+
+The circuit fault that drew MON at the width of MOP patched only the schematic. Once the benches ran on
+the extracted layout, the patched schematic was no longer simulated and the fault passed. The circuit
+fault now patches the schematic and the layout alike: the current source of the MOP replica is drawn with
+four fingers instead of two, and the low-power Iq rises to 8.78 uA at tt on the extracted netlist.
