@@ -41,7 +41,7 @@ signoff: layout $(NETLIST)
 	signoff run signoff/vcom.toml
 
 # crossings of the specification's ranges, outside CI
-crossings: $(NETLIST)
+crossings: layout $(NETLIST)
 	signoff run crossings/vcom_crossings.toml
 
 # datasheet curves, committed as PNG; needs gnuplot

@@ -4,6 +4,8 @@ seiche-vcom is the VCOM buffer of a display power-management chip on IHP SG13G2.
 
 The input stage is a complementary pair with adaptive tail biasing by current subtraction. When one pair cuts off near a rail, its sense path hands the spare tail current to the other pair, so the transconductance stays nearly constant over the range. Two mirrored summing stages add both pairs' currents into the gate nodes GP and GN of a push-pull output. The gate resistors return to replica diodes of the output devices, and that translinear loop sets the quiescent current. The load is the dominant pole, so there is no Miller capacitor.
 
+<table><tr><td>
+
 ```
  IBIAS, MODE --> vcom_bias --VBP, VBN, FAST, FAST_B-----------------+
                      |                                              |
@@ -12,6 +14,8 @@ The input stage is a complementary pair with adaptive tail biasing by current su
            +-----------------------------> vcom_input --N1,N2,P1,P2--> vcom_summing --GP,GN--> vcom_output --> VOUT
  VFB ------------------------------------------^
 ```
+
+</td><td><img src="doc/layout.png" alt="layout of the buffer" width="360"></td></tr></table>
 
 | Port | Direction | Function |
 |---|---|---|
@@ -24,27 +28,27 @@ The input stage is a complementary pair with adaptive tail biasing by current su
 
 ## Results
 
-Figures from the full sign-off run (`signoff run signoff/vcom.toml`) on the schematic, with estimated wire loads and the kit's junction areas. No layout is drawn yet, so no figure is extracted. Each figure is the worst over the corners that its row names (tt, ss_3v0_85c, ss_3v0_m20c, ff_3v6_m20c), and over 20 fixed-seed mismatch samples at each corner for the dc rows.
+Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `make test`) on the netlist that Magic extracts from the drawn buffer, with the wiring capacitance between and inside the blocks. Each figure is the worst over the corners that its row names (tt, ss_3v0_85c, ss_3v0_m20c, ff_3v6_m20c), and over 20 fixed-seed mismatch samples at each corner for the dc rows.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| settle_lp | at most 100 us | 31.1 us | ss_3v0_85c | schematic |
-| settle_fast | at most 25 us | 15.6 us | ss_3v0_85c | schematic |
-| iq_lp | at most 8 uA | 7.23 uA | tt | schematic |
-| iq_fast | at most 40 uA | 33.6 uA | tt | schematic |
-| dc_error_lp | at most 20 mV | 7.38 mV | ss_3v0_85c, sample 6 | schematic |
-| dc_error_fast | at most 20 mV | 8.22 mV | ff_3v6_m20c, sample 6 | schematic |
-| psrr_lp | at least 40 dB | 61.8 dB | ss_3v0_85c | schematic |
-| psrr_fast | at least 40 dB | 60.4 dB | ss_3v0_85c | schematic |
-| pm_lp | at least 45 deg | 74.2 deg | ss_3v0_m20c, 100 pF | schematic |
-| pm_fast | at least 45 deg | 85.5 deg | ss_3v0_m20c, 100 pF | schematic |
-| function_tt | at most 20 mV | 3.33 mV | tt | schematic |
-| function | at most 20 mV | 3.55 mV | ff_3v6_m20c | schematic |
+| settle_lp | at most 100 us | 29.8 us | ss_3v0_85c | extracted |
+| settle_fast | at most 25 us | 15.5 us | ss_3v0_85c | extracted |
+| iq_lp | at most 8 uA | 7.29 uA | tt | extracted |
+| iq_fast | at most 40 uA | 33.2 uA | tt | extracted |
+| dc_error_lp | at most 20 mV | 7.29 mV | ff_3v6_m20c, sample 14 | extracted |
+| dc_error_fast | at most 20 mV | 7.72 mV | ff_3v6_m20c, sample 14 | extracted |
+| psrr_lp | at least 40 dB | 61.6 dB | ss_3v0_85c | extracted |
+| psrr_fast | at least 40 dB | 60.4 dB | ss_3v0_85c | extracted |
+| pm_lp | at least 45 deg | 67.6 deg | ss_3v0_m20c, 100 pF | extracted |
+| pm_fast | at least 45 deg | 79.0 deg | ss_3v0_m20c, 100 pF | extracted |
+| function_tt | at most 20 mV | 3.33 mV | tt | extracted |
+| function | at most 20 mV | 3.57 mV | ff_3v6_m20c | extracted |
 | model_lp | at most 15% | not measured | | the model is not written yet |
 | model_fast | at most 15% | not measured | | the model is not written yet |
-| thd (stretch) | at most 1% | 0.314% | tt | schematic |
+| thd (stretch) | at most 1% | 0.315% | tt | extracted |
 
-Every row is held on the schematic until the layout is extracted. What is still open stands in signoff/pending, which CI prints.
+The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 43,600 um2, and the extraction carries 1.27 pF of wiring capacitance in all. The extraction puts 50 fF of wiring capacitance on GP and 55 fF on GN, and the low-power phase margin at ss_3v0_m20c with 100 pF is 67.6 deg on the extracted netlist, where it was 74.2 deg on the schematic. An open MODE pin falls to low-power through a weak pull-down (the iq bench's MODE-open run). What is still open stands in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
 
 The tail currents against VIN show the adaptive biasing at work. Each tail carries about 0.6 uA in the middle of the range and about 1.2 uA once the other pair has cut off. The output devices' quiescent current rises by about 11% from VIN of 0.2 V to VDD - 0.2 V in both modes. Both plots come from `make plots` (ngspice at tt on the schematic, then gnuplot).
 
@@ -52,24 +56,32 @@ The tail currents against VIN show the adaptive biasing at work. Each tail carri
 
 ![output quiescent current](doc/output_quiescent.png)
 
+## Layout
+
+Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins.
+
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl and `signoff`, the sign-off command of this project's environment. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl and `signoff`, the sign-off command of this project's environment. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make main    # function bench at tt, printing each hold's error
-make test    # own tests, the whole sign-off run, the pending list
+make main       # function bench at tt, printing each hold's error
+make layout     # .mag and GDS of every block and of the buffer, under build/layout
+make test       # layout, netlist, own tests, the whole sign-off run, the pending list
+make crossings  # the crossing corners of doc/crossings.md, outside CI
 ```
 
-`make plots` remakes the two PNG curves and needs gnuplot (Debian's gnuplot-nox). CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make plots` remakes the two PNG curves and needs gnuplot (Debian's gnuplot-nox). `make picture` remakes doc/layout.png with KLayout. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and vcom_buffer.spice above them |
+| layout | one Magic Tcl script a block, the top script, and the placement and wiring steps they share |
 | benches | ngspice decks named as the rows' benches, and plots/ for the datasheet curves |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations (every row, and the drawn buffer alone), the locked limits and the pending list |
+| crossings | the configuration of the crossing corners, kept out of CI |
 | scripts | the netlist rules that tests/ holds every cell to |
 | tests | own tests, their inputs in cases/, and planted faults in faults/ |
-| doc | design review, design failures and the plots |
+| doc | design review, design failures, crossings, the plots and the layout picture |
