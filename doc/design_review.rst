@@ -28,8 +28,8 @@ covers each case, or says that it is not built yet.
        gate pole and the margin fell to about 40 deg.
      - likely breaks pm_lp
      - Loop budgeted at this case, gate node capacitance kept small, mirror poles above 5 MHz.
-     - stability bench at VIN of VDD - 0.2 V, every corner. The crossing run (ff transistors, cold, wcs
-       rppd) outside CI is not run yet.
+     - stability bench at VIN of VDD - 0.2 V, every corner; the crossing run ff_3v6_m20c_wcs (fast cold
+       transistors, wcs rppd) outside CI, 63.7 deg on the extracted layout (doc/crossings.md)
    * - R3
      - tt, VIN at 1.65 V. Uncascoded cross outputs into GP and GN sit about 2 V away from their diodes,
        and their excess current turns both output devices on together. DIBL between the replicas and the
