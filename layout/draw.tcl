@@ -156,6 +156,13 @@ proc pin {name layer x y {size 1.0}} {
     port make
 }
 
+# port pad of a block on Metal4, over a Metal3 landing; supply pads get a 3 x 3 via array
+proc port_pad {name x y {size 1.0}} {
+    set cuts [expr {$size > 1.0 ? 3 : 1}]
+    via 3 4 $x $y $cuts $cuts
+    pin $name m4 $x $y $size
+}
+
 # substrate tie ring (hvpsubdiff) whose contact centre-lines are the box x1 y1 x2 y2
 proc tie_ring {x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um

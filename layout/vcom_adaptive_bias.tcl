@@ -14,7 +14,6 @@ proc riser {x y1 y2} {
     }
 }
 
-
 # strip joined to a ring on Metal1
 proc drop {x y1 y2} {
     wire m1 0.3 $x $y1 $x $y2
@@ -150,14 +149,8 @@ via 1 3 $ring_right $pad_y(VDD) 3 3
 wire m3 1.4 $ring_right $pad_y(VDD) $pad_x $pad_y(VDD)
 
 # ports
-foreach port {VSS VDD} {
-    via 3 4 $pad_x $pad_y($port) 3 3
-    pin $port m4 $pad_x $pad_y($port) 3.0
-}
-foreach port {VIN VBN VBP NTAIL PTAIL} {
-    via 3 4 $pad_x $pad_y($port)
-    pin $port m4 $pad_x $pad_y($port) 1.0
-}
+foreach port {VSS VDD} { port_pad $port $pad_x $pad_y($port) 3.0 }
+foreach port {VIN VBN VBP NTAIL PTAIL} { port_pad $port $pad_x $pad_y($port) }
 
 finish vcom_adaptive_bias
 quit -noprompt

@@ -201,14 +201,8 @@ via 1 3 $well_right $pad_y(VDD) 3 3
 wire m3 1.4 $well_right $pad_y(VDD) $pad_x $pad_y(VDD)
 
 # ports
-foreach port {VSS VDD} {
-    via 3 4 $pad_x $pad_y($port) 3 3
-    pin $port m4 $pad_x $pad_y($port) 3.0
-}
-foreach port {IBIAS MODE VBP FAST FAST_B VBN} {
-    via 3 4 $pad_x $pad_y($port)
-    pin $port m4 $pad_x $pad_y($port) 1.0
-}
+foreach port {VSS VDD} { port_pad $port $pad_x $pad_y($port) 3.0 }
+foreach port {IBIAS MODE VBP FAST FAST_B VBN} { port_pad $port $pad_x $pad_y($port) }
 
 finish vcom_bias
 quit -noprompt

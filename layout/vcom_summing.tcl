@@ -256,11 +256,5 @@ rect m4 [expr {$x_supply - 1.0}] [expr {$y_vdd - 1.5}] $x_pad [expr {$y_vdd + 1.
 pin VSS m4 $x_pad $y_vss 3.0
 pin VDD m4 $x_pad $y_vdd 3.0
 
-# pad centres for the log
-foreach {port row} $pad_tracks { puts "pad $port $x_pad $track_y($row,$port)" }
-puts "pad GN $x_pad $y_gn"
-puts "pad VSS $x_pad $y_vss"
-puts "pad VDD $x_pad $y_vdd"
-
 finish vcom_summing
 quit -noprompt
