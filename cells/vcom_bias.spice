@@ -12,11 +12,11 @@ xinv2n FAST FAST_B VSS VSS sg13_hv_nmos w=1u l=0.5u      ; as xinv1n
 xmpd MODE IBIAS VSS VSS sg13_hv_nmos w=0.5u l=8u         ; 1/16 of a 4u/4u unit, about 6 nA
 
 * reference diode, five units
-xmref IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=4u ng=4   ; 5 x 4u/4u at 0.5 uA
+xmref IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=4u ng=5   ; 5 x 4u/4u at 0.5 uA
 
 * unit current legs, 1/5 always and 4/5 in fast mode
 xleg1 VBP IBIAS VSS VSS sg13_hv_nmos w=4u l=4u           ; Iu = IBIAS/5 in low-power
-xleg4 leg4 IBIAS VSS VSS sg13_hv_nmos w=16u l=4u ng=2    ; adds 4/5 for Iu = IBIAS
+xleg4 leg4 IBIAS VSS VSS sg13_hv_nmos w=16u l=4u ng=4    ; adds 4/5 for Iu = IBIAS
 xsw4 VBP FAST leg4 VSS sg13_hv_nmos w=2u l=0.5u           ; drain switch, well below 1 kohm on
 
 * master diodes

@@ -2,38 +2,38 @@
 .subckt vcom_summing VDD VSS N1 N2 P1 P2 GP GN
 
 * loads of the NMOS pair
-xdn1 N1 N1 VDD VDD sg13_hv_pmos w=8u l=2u                ; 16 um2, pole near 10 MHz at 2.5 Iu
-xdn2 N2 N2 VDD VDD sg13_hv_pmos w=8u l=2u                ; matches xdn1
+xdn1 N1 N1 VDD VDD sg13_hv_pmos w=8u l=2u ng=5           ; 16 um2, pole near 10 MHz at 2.5 Iu
+xdn2 N2 N2 VDD VDD sg13_hv_pmos w=8u l=2u ng=5           ; matches xdn1
 
 * loads of the PMOS pair
-xdp1 P1 P1 VSS VSS sg13_hv_nmos w=4u l=4u                ; 16 um2, low Vgs keeps the P pair in saturation at VIN 0.15 V
-xdp2 P2 P2 VSS VSS sg13_hv_nmos w=4u l=4u                ; matches xdp1
+xdp1 P1 P1 VSS VSS sg13_hv_nmos w=4u l=4u ng=5           ; 16 um2, low Vgs keeps the P pair in saturation at VIN 0.15 V
+xdp2 P2 P2 VSS VSS sg13_hv_nmos w=4u l=4u ng=5           ; matches xdp1
 
 * fold of the VIN-side PMOS current into FP
-xfpm fpc P1 VSS VSS sg13_hv_nmos w=2.4u l=4u             ; 0.6 of xdp1, sets the 15 Iu budget
+xfpm fpc P1 VSS VSS sg13_hv_nmos w=2.4u l=4u ng=3        ; 0.6 of xdp1, sets the 15 Iu budget
 xfpc FP VCN fpc VSS sg13_hv_nmos w=2.4u l=1u             ; holds fpc at the P1 voltage
-xfpd FP FP VDD VDD sg13_hv_pmos w=4.8u l=2u              ; 0.6 of xdn1, same density
+xfpd FP FP VDD VDD sg13_hv_pmos w=4.8u l=2u ng=3         ; 0.6 of xdn1, same density
 
 * fold of the VIN-side NMOS current into FN
-xfnm fnc N1 VDD VDD sg13_hv_pmos w=4.8u l=2u             ; 0.6 of xdn1
+xfnm fnc N1 VDD VDD sg13_hv_pmos w=4.8u l=2u ng=3        ; 0.6 of xdn1
 xfnc FN VCP fnc VDD sg13_hv_pmos w=4.8u l=1u             ; holds fnc at the N1 voltage
-xfnd FN FN VSS VSS sg13_hv_nmos w=2.4u l=4u              ; 0.6 of xdp1, same density
+xfnd FN FN VSS VSS sg13_hv_nmos w=2.4u l=4u ng=3         ; 0.6 of xdp1, same density
 
 * GP, sourced by In2 and Ip1, sunk by In1 and Ip2
-xgpa GP N2 VDD VDD sg13_hv_pmos w=4.8u l=2u              ; 0.6 In2, drain near its diode
-xgpb GP FP VDD VDD sg13_hv_pmos w=4.8u l=2u              ; 0.6 Ip1, 1:1 with xfpd
-xgpc gpc FN VSS VSS sg13_hv_nmos w=2.4u l=4u             ; 0.6 In1, 1:1 with xfnd
+xgpa GP N2 VDD VDD sg13_hv_pmos w=4.8u l=2u ng=3         ; 0.6 In2, drain near its diode
+xgpb GP FP VDD VDD sg13_hv_pmos w=4.8u l=2u ng=3         ; 0.6 Ip1, 1:1 with xfpd
+xgpc gpc FN VSS VSS sg13_hv_nmos w=2.4u l=4u ng=3        ; 0.6 In1, 1:1 with xfnd
 xgpcc GP VCN gpc VSS sg13_hv_nmos w=2.4u l=1u            ; GP sits near VDD, cascoded
-xgpd gpd P2 VSS VSS sg13_hv_nmos w=2.4u l=4u             ; 0.6 Ip2
+xgpd gpd P2 VSS VSS sg13_hv_nmos w=2.4u l=4u ng=3        ; 0.6 Ip2
 xgpdc GP VCN gpd VSS sg13_hv_nmos w=2.4u l=1u            ; GP sits near VDD, cascoded
 
 * GN, the same currents
-xgna gna N2 VDD VDD sg13_hv_pmos w=4.8u l=2u             ; 0.6 In2
+xgna gna N2 VDD VDD sg13_hv_pmos w=4.8u l=2u ng=3        ; 0.6 In2
 xgnac GN VCP gna VDD sg13_hv_pmos w=4.8u l=1u            ; GN sits near VSS, cascoded
-xgnb gnb FP VDD VDD sg13_hv_pmos w=4.8u l=2u             ; 0.6 Ip1
+xgnb gnb FP VDD VDD sg13_hv_pmos w=4.8u l=2u ng=3        ; 0.6 Ip1
 xgnbc GN VCP gnb VDD sg13_hv_pmos w=4.8u l=1u            ; GN sits near VSS, cascoded
-xgnc GN FN VSS VSS sg13_hv_nmos w=2.4u l=4u              ; 0.6 In1, drain near its diode
-xgnd GN P2 VSS VSS sg13_hv_nmos w=2.4u l=4u              ; 0.6 Ip2, drain near its diode
+xgnc GN FN VSS VSS sg13_hv_nmos w=2.4u l=4u ng=3         ; 0.6 In1, drain near its diode
+xgnd GN P2 VSS VSS sg13_hv_nmos w=2.4u l=4u ng=3         ; 0.6 Ip2, drain near its diode
 
 * cascode bias from a tenth of both tails
 * Both pairs feed it, so it never starves near a rail, and the adaptive tails keep the sum near 10 Iu.
