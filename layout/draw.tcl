@@ -156,6 +156,24 @@ proc pin {name layer x y {size 1.0}} {
     port make
 }
 
+# Metal2 riser from a terminal at y1 to a Metal3 track at y2; the track's left and right ends are kept
+proc riser {x y1 y2} {
+    global track_ends
+    wire m2 0.2 $x $y1 $x $y2
+    via 2 3 $x $y2
+    if {[info exists track_ends($y2)]} {
+        lassign $track_ends($y2) left right
+        set track_ends($y2) [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+    } else {
+        set track_ends($y2) [list $x $x]
+    }
+}
+
+# strip joined to a ring on Metal1
+proc drop {x y1 y2} {
+    wire m1 0.3 $x $y1 $x $y2
+}
+
 # port pad of a block on Metal4, over a Metal3 landing; supply pads get a 3 x 3 via array
 proc port_pad {name x y {size 1.0}} {
     set cuts [expr {$size > 1.0 ? 3 : 1}]

@@ -1,24 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 open_cell vcom_adaptive_bias
 
-# Metal2 riser from a terminal to its Metal3 track; the track's left and right ends are kept
-proc riser {x y1 y2} {
-    global track_ends
-    wire m2 0.2 $x $y1 $x $y2
-    via 2 3 $x $y2
-    if {[info exists track_ends($y2)]} {
-        lassign $track_ends($y2) left right
-        set track_ends($y2) [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-    } else {
-        set track_ends($y2) [list $x $x]
-    }
-}
-
-# strip joined to a ring on Metal1
-proc drop {x y1 y2} {
-    wire m1 0.3 $x $y1 $x $y2
-}
-
 set nmos sg13_hv_nmos
 set pmos sg13_hv_pmos
 

@@ -1,25 +1,12 @@
 source [file join [file dirname [info script]] draw.tcl]
 open_cell vcom_bias
 
-# Metal2 riser from a terminal to its Metal3 track; the track's left end is kept
-proc riser {x y1 y2} {
-    global track_left
-    wire m2 0.2 $x $y1 $x $y2
-    via 2 3 $x $y2
-    if {![info exists track_left($y2)] || $x < $track_left($y2)} { set track_left($y2) $x }
-}
-
 # gate bar carried sideways on Metal1 to a Via1, clear of the strips of a short device
 proc gate_tap {name dx} {
     lassign [terminal $name G] x y
     wire m1 0.16 $x $y [expr {$x + $dx}] $y
     via 1 2 [expr {$x + $dx}] $y
     return [list [expr {$x + $dx}] $y]
-}
-
-# strip joined to a ring on Metal1
-proc drop {x y1 y2} {
-    wire m1 0.3 $x $y1 $x $y2
 }
 
 set nmos sg13_hv_nmos
@@ -177,9 +164,9 @@ foreach {name side} {xmbp S1 xfeed S1 xinv1p S xinv2p S} {
 
 # band tracks
 foreach net {leg4 MODE VBN VBP FAST_B} {
-    wire m3 0.3 $track_left($band($net)) $band($net) $column($net) $band($net)
+    wire m3 0.3 [lindex $track_ends($band($net)) 0] $band($net) $column($net) $band($net)
 }
-wire m3 0.3 $track_left($band(FAST)) $band(FAST) $pad_x $band(FAST)
+wire m3 0.3 [lindex $track_ends($band(FAST)) 0] $band(FAST) $pad_x $band(FAST)
 
 # Metal4 columns joining row 1, the band and the pad links
 foreach net {leg4 MODE VBP} { lappend stops($net) $track($net) }

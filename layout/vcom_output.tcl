@@ -160,7 +160,7 @@ set gate_y [lindex [terminal rnd G] 1]
 rect m1 [expr {$x - 0.15}] [expr {$y + 4.8}] [expr {$x + 0.4}] [expr {$gate_y + 0.08}]
 
 # Gate resistor nodes
-proc drop {name side nf line_y} {
+proc drop_to_line {name side nf line_y} {
     global device_origin
     set y [lindex $device_origin($name) 1]
     foreach x [strips $name $side $nf] {
@@ -168,18 +168,18 @@ proc drop {name side nf line_y} {
         wire m2 0.2 $x $line_y $x $y
     }
 }
-drop sgp D 1 $gpm_y
-drop sgp S 1 $xp_y
-drop rpd D 2 $xp_y
+drop_to_line sgp D 1 $gpm_y
+drop_to_line sgp S 1 $xp_y
+drop_to_line rpd D 2 $xp_y
 wire m3 0.4 $gpm_start $gpm_y [lindex [terminal sgp D] 0] $gpm_y
 wire m3 0.4 $strip_x(11) $xp_y [lindex [strips rpd D 2] end] $xp_y
 via 2 3 $xp_x $xp_y
 wire m2 0.3 $xp_x $xp_n2 $xp_x $xp_y
 via 2 3 $xp_x $xp_n2
 
-drop sgn D 1 $gnm_y
-drop sgn S 1 $xn_y
-drop rnd D 1 $xn_y
+drop_to_line sgn D 1 $gnm_y
+drop_to_line sgn S 1 $xn_y
+drop_to_line rnd D 1 $xn_y
 wire m3 0.4 $gnm_start $gnm_y [lindex [terminal sgn D] 0] $gnm_y
 wire m3 0.4 $strip_x(1) $xn_y [lindex [terminal rnd D] 0] $xn_y
 via 2 3 $xn_x $xn_y
