@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 NETLIST := build/vcom_buffer.spice
 LEAVES := $(BLOCKS:%=cells/%.spice)
 
-.PHONY: all main test signoff crossings plots layout picture clean
+.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent layout picture clean
 all: main
 
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
@@ -23,6 +23,11 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@! grep "^Error" $(LAYOUT_DIR)/$*.log
 	test -s $@
+
+# own measurement of LU.b and the wide-metal spacing rules on the drawn buffer
+.PHONY: rules
+rules: layout
+	RULES_LAYOUT=$(LAYOUT_DIR)/vcom_buffer.mag $(MAGIC) scripts/layout_rules.tcl < /dev/null
 
 # whole schematic in one file, the leaves first, for LVS and the benches
 $(NETLIST): $(LEAVES) cells/vcom_buffer.spice
@@ -44,8 +49,12 @@ signoff: layout $(NETLIST)
 crossings: layout $(NETLIST)
 	signoff run crossings/vcom_crossings.toml
 
-# datasheet curves, committed as PNG; needs gnuplot
-plots: doc/adaptive_tails.png
+# datasheet curves, committed as PNG; needs gnuplot. Each run is one ngspice, so use -j2 at most.
+plots: plot-curves plot-psrr plot-phase-margin plot-quiescent
+plot-curves: doc/adaptive_tails.png
+plot-psrr: doc/psrr.png
+plot-phase-margin: doc/phase_margin.png
+plot-quiescent: doc/quiescent_current.png
 
 doc/adaptive_tails.png doc/output_quiescent.png: $(PLOTS)/curves_lp.dat benches/plots/curves.gp
 	cd $(PLOTS) && gnuplot ../../benches/plots/curves.gp
@@ -55,6 +64,75 @@ $(PLOTS)/curves_lp.dat: benches/plots/curves.sp $(CELLS)
 	cp $(KIT)/libs.tech/ngspice/.spiceinit $(PLOTS)/
 	cd $(PLOTS) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b ../../benches/plots/curves.sp > curves.log 2>&1
 	grep -q "^Index\|ntail" $(PLOTS)/curves_lp.dat
+
+# corners of signoff/vcom.limits.toml: MOS process, passives, VDD, temperature
+corner_tt := tt typ 3.3 27
+corner_ss_3v0_85c := ss wcs 3.0 85
+corner_ss_3v0_m20c := ss wcs 3.0 -20
+corner_ff_3v6_m20c := ff bcs 3.6 -20
+PLOT_CORNERS := tt ss_3v0_85c ss_3v0_m20c ff_3v6_m20c
+PLOT_SAMPLES := $(addprefix tt_sample_,$(shell seq 1 20))
+
+# A run folder is named after its corner, or CORNER_sample_SEED for a mismatch sample.
+# The header is the first part of each deck run there, so its first line is the title.
+define plot_header
+* $(1) corner$(if $(2), with mismatch seed $(2)), schematic
+.lib cornerMOShv.lib mos_$(word 1,$(corner_$(1)))$(if $(2),_mismatch)
+.lib cornerRES.lib res_$(word 2,$(corner_$(1)))$(if $(2),_mismatch)
+.lib cornerCAP.lib cap_$(word 2,$(corner_$(1)))$(if $(2),_mismatch)
+.temp $(word 4,$(corner_$(1)))
+.param vdd=$(word 3,$(corner_$(1)))
+.option method=gear reltol=1e-4 rshunt=1e12$(if $(2), seed=$(2))
+.include ../../vcom_buffer.spice
+endef
+run_corner = $(firstword $(subst _sample_, ,$(1)))
+run_seed = $(word 2,$(subst _sample_, ,$(1)))
+
+.PRECIOUS: $(PLOTS)/%/.spiceinit $(PLOTS)/%/header.sp $(PLOTS)/%/psrr.dat $(PLOTS)/%/phase_margin.dat $(PLOTS)/%/quiescent.dat
+
+$(PLOTS)/%/.spiceinit:
+	mkdir -p $(@D)
+	cp $(KIT)/libs.tech/ngspice/.spiceinit $@
+
+$(PLOTS)/%/header.sp: $(PLOTS)/%/.spiceinit $(NETLIST) Makefile
+	$(if $(corner_$(call run_corner,$*)),,$(error no corner $(call run_corner,$*) for $@))
+	$(file >$@,$(call plot_header,$(call run_corner,$*),$(call run_seed,$*)))
+
+# header and bench deck joined, run in the folder; the deck quits with 1 when a check fails
+define plot_run
+rm -f $@
+cat $(@D)/header.sp $< > $(@D)/$(basename $(<F)).sp
+cd $(@D) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b $(basename $(<F)).sp > $(basename $(<F)).log 2>&1 \
+	|| { grep -v "^$$" $(basename $(<F)).log | tail -5; exit 1; }
+test -s $@
+@sed -n 's/^[a-z_]* = /$* &/p' $(@D)/$(basename $(<F)).log
+endef
+
+$(PLOTS)/%/psrr.dat: benches/plots/psrr.sp $(PLOTS)/%/header.sp
+	$(plot_run)
+
+$(PLOTS)/%/phase_margin.dat: benches/plots/phase_margin.sp $(PLOTS)/%/header.sp
+	$(plot_run)
+
+$(PLOTS)/%/quiescent.dat: benches/plots/quiescent.sp $(PLOTS)/%/header.sp
+	$(plot_run)
+
+doc/psrr.png: $(PLOTS)/tt/psrr.dat benches/plots/psrr.gp
+	cd $(PLOTS) && gnuplot ../../benches/plots/psrr.gp
+
+doc/phase_margin.png: $(PLOTS)/tt/phase_margin.dat $(PLOTS)/ss_3v0_m20c/phase_margin.dat benches/plots/phase_margin.gp
+	cd $(PLOTS) && gnuplot ../../benches/plots/phase_margin.gp
+
+# one row per corner or sample, checked for two positive currents
+$(PLOTS)/quiescent_current.dat: $(PLOT_CORNERS:%=$(PLOTS)/%/quiescent.dat)
+$(PLOTS)/quiescent_samples.dat: $(PLOT_SAMPLES:%=$(PLOTS)/%/quiescent.dat)
+$(PLOTS)/quiescent_current.dat $(PLOTS)/quiescent_samples.dat:
+	{ echo "run lp_ua fast_ua"; for run in $(^:$(PLOTS)/%/quiescent.dat=%); do echo "$$run $$(cat $(PLOTS)/$$run/quiescent.dat)"; done; } > $@.tmp
+	awk 'NR > 1 && !(NF == 3 && $$2 > 0 && $$3 > 0) { print FILENAME ": bad row " NR; bad = 1 } END { exit bad || NR != $(words $^) + 1 }' $@.tmp
+	mv $@.tmp $@
+
+doc/quiescent_current.png: $(PLOTS)/quiescent_current.dat $(PLOTS)/quiescent_samples.dat benches/plots/quiescent.gp
+	cd $(PLOTS) && gnuplot ../../benches/plots/quiescent.gp
 
 # layout picture for the documents
 picture: doc/layout.png

@@ -1,0 +1,357 @@
+# LU.b and wide-metal spacing on flattened geometry; run in Magic batch with the .mag paths in RULES_LAYOUT (space separated)
+
+# Magic types by mask layer, as Magic names them in a .mag file
+set nwell_types {nwell}
+set nplus_types {
+    nmos hvnmos hvnmosesd ndiff ndiffc hvndiff hvndiffc nsubdiff nsubdiffcont
+    hvnsubdiff hvnsubdiffcont ntapdiff ntapdiffcont hvntapdiff hvntapdiffcont
+    ndiode ndiodecont hvndiffres
+}
+set pplus_types {
+    pmos hvpmos hvpmosesd pdiff pdiffc hvpdiff hvpdiffc psubdiff psubdiffcont
+    hvpsubdiff hvpsubdiffcont ptapdiff ptapdiffcont hvptapdiff hvptapdiffcont
+    pdiode pdiodecont
+}
+set metal_types(Metal1) {
+    metal1 rmetal1 iprobe via1 polycont ndiffc pdiffc nsubdiffcont psubdiffcont
+    ndiodecont pdiodecont schottkycont nemitterc ntapdiffcont ptapdiffcont varcontact
+    hvndiffc hvpdiffc hvnsubdiffcont hvpsubdiffcont hvntapdiffcont hvptapdiffcont hvnemitterc
+}
+set metal_types(Metal2) {metal2 rmetal2 via1 via2}
+set metal_types(Metal3) {metal3 rmetal3 via2 via3}
+set metal_types(Metal4) {metal4 rmetal4 via3 via4}
+set metal_types(Metal5) {metal5 rm5 via4 via5}
+set metal_types(TopMetal2) {metal7 rm7 via6}
+
+# wide-line rules: layer, then rule, width above, run above, space (um)
+# TopMetal1 has no wide-line rule in the kit, so it is not measured.
+set wide_rules {
+    Metal1 {{M1.e 0.3 1.0 0.22} {M1.f 10.0 10.0 0.6}}
+    Metal2 {{M2.e 0.39 1.0 0.24} {M2.f 10.0 10.0 0.6}}
+    Metal3 {{M3.e 0.39 1.0 0.24} {M3.f 10.0 10.0 0.6}}
+    Metal4 {{M4.e 0.39 1.0 0.24} {M4.f 10.0 10.0 0.6}}
+    Metal5 {{M5.e 0.39 1.0 0.24} {M5.f 10.0 10.0 0.6}}
+    TopMetal2 {{TM2.bR 5.0 50.0 5.0}}
+}
+set lu_b_limit 20.0
+set lu_b_tolerance 0.005
+
+# a .mag file and its subcells line by line: Magic reads a garbled file in part and carries on
+proc check_file {path} {
+    global checked
+    if {[info exists checked($path)]} return
+    set checked($path) 1
+    if {![file isfile $path]} { error "$path not found" }
+    if {[catch {open $path r} channel]} { error "$path unreadable: $channel" }
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines 0] ne "magic"} { error "$path is not a Magic layout" }
+
+    set int {-?\d+}
+    set known [list {^(tech|magscale|timestamp|string|port|rlabel|flabel|parameters) } \
+        "^(rect|box) $int $int $int $int\$" "^(transform|array) $int $int $int $int $int $int\$" \
+        {^<< [\w+-]+ >>$} {^$}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {$line eq "<< end >>"} return
+        if {[regexp {^use +(\S+) +\S+(?: +(\S+))? *$} $line -> cell where]} {
+            check_file [file join [file dirname $path] $where $cell.mag]
+            continue
+        }
+        set fits 0
+        foreach pattern $known {
+            if {[regexp $pattern $line]} { set fits 1; break }
+        }
+        if {!$fits} { error "$path:$number: garbled line '[string range $line 0 40]'" }
+    }
+    error "$path has no end line, so it is truncated"
+}
+
+# flat copy of a layout, read back as type -> list of {x1 y1 x2 y2}; returns the unit in um
+proc flat_shapes {path number shapes_name} {
+    global scratch loaded
+    upvar $shapes_name shapes
+    set cell [file rootname [file tail $path]]
+    set path [file normalize $path]
+    # Magic keeps one cell per name and would quietly measure the first file again
+    if {[info exists loaded($cell)] && $loaded($cell) ne $path} { error "a second layout named $cell in one run" }
+    set loaded($cell) $path
+    load $path -silent
+    if {[cellname list self] ne $cell} { error "Magic did not load $path" }
+    set flat rules_flat_$number
+    flatten $flat
+    load $flat -silent
+    save [file join $scratch $flat.mag]
+
+    set channel [open [file join $scratch $flat.mag] r]
+    set unit 0.01
+    set type ""
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set unit [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> type]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes($type) [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $channel
+    return $unit
+}
+
+proc gather {shapes_name types} {
+    upvar $shapes_name shapes
+    set rects {}
+    foreach type $types {
+        if {[info exists shapes($type)]} { lappend rects {*}$shapes($type) }
+    }
+    return $rects
+}
+
+# parts of rectangles outside a set of holes
+proc subtract {rects holes} {
+    foreach hole $holes {
+        lassign $hole hx1 hy1 hx2 hy2
+        set pieces {}
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {$hx1 >= $x2 || $hx2 <= $x1 || $hy1 >= $y2 || $hy2 <= $y1} {
+                lappend pieces $rect
+                continue
+            }
+            if {$hy1 > $y1} { lappend pieces [list $x1 $y1 $x2 $hy1] }
+            if {$hy2 < $y2} { lappend pieces [list $x1 $hy2 $x2 $y2] }
+            set bottom [expr {max($y1, $hy1)}]
+            set top [expr {min($y2, $hy2)}]
+            if {$hx1 > $x1} { lappend pieces [list $x1 $bottom $hx1 $top] }
+            if {$hx2 < $x2} { lappend pieces [list $hx2 $bottom $x2 $top] }
+        }
+        set rects $pieces
+    }
+    return $rects
+}
+
+proc in_um {rects unit} {
+    lmap rect $rects { lmap value $rect { expr {$value * $unit} } }
+}
+
+# distance from a point to the nearest rectangle
+proc nearest {x y rects} {
+    set best Inf
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set dx [expr {max($x1 - $x, 0.0, $x - $x2)}]
+        set dy [expr {max($y1 - $y, 0.0, $y - $y2)}]
+        set square [expr {$dx * $dx + $dy * $dy}]
+        if {$square < $best} { set best $square }
+    }
+    return [expr {sqrt($best)}]
+}
+
+# farthest point of the regions from the ties, by branch and bound: exact to within the tolerance
+proc farthest {regions ties tolerance} {
+    set best -1.0
+    set where {}
+    foreach region $regions {
+        lassign $region x1 y1 x2 y2
+        foreach {x y} [list $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+            set distance [nearest $x $y $ties]
+            if {$distance > $best} { set best $distance; set where [list $x $y] }
+        }
+    }
+    set stack $regions
+    while {[llength $stack]} {
+        lassign [lindex $stack end] x1 y1 x2 y2
+        set stack [lreplace $stack[set stack {}] end end]
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {($y1 + $y2) / 2.0}]
+        set distance [nearest $x $y $ties]
+        if {$distance > $best} { set best $distance; set where [list $x $y] }
+        if {$distance + hypot($x2 - $x1, $y2 - $y1) / 2.0 <= $best + $tolerance} continue
+        if {$x2 - $x1 >= $y2 - $y1} {
+            lappend stack [list $x1 $y1 $x $y2] [list $x $y1 $x2 $y2]
+        } else {
+            lappend stack [list $x1 $y1 $x2 $y] [list $x1 $y $x2 $y2]
+        }
+    }
+    return [list $best {*}$where]
+}
+
+# merged horizontal bands of a rectangle set: {y1 y2 {x1 x2 x1 x2 ...}} from the bottom up
+proc bands {rects} {
+    set ys {}
+    foreach rect $rects { lappend ys [lindex $rect 1] [lindex $rect 3] }
+    set ys [lsort -integer -unique $ys]
+    set rects [lsort -integer -index 1 $rects]
+    set count [llength $rects]
+    set next 0
+    set active {}
+    set result {}
+    foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        set kept {}
+        foreach rect $active {
+            if {[lindex $rect 3] > $y1} { lappend kept $rect }
+        }
+        set active $kept
+        while {$next < $count && [lindex $rects $next 1] <= $y1} {
+            lappend active [lindex $rects $next]
+            incr next
+        }
+        if {![llength $active]} continue
+        set xs {}
+        foreach rect [lsort -integer -index 0 $active] {
+            lassign $rect x1 - x2
+            if {[llength $xs] && $x1 <= [lindex $xs end]} {
+                if {$x2 > [lindex $xs end]} { lset xs end $x2 }
+            } else {
+                lappend xs $x1 $x2
+            }
+        }
+        lappend result [list $y1 $y2 $xs]
+    }
+    return $result
+}
+
+# worst wide-line margin across gaps in x; rules in layout units; returns {margin rule gap run x y} or {}
+proc wide_margin {rects rules} {
+    set gaps [dict create]
+    foreach band [bands $rects] {
+        lassign $band y1 y2 xs
+        for {set i 1} {$i < [llength $xs] - 2} {incr i 2} {
+            set left [lindex $xs $i]
+            set right [lindex $xs $i+1]
+            set left_width [expr {$left - [lindex $xs $i-1]}]
+            set right_width [expr {[lindex $xs $i+2] - $right}]
+            dict lappend gaps "$left $right" [list $y1 $y2 $left_width $right_width]
+        }
+    }
+
+    # a rule applies where one side stays wider than its width over a run longer than its run
+    set worst {}
+    dict for {key spans} $gaps {
+        lassign $key left right
+        foreach rule $rules {
+            lassign $rule name width run space
+            set longest 0
+            foreach side {2 3} {
+                set end ""
+                foreach span $spans {
+                    lassign $span y1 y2
+                    if {[lindex $span $side] <= $width} {
+                        set end ""
+                        continue
+                    }
+                    if {$end != $y1} { set start $y1 }
+                    set end $y2
+                    if {$end - $start > $longest} {
+                        set longest [expr {$end - $start}]
+                        set middle [expr {($start + $end) / 2.0}]
+                    }
+                }
+            }
+            if {$longest <= $run} continue
+            set margin [expr {$right - $left - $space}]
+            if {![llength $worst] || $margin < [lindex $worst 0]} {
+                set worst [list $margin $name [expr {$right - $left}] $longest [expr {($left + $right) / 2.0}] $middle]
+            }
+        }
+    }
+    return $worst
+}
+
+proc transpose {rects} {
+    set result {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend result [list $y1 $x1 $y2 $x2]
+    }
+    return $result
+}
+
+# measure one layout and print its lines; returns 1 if a rule is broken
+proc measure {path number} {
+    global nwell_types nplus_types pplus_types metal_types wide_rules lu_b_limit lu_b_tolerance
+    check_file [file normalize $path]
+    set unit [flat_shapes $path $number shapes]
+
+    set nwell [gather shapes $nwell_types]
+    set nplus [gather shapes $nplus_types]
+    set pplus [gather shapes $pplus_types]
+    set found [expr {[llength $nplus] + [llength $pplus]}]
+    foreach layer [dict keys $wide_rules] {
+        set metal($layer) [gather shapes $metal_types($layer)]
+        incr found [llength $metal($layer)]
+    }
+    if {!$found} { error "$path holds no diffusion and no metal" }
+    set broken 0
+
+    # LU.b
+    set nplus [in_um [subtract $nplus $nwell] $unit]
+    set ties [in_um [subtract $pplus $nwell] $unit]
+    if {![llength $nplus]} {
+        puts "lu_b_margin_um = none (no N+ active outside an N-well)"
+    } elseif {![llength $ties]} {
+        error "$path has N+ active outside an N-well but no substrate tie"
+    } else {
+        lassign [farthest $nplus $ties $lu_b_tolerance] distance x y
+        set margin [expr {$lu_b_limit - $distance}]
+        if {$margin < 0} { set broken 1 }
+        puts [format "lu_b_margin_um = %.3f at %.3f %.3f (nearest tie %.3f um away)" $margin $x $y $distance]
+    }
+
+    # wide-metal spacing, gaps across x and then across y
+    set worst {}
+    dict for {layer rules} $wide_rules {
+        set units {}
+        foreach rule $rules {
+            lassign $rule name width run space
+            lappend units [list $name [expr {round($width / $unit)}] [expr {round($run / $unit)}] [expr {round($space / $unit)}]]
+        }
+        set result [wide_margin $metal($layer) $units]
+        set across [wide_margin [transpose $metal($layer)] $units]
+        if {[llength $across] && (![llength $result] || [lindex $across 0] < [lindex $result 0])} {
+            lassign $across margin name gap run y x
+            set result [list $margin $name $gap $run $x $y]
+        }
+        set key "wide_spacing_[string tolower $layer]"
+        if {![llength $result]} {
+            puts "$key = none"
+            continue
+        }
+        lassign $result margin name gap run x y
+        set line [format "%.3f rule %s gap %.3f run %.3f at %.3f %.3f" [expr {$margin * $unit}] \
+            $name [expr {$gap * $unit}] [expr {$run * $unit}] [expr {$x * $unit}] [expr {$y * $unit}]]
+        puts "$key = $line"
+        if {$margin < 0} { set broken 1 }
+        if {![llength $worst] || $margin < [lindex $worst 0]} { set worst [list $margin "$line layer $layer"] }
+    }
+    if {[llength $worst]} {
+        puts "wide_spacing_margin_um = [lindex $worst 1]"
+    } else {
+        puts "wide_spacing_margin_um = none"
+    }
+    return $broken
+}
+
+# every layout named, then exit 0 when all pass, 2 when a rule is broken, 1 when a layout could not be measured
+drc off
+set status 0
+if {![info exists env(RULES_LAYOUT)] || ![llength $env(RULES_LAYOUT)]} {
+    puts "error = RULES_LAYOUT names no layout"
+    exit 1
+}
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] layout_rules_[pid]]
+file mkdir $scratch
+set number 0
+foreach path $env(RULES_LAYOUT) {
+    incr number
+    puts "layout = $path"
+    if {[catch {measure $path $number} broken]} {
+        puts "error = $broken"
+        set status 1
+    } elseif {$broken && !$status} {
+        set status 2
+    }
+}
+file delete -force $scratch
+exit $status

@@ -1,0 +1,6 @@
+* Stand-in whose output is stuck at VSS, which every plot deck must refuse
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode
+ribias ibias vss 1k
+rdraw vdd vss 470k
+rstuck vout vss 1
+.ends
