@@ -1,0 +1,374 @@
+# Fits the real-number model's parameters to the characterisation runs of one corner
+
+namespace eval fit {
+    variable grid 0.15
+    variable points 24
+    variable boltzmann_over_q 8.617333e-5
+}
+
+# Netlist with a 0 V source in series with every device that a gate net drives from a rail, so
+# that the tails and the output PMOS can be measured in the extracted buffer. A meter is given as
+# name, gate net and rail; the source vmeter_NAME reads the current that flows from the rail
+# through those devices into the net at their other end, which must be one net for them all.
+proc fit::meter {text meters} {
+    set lines [split $text \n]
+    set inside 0
+    set nodes {}
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+vcom_buffer\s} $line]} { set inside 1 }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            foreach {name gate rail} $meters {
+                if {![dict exists $nodes $name]} { error "no device of gate $gate on $rail for meter $name" }
+                set node [dict get $nodes $name]
+                if {$rail eq "VSS"} {
+                    lappend out "vmeter_$name $node ${name}_meter 0"
+                } else {
+                    lappend out "vmeter_$name ${name}_meter $node 0"
+                }
+            }
+            set inside 0
+        }
+        if {$inside && [regexp -nocase {^x} $line]} {
+            set fields [split $line " "]
+            lassign $fields instance drain device_gate source
+            foreach {name gate rail} $meters {
+                if {$device_gate ne $gate} continue
+                if {$source eq $rail && $drain ne $gate} {
+                    set index 1
+                } elseif {$drain eq $rail && $source ne $gate} {
+                    set index 3
+                } else {
+                    continue
+                }
+                set node [lindex $fields $index]
+                if {[dict exists $nodes $name] && [dict get $nodes $name] ne $node} {
+                    error "meter $name: devices of gate $gate end on [dict get $nodes $name] and on $node"
+                }
+                dict set nodes $name $node
+                lset fields $index ${name}_meter
+                set line [join $fields " "]
+            }
+        }
+        lappend out $line
+    }
+    if {$inside || $nodes eq "" && $meters ne ""} { error "no subcircuit vcom_buffer to meter" }
+    return [join $out \n]
+}
+
+# Rows of a table as {x y ...} pairs, from two of its columns
+proc fit::column {table name} {
+    if {![dict exists $table $name]} { error "no column $name" }
+    dict get $table $name
+}
+
+# Linear interpolation in a list of ascending x
+proc fit::interpolate {xs ys x} {
+    if {$x <= [lindex $xs 0]} { return [lindex $ys 0] }
+    if {$x >= [lindex $xs end]} { return [lindex $ys end] }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x <= $x1} {
+            set x0 [lindex $xs $i-1]
+            set y0 [lindex $ys $i-1]
+            set y1 [lindex $ys $i]
+            return [expr {$y0 + ($x - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+        }
+    }
+}
+
+# Values on the model's VIN grid, held at the ends of the swept range
+proc fit::on_grid {xs ys} {
+    variable grid
+    variable points
+    set values {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend values [interpolate $xs $ys [expr {$i * $grid}]]
+    }
+    return $values
+}
+
+# Least-squares line y = a + b x
+proc fit::line {xs ys} {
+    set n [llength $xs]
+    if {$n < 2} { error "a line needs two points, got $n" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set d [expr {$n * $sxx - $sx * $sx}]
+    if {abs($d) < 1e-30} { error "a line through points of one x" }
+    set b [expr {($n * $sxy - $sx * $sy) / $d}]
+    return [list [expr {($sy - $b * $sx) / $n}] $b]
+}
+
+# Logistic share = 1 / (1 + exp(-(x - centre) / width)) through the 25% and 75% crossings, which
+# follow the cut-off closely where a regression over the whole edge would be pulled by its tails
+proc fit::logistic {xs shares} {
+    set x25 [crossing $xs $shares 0.25]
+    set x75 [crossing $xs $shares 0.75]
+    if {$x25 == $x75} { error "a cut-off with no width" }
+    return [list [expr {($x25 + $x75) / 2.0}] [expr {($x75 - $x25) / (2.0 * log(3.0))}]]
+}
+
+# First x at which ys crosses level, interpolated
+proc fit::crossing {xs ys level} {
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set y0 [lindex $ys $i-1]
+        set y1 [lindex $ys $i]
+        if {($y0 - $level) * ($y1 - $level) <= 0 && $y0 != $y1} {
+            set x0 [lindex $xs $i-1]
+            return [expr {$x0 + ($level - $y0) / ($y1 - $y0) * ([lindex $xs $i] - $x0)}]
+        }
+    }
+    error "never crosses $level"
+}
+
+# Frequency at which a magnitude first falls to a share of its first value, interpolated in log f
+proc fit::corner {frequencies magnitudes share} {
+    set target [expr {$share * [lindex $magnitudes 0]}]
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        set m0 [lindex $magnitudes $i-1]
+        set m1 [lindex $magnitudes $i]
+        if {($m0 - $target) * ($m1 - $target) <= 0 && $m0 != $m1} {
+            set f0 [lindex $frequencies $i-1]
+            set f1 [lindex $frequencies $i]
+            return [expr {$f0 * pow($f1 / $f0, ($target - $m0) / ($m1 - $m0))}]
+        }
+    }
+    error "the magnitude never reaches [expr {$share * 100}]% of its start"
+}
+
+# The model's own static output current, as model/vcom_buffer.sv computes it
+proc fit::current {p vin vout} {
+    set ut [dict get $p ut]
+    set tail [tail $p $vin $vout]
+    set error [expr {$vin + [grid_value [dict get $p offset] $vin] - $vout}]
+    set side [expr {$error >= 0 ? "source" : "sink"}]
+    set signal [expr {$tail * tanh($error / (2.0 * [dict get $p n_input_$side] * $ut))}]
+    if {$signal == 0} { return 0.0 }
+    set quiescent [grid_value [dict get $p i_q] $vin]
+    set class_ab [expr {2.0 * $quiescent * sinh([dict get $p gate_gain_$side] * $signal)}]
+    set class_ab_full [expr {2.0 * $quiescent * sinh([dict get $p gate_gain_$side] * $tail)}]
+    set slew [expr {[dict get $p clip_scale_$side] * pow($tail / 1e-6, [dict get $p clip_power_$side])}]
+    set k [dict get $p knee_$side]
+    expr {$class_ab / pow(1.0 + pow(abs($class_ab) / $slew, $k) - pow(abs($class_ab) / $class_ab_full, $k), 1.0 / $k)}
+}
+
+# Tail current that the pairs can steer: set by VIN, less the pair that has cut off
+proc fit::tail {p vin vout} {
+    set share_n [expr {1.0 / (1.0 + exp(-(max($vin, $vout) - [dict get $p n_cutoff]) / [dict get $p n_width]))}]
+    set share_p [expr {1.0 / (1.0 + exp(-([dict get $p p_cutoff] - min($vin, $vout)) / [dict get $p p_width]))}]
+    expr {[grid_value [dict get $p tail_n] $vin] * $share_n + [grid_value [dict get $p tail_p] $vin] * $share_p}
+}
+
+proc fit::grid_value {values v} {
+    variable grid
+    variable points
+    set position [expr {min(max($v / $grid, 0.0), $points - 1.001)}]
+    set index [expr {int($position)}]
+    set fraction [expr {$position - $index}]
+    set low [lindex $values $index]
+    expr {$low + $fraction * ([lindex $values $index+1] - $low)}
+}
+
+# Parameters with the slope factor, gate-gain scale and knee of a search point
+proc fit::with {p side point} {
+    lassign $point n scale knee
+    dict set p n_input_$side $n
+    dict set p gate_gain_$side [expr {$scale * $n * [dict get $p gain_scale]}]
+    dict set p knee_$side $knee
+    return $p
+}
+
+# Squared relative errors of the model's static current over the samples, each weighted by the
+# time that a settling edge spends there, which goes as one over the current
+proc fit::cost {p side samples point} {
+    set p [with $p $side $point]
+    set cost 0.0
+    foreach sample $samples {
+        lassign $sample vin vout measured
+        set weight [expr {1e-6 / (abs($measured) + 1e-6)}]
+        set cost [expr {$cost + $weight * (([current $p $vin $vout] - $measured) / (abs($measured) + 1e-7))**2}]
+    }
+    return $cost
+}
+
+# Every parameter of one mode from the files of the characterisation deck in folder
+proc fit::mode {folder mode vdd temp} {
+    variable boltzmann_over_q
+    dict set p ut [expr {$boltzmann_over_q * ($temp + 273.15)}]
+
+    # tails set by VIN, rest point
+    set table [measure::read_table [file join $folder tail_n_$mode.dat]]
+    set vins [column $table v-sweep]
+    set tail_n [column $table i(v.xdut.vmeter_ntail)]
+    set tail_p [column [measure::read_table [file join $folder tail_p_$mode.dat]] i(v.xdut.vmeter_ptail)]
+    set table [measure::read_table [file join $folder rest_$mode.dat]]
+    set offsets {}
+    foreach vin $vins vout [column $table v(out2)] { lappend offsets [expr {$vout - $vin}] }
+    dict set p tail_n [on_grid $vins $tail_n]
+    dict set p tail_p [on_grid $vins $tail_p]
+    dict set p offset [on_grid $vins $offsets]
+    dict set p i_q [on_grid $vins [column $table i(v.xloop.vmeter_mop)]]
+
+    # the far pair's cut-off, from the step ends at 0.2 V and 2.8 V
+    set sweeps {}
+    foreach path [glob -directory $folder sweep_${mode}_*.dat] {
+        regexp {sweep_\d_([0-9.]+)\.dat$} $path -> vin
+        dict set sweeps $vin [measure::read_table $path]
+    }
+    if {[dict size $sweeps] != 3} { error "expected three output sweeps of mode $mode, found [dict size $sweeps]" }
+    set low [lindex [lsort -real [dict keys $sweeps]] 0]
+    set high [lindex [lsort -real [dict keys $sweeps]] end]
+    set table [dict get $sweeps $low]
+    set set_n [grid_value [dict get $p tail_n] $low]
+    set xs {}; set shares {}
+    foreach vx [column $table v-sweep] flow [column $table i(v.xdut.vmeter_ntail)] {
+        lappend xs [expr {max($low, $vx)}]
+        lappend shares [expr {$flow / $set_n}]
+    }
+    lassign [logistic $xs $shares] centre width
+    dict set p n_cutoff $centre
+    dict set p n_width $width
+    set table [dict get $sweeps $high]
+    set set_p [grid_value [dict get $p tail_p] $high]
+    set xs {}; set shares {}
+    foreach vx [column $table v-sweep] flow [column $table i(v.xdut.vmeter_ptail)] {
+        lappend xs [expr {min($high, $vx)}]
+        lappend shares [expr {$flow / $set_p}]
+    }
+    lassign [logistic $xs $shares] centre width
+    dict set p p_cutoff $centre
+    dict set p p_width [expr {-$width}]
+
+    # slew current against the signal current, each side, from points far from balance
+    set errors {}
+    foreach path [glob -directory $folder error_${mode}_*.dat] {
+        regexp {error_\d_([0-9.]+)\.dat$} $path -> vx
+        dict set errors $vx [measure::read_table $path]
+    }
+    if {[dict size $errors] != 3} { error "expected three error sweeps of mode $mode, found [dict size $errors]" }
+    foreach side {source sink} { set clip_x($side) {}; set clip_y($side) {} }
+    dict for {vin table} $sweeps {
+        foreach vx [column $table v-sweep] current [column $table i(vx)] {
+            if {abs($vin - $vx) < 0.25} continue
+            set side [expr {$vin > $vx ? "source" : "sink"}]
+            lappend clip_x($side) [expr {log([tail $p $vin $vx] / 1e-6)}]
+            lappend clip_y($side) [expr {log(abs($current))}]
+        }
+    }
+    foreach side {source sink} {
+        lassign [line $clip_x($side) $clip_y($side)] a b
+        dict set p clip_scale_$side [expr {exp($a)}]
+        dict set p clip_power_$side $b
+    }
+
+    # gate-node pole and small-signal gain, mid-range
+    set table [measure::read_table [file join $folder gain_$mode.dat]]
+    set magnitudes {}
+    foreach re [column $table g_real] im [column $table g_imag] { lappend magnitudes [expr {hypot($re, $im)}] }
+    set g0 [lindex $magnitudes 0]
+    dict set p tau_gate [expr {1.0 / (2 * acos(-1) * [corner [column $table frequency] $magnitudes [expr {sqrt(0.5)}]])}]
+
+    # input slope factor, gate gain and the knee into the clip, each side from its half of the error
+    # sweeps: a coarse grid and then a pattern search. The gate gain is held as a scale on the value
+    # that gives the mid-range gain for each slope factor.
+    set vmid [expr {$vdd / 2.0}]
+    dict set p gain_scale [expr {$g0 * [dict get $p ut] / ([grid_value [dict get $p i_q] $vmid] \
+        * ([grid_value [dict get $p tail_n] $vmid] + [grid_value [dict get $p tail_p] $vmid]))}]
+    foreach side {source sink} sign {1 -1} {
+        set samples {}
+        dict for {vx table} $errors {
+            foreach vin [column $table v-sweep] current [column $table i(vx)] {
+                set e [expr {$sign * ($vin - $vx)}]
+                if {$e > 0.004 && $e <= 0.3} { lappend samples [list $vin $vx $current] }
+            }
+        }
+        set best ""
+        foreach n {1.0 1.15 1.3 1.5 1.8 2.2} {
+            foreach scale {0.6 0.75 0.9 1.05 1.2 1.4} {
+                foreach knee {1.5 2.5 4 7 12 20} {
+                    set cost [cost $p $side $samples [list $n $scale $knee]]
+                    if {$best eq "" || $cost < $best} { set best $cost; set point [list $n $scale $knee] }
+                }
+            }
+        }
+        set steps {0.05 0.05 1.0}
+        for {set round 0} {$round < 6} {incr round} {
+            foreach axis {0 1 2} {
+                foreach step_sign {-1 1} {
+                    set trial $point
+                    lset trial $axis [expr {max([lindex $point $axis] + $step_sign * [lindex $steps $axis], 0.5)}]
+                    set cost [cost $p $side $samples $trial]
+                    if {$cost < $best} { set best $cost; set point $trial }
+                }
+            }
+            set steps [lmap step $steps {expr {$step / 2.0}}]
+        }
+        set p [with $p $side $point]
+        dict set p fit_rms_$side [expr {sqrt($best / [llength $samples])}]
+    }
+    dict set p gain_mid $g0
+    dict set p a1_over_n_mid [expr {$g0 * [dict get $p ut] / (2.0 * [grid_value [dict get $p i_q] $vmid])}]
+    foreach side {source sink} vin {2.8 0.2} vout {0.2 2.8} {
+        dict set p slew_$side [expr {[dict get $p clip_scale_$side] * pow([tail $p $vin $vout] / 1e-6, [dict get $p clip_power_$side])}]
+    }
+
+    # supply transconductance, g (1 + s/wz) / (1 + s/wp), up to 2 MHz
+    set table [measure::read_table [file join $folder supply_$mode.dat]]
+    set frequencies {}
+    set magnitudes {}
+    foreach f [column $table frequency] re [column $table g_real] im [column $table g_imag] {
+        if {$f > 2.1e6} break
+        lappend frequencies $f
+        lappend magnitudes [expr {hypot($re, $im)}]
+    }
+    set supply_g [expr {[lindex [column $table g_real] 0] >= 0 ? [lindex $magnitudes 0] : -[lindex $magnitudes 0]}]
+    set best ""
+    for {set zero_exponent 2.0} {$zero_exponent <= 7.0} {set zero_exponent [expr {$zero_exponent + 0.05}]} {
+        for {set pole_exponent $zero_exponent} {$pole_exponent <= 8.0} {set pole_exponent [expr {$pole_exponent + 0.05}]} {
+            set fz [expr {pow(10, $zero_exponent)}]
+            set fp [expr {pow(10, $pole_exponent)}]
+            set cost 0.0
+            foreach f $frequencies m $magnitudes {
+                set modelled [expr {abs($supply_g) * hypot(1.0, $f / $fz) / hypot(1.0, $f / $fp)}]
+                set cost [expr {$cost + log($modelled / $m)**2}]
+            }
+            if {$best eq "" || $cost < $best} { set best $cost; set best_zero $fz; set best_pole $fp }
+        }
+    }
+    dict set p supply_g $supply_g
+    dict set p supply_zero $best_zero
+    dict set p supply_pole $best_pole
+    dict set p supply_rms_db [expr {20.0 / log(10) * sqrt($best / [llength $frequencies])}]
+    return $p
+}
+
+# The parameter file that model/vcom_buffer.sv reads: lines of "name mode index value"
+proc fit::write {path vdd temp modes} {
+    set channel [open $path w]
+    puts $channel "vdd 0 0 $vdd"
+    puts $channel "temp 0 0 $temp"
+    foreach mode {0 1} {
+        set p [lindex $modes $mode]
+        foreach name {tail_n tail_p offset i_q} {
+            set index 0
+            foreach value [dict get $p $name] { puts $channel "$name $mode $index $value"; incr index }
+        }
+        foreach name {tau_gate n_cutoff n_width p_cutoff p_width supply_g supply_zero supply_pole} {
+            puts $channel "$name $mode 0 [dict get $p $name]"
+        }
+        foreach side {source sink} index {0 1} {
+            foreach name {n_input gate_gain knee} {
+                puts $channel "$name $mode $index [dict get $p ${name}_$side]"
+            }
+            puts $channel "clip_scale $mode $index [dict get $p clip_scale_$side]"
+            puts $channel "clip_power $mode $index [dict get $p clip_power_$side]"
+        }
+    }
+    close $channel
+}

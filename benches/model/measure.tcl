@@ -1,0 +1,74 @@
+# settling and ripple measurements shared by the model bench and its tests
+
+namespace eval measure {}
+
+# Columns of a data file written by ngspice's wrdata (single scale) or by the model's testbench:
+# a header line of names, then rows of numbers. Returns a dict of name -> list.
+proc measure::read_table {path} {
+    set channel [open $path r]
+    set names {}
+    set columns {}
+    set line_number 0
+    while {[gets $channel line] >= 0} {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$names eq ""} {
+            set names $line
+            foreach name $names { dict set columns $name {} }
+            continue
+        }
+        if {[llength $line] != [llength $names]} {
+            close $channel
+            error "$path:$line_number: [llength $line] fields, expected [llength $names]"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                close $channel
+                error "$path:$line_number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    close $channel
+    if {$names eq "" || [llength [dict get $columns [lindex $names 0]]] < 2} {
+        error "$path: no data"
+    }
+    return $columns
+}
+
+# Settling time of one edge: from the edge at t_edge to the last time, before t_end, that
+# |value - target| crosses band, interpolated between samples as ngspice's 'meas ... cross=last' does.
+proc measure::settle {times values target t_edge t_end {band 0.01}} {
+    set last -1
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time > $t_end} break
+        set error [expr {abs($value - $target) - $band}]
+        if {$previous_time ne "" && $time >= $t_edge} {
+            if {($previous_error < 0) != ($error < 0) || $error == 0} {
+                set fraction [expr {$previous_error == $error ? 0.0 : $previous_error / ($previous_error - $error)}]
+                set last [expr {$previous_time + $fraction * ($time - $previous_time)}]
+            }
+        }
+        set previous_time $time
+        set previous_error $error
+    }
+    if {$previous_time eq ""} { error "no samples before $t_end" }
+    if {$last < $t_edge} { error "the edge at $t_edge never crossed the $band band about $target" }
+    if {$previous_error > 0} { error "the edge at $t_edge had not settled by $t_end" }
+    return [expr {$last - $t_edge}]
+}
+
+# Peak-to-peak of a waveform between two times
+proc measure::peak_to_peak {times values t_from t_to} {
+    set low ""
+    set high ""
+    foreach time $times value $values {
+        if {$time < $t_from || $time > $t_to} continue
+        if {$low eq "" || $value < $low} { set low $value }
+        if {$high eq "" || $value > $high} { set high $value }
+    }
+    if {$low eq ""} { error "no samples between $t_from and $t_to" }
+    return [expr {$high - $low}]
+}

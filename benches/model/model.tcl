@@ -1,0 +1,129 @@
+#!/usr/bin/env tclsh
+# Model bench: fits the real-number model to the extracted buffer at one corner and compares them
+
+set root [pwd]
+source [file join $root benches model measure.tcl]
+source [file join $root benches model fit.tcl]
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
+    return $::env($name)
+}
+
+proc spice {folder deck} {
+    set log [file join $folder [file rootname $deck].log]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice $deck failed: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^Error|^ERROR|Error:} $line]} { error "ngspice $deck: $line" }
+    }
+}
+
+proc settle_pair {path column low high t1 t2 t_end} {
+    set table [measure::read_table $path]
+    set times [dict get $table time]
+    set values [dict get $table $column]
+    list [measure::settle $times $values $high $t1 $t2] [measure::settle $times $values $low $t2 $t_end]
+}
+
+proc run {} {
+    global root
+    set folder [need SIGNOFF_DIR]
+    set vdd [need SIGNOFF_VDD]
+    set temp [need SIGNOFF_TEMP]
+    set kit [file join [need PDK_ROOT] ihp-sg13g2]
+    cd $folder
+
+    # kit start-up file and the metered netlist
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] .spiceinit
+    set ::env(PDK) ihp-sg13g2
+    set channel [open [need SIGNOFF_NETLIST] r]
+    set netlist [read $channel]
+    close $channel
+    set channel [open metered.spice w]
+    puts $channel [fit::meter $netlist {ntail ntail VSS ptail ptail VDD mop gp VDD}]
+    close $channel
+    foreach deck {characterise.sp steps.sp} {
+        file copy -force [file join $root benches model $deck] $deck
+    }
+    if {[file tail [need SIGNOFF_HEADER]] ne "header.spice" || [file tail [need SIGNOFF_NETLIST]] ne "cells.spice"} {
+        file copy -force [need SIGNOFF_HEADER] header.spice
+        file copy -force [need SIGNOFF_NETLIST] cells.spice
+    }
+
+    # transistors
+    spice $folder characterise.sp
+    spice $folder steps.sp
+
+    # fit, each mode
+    set modes {}
+    foreach mode {0 1} { lappend modes [fit::mode $folder $mode $vdd $temp] }
+    fit::write vcom_buffer.par $vdd $temp $modes
+
+    # the model on the same stimuli
+    exec iverilog -g2012 -o model.vvp [file join $root model vcom_buffer_run.sv] [file join $root model vcom_buffer.sv]
+    set mid [expr {$vdd / 2.0}]
+    set runs [list \
+        full_0 "+mode=0 +low=0.2 +high=2.8 +t2=160e-6 +end=310e-6" \
+        mid_0  "+mode=0 +low=0.2 +high=1.65 +t2=160e-6 +end=310e-6" \
+        full_1 "+mode=1 +low=0.2 +high=2.8 +t2=60e-6 +end=110e-6" \
+        mid_1  "+mode=1 +low=0.2 +high=1.65 +t2=60e-6 +end=110e-6" \
+        ripple_0 "+mode=0 +low=$mid +ripple=0.05 +frequency=1e6 +end=30e-6" \
+        ripple_1 "+mode=1 +low=$mid +ripple=0.05 +frequency=1e6 +end=30e-6"]
+    foreach {name arguments} $runs {
+        set output [exec vvp -n model.vvp {*}$arguments +vdd=$vdd +out=model_$name.dat 2>@1]
+        if {[regexp -line {^(ERROR|FATAL|Error).*} $output line]} { error "model run $name: $line" }
+    }
+
+    # settling by the settle bench's definition, the later of the two edges
+    foreach mode {0 1} name {lp fast} t2 {160e-6 60e-6} t_end {310e-6 110e-6} {
+        foreach step {full mid} high {2.8 1.65} {
+            set transistors [settle_pair step_${mode}_$step.dat v(vc) 0.2 $high 10e-6 $t2 $t_end]
+            set model [settle_pair model_${step}_$mode.dat electrode 0.2 $high 10e-6 $t2 $t_end]
+            set t_transistors [tcl::mathfunc::max {*}$transistors]
+            set t_model [tcl::mathfunc::max {*}$model]
+            set prefix [expr {$step eq "full" ? "" : "mid_"}]
+            puts [format "%s%s_error_pct = %.3f" $prefix $name [expr {100.0 * abs($t_model - $t_transistors) / $t_transistors}]]
+            foreach edge {rise fall} t $transistors m $model {
+                puts [format "%s%s_%s_transistors_us = %.3f" $prefix $name $edge [expr {$t * 1e6}]]
+                puts [format "%s%s_%s_model_us = %.3f" $prefix $name $edge [expr {$m * 1e6}]]
+            }
+        }
+
+        # output ripple at 1 MHz over the last 10 us
+        set table [measure::read_table ripple_$mode.dat]
+        set transistors [measure::peak_to_peak [dict get $table time] [dict get $table v(vout)] 20e-6 30e-6]
+        set table [measure::read_table model_ripple_$mode.dat]
+        set model [measure::peak_to_peak [dict get $table time] [dict get $table vout] 20e-6 30e-6]
+        puts [format "ripple_%s_error_db = %.3f" $name [expr {abs(20.0 * log10($model / $transistors))}]]
+        puts [format "ripple_%s_transistors_mv = %.4f" $name [expr {$transistors * 1e3}]]
+        puts [format "ripple_%s_model_mv = %.4f" $name [expr {$model * 1e3}]]
+
+        # what the model took from the transistors
+        set p [lindex $modes $mode]
+        set vmid_index [expr {int(round($mid / $fit::grid))}]
+        puts [format "%s_tail_n_mid_ua = %.4f" $name [expr {[lindex [dict get $p tail_n] $vmid_index] * 1e6}]]
+        puts [format "%s_tail_p_mid_ua = %.4f" $name [expr {[lindex [dict get $p tail_p] $vmid_index] * 1e6}]]
+        puts [format "%s_i_q_mid_ua = %.4f" $name [expr {[lindex [dict get $p i_q] $vmid_index] * 1e6}]]
+        puts [format "%s_gain_mid_us = %.3f" $name [expr {[dict get $p gain_mid] * 1e6}]]
+        puts [format "%s_a1_over_n_mid = %.3f" $name [dict get $p a1_over_n_mid]]
+        puts [format "%s_gate_pole_mhz = %.4f" $name [expr {1e-6 / (2 * acos(-1) * [dict get $p tau_gate])}]]
+        foreach side {source sink} {
+            puts [format "%s_slew_%s_ua = %.3f" $name $side [expr {[dict get $p slew_$side] * 1e6}]]
+            puts [format "%s_fit_rms_%s_pct = %.3f" $name $side [expr {[dict get $p fit_rms_$side] * 100}]]
+        }
+        puts [format "%s_n_cutoff_v = %.4f" $name [dict get $p n_cutoff]]
+        puts [format "%s_p_cutoff_v = %.4f" $name [dict get $p p_cutoff]]
+        puts [format "%s_supply_gain_dc_na_per_v = %.4f" $name [expr {[dict get $p supply_g] * 1e9}]]
+        puts [format "%s_supply_fit_rms_db = %.4f" $name [dict get $p supply_rms_db]]
+    }
+}
+
+if {[catch run message]} {
+    puts stderr "model bench: $message"
+    exit 1
+}
