@@ -36,6 +36,7 @@ module vcom_buffer #(
     real tau_gate [0:1];                     // gate-node pole, s
     real clip_scale [0:1][0:1];              // slew current at 1 uA of tail current, A
     real clip_power [0:1][0:1];              // its power of the tail current
+    real clip_slope [0:1][0:1];              // its rise with the output device's drain voltage, 1/V
     real n_cutoff [0:1], n_width [0:1];      // N pair stops below this higher gate voltage, V
     real p_cutoff [0:1], p_width [0:1];      // P pair stops above this lower gate voltage, V
     real supply_g [0:1];                     // supply transconductance at DC, A/V
@@ -52,40 +53,79 @@ module vcom_buffer #(
     int  m;
     bit  started;                            // the load starts at rest on the first step
 
-    // parameter file: lines of "name mode index value"
+    // Parameter file: lines of "name mode index value". Every table entry, side and mode must be
+    // given exactly once, so that a short or garbled file stops the run.
+    localparam int NAMES = 20;
+    function automatic string name_of(input int slot);
+        case (slot)
+            0: return "vdd";         1: return "temp";        2: return "tail_n";
+            3: return "tail_p";      4: return "offset";      5: return "i_q";
+            6: return "n_input";     7: return "gate_gain";   8: return "knee";
+            9: return "clip_scale";  10: return "clip_power"; 11: return "tau_gate";
+            12: return "n_cutoff";   13: return "n_width";    14: return "p_cutoff";
+            15: return "p_width";    16: return "supply_g";   17: return "supply_zero";
+            18: return "supply_pole"; default: return "clip_slope";
+        endcase
+    endfunction
+
+    function automatic int expected_count(input int slot);
+        if (slot < 2) return 1;
+        if (slot < 6) return 2 * POINTS;
+        if (slot < 11 || slot == 19) return 4;
+        return 2;
+    endfunction
+
+    function automatic int index_limit(input int slot);
+        if (slot < 2) return 1;
+        if (slot < 6) return POINTS;
+        if (slot < 11 || slot == 19) return 2;
+        return 1;
+    endfunction
+
     initial begin : read_parameters
-        integer file, count, mode_index, index;
-        reg [8*32-1:0] name;
+        integer file, count, mode_index, index, slot;
+        int seen [0:NAMES-1];
+        string name;
         real value;
+        foreach (seen[i]) seen[i] = 0;
         file = $fopen(PARAMETERS, "r");
         if (file == 0) $fatal(1, "vcom_buffer: cannot open %0s", PARAMETERS);
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %d %d %f\n", name, mode_index, index, value);
             if (count != 4) $fatal(1, "vcom_buffer: unreadable line in %0s", PARAMETERS);
-            case (name)
-                "vdd":        vdd_nominal = value;
-                "temp":       temperature = value;
-                "tail_n":     tail_n[mode_index][index] = value;
-                "tail_p":     tail_p[mode_index][index] = value;
-                "offset":     offset[mode_index][index] = value;
-                "i_q":        i_q[mode_index][index] = value;
-                "n_input":    n_input[mode_index][index] = value;
-                "gate_gain":  gate_gain[mode_index][index] = value;
-                "knee":       knee[mode_index][index] = value;
-                "tau_gate":   tau_gate[mode_index] = value;
-                "clip_scale": clip_scale[mode_index][index] = value;
-                "clip_power": clip_power[mode_index][index] = value;
-                "n_cutoff":   n_cutoff[mode_index] = value;
-                "n_width":    n_width[mode_index] = value;
-                "p_cutoff":   p_cutoff[mode_index] = value;
-                "p_width":    p_width[mode_index] = value;
-                "supply_g":   supply_g[mode_index] = value;
-                "supply_zero": supply_zero[mode_index] = value;
-                "supply_pole": supply_pole[mode_index] = value;
-                default: $fatal(1, "vcom_buffer: unknown parameter %0s", name);
+            slot = -1;
+            for (int i = 0; i < NAMES; i++) if (name == name_of(i)) slot = i;
+            if (slot < 0) $fatal(1, "vcom_buffer: unknown parameter %0s", name);
+            if (mode_index < 0 || mode_index > (slot < 2 ? 0 : 1) || index < 0 || index >= index_limit(slot))
+                $fatal(1, "vcom_buffer: %0s %0d %0d is out of range", name, mode_index, index);
+            seen[slot]++;
+            case (slot)
+                0:  vdd_nominal = value;
+                1:  temperature = value;
+                2:  tail_n[mode_index][index] = value;
+                3:  tail_p[mode_index][index] = value;
+                4:  offset[mode_index][index] = value;
+                5:  i_q[mode_index][index] = value;
+                6:  n_input[mode_index][index] = value;
+                7:  gate_gain[mode_index][index] = value;
+                8:  knee[mode_index][index] = value;
+                9:  clip_scale[mode_index][index] = value;
+                10: clip_power[mode_index][index] = value;
+                11: tau_gate[mode_index] = value;
+                12: n_cutoff[mode_index] = value;
+                13: n_width[mode_index] = value;
+                14: p_cutoff[mode_index] = value;
+                15: p_width[mode_index] = value;
+                16: supply_g[mode_index] = value;
+                17: supply_zero[mode_index] = value;
+                18: supply_pole[mode_index] = value;
+                19: clip_slope[mode_index][index] = value;
             endcase
         end
         $fclose(file);
+        foreach (seen[i])
+            if (seen[i] != expected_count(i))
+                $fatal(1, "vcom_buffer: %0s given %0d times, expected %0d", name_of(i), seen[i], expected_count(i));
         ut = BOLTZMANN_OVER_Q * (temperature + 273.15);
         i_signal = 0.0;
         i_out = 0.0;
@@ -126,19 +166,25 @@ module vcom_buffer #(
              + between(tail_p[m][grid_index], tail_p[m][grid_index+1]) * p_share;
     endfunction
 
-    // Class-AB output current, clipped at the slew current that the available tail current allows.
-    // The clip is soft, as the output device leaves weak inversion, and reaches the slew current
-    // exactly when the whole tail is steered: 1/I^k = 1/A(s)^k + 1/I_slew^k - 1/A(tail)^k.
-    function automatic real output_current(input real signal, input real quiescent, input real tail);
+    // Class-AB output current A(s) = 2 I_Q sinh(g s), brought to the slew current I_slew when the
+    // whole tail is steered. I_slew follows the available tail current and the output device's
+    // drain voltage. Where A(tail) passes I_slew it is clipped softly, as the output device leaves
+    // weak inversion,
+    //     1/I^k = 1/A(s)^k + 1/I_slew^k - 1/A(tail)^k,
+    // and where it falls short it is raised towards I_slew as (s / tail)^k.
+    function automatic real output_current(input real signal, input real quiescent, input real tail, input real v_out);
         real class_ab, class_ab_full, slew, k;
         int side;
         if (signal == 0.0) return 0.0;
         side = signal > 0.0 ? SOURCE : SINK;
         class_ab = 2.0 * quiescent * $sinh(gate_gain[m][side] * signal);
         class_ab_full = 2.0 * quiescent * $sinh(gate_gain[m][side] * tail);
-        slew = clip_scale[m][side] * $pow(tail / 1.0e-6, clip_power[m][side]);
+        slew = clip_scale[m][side] * $pow(tail / 1.0e-6, clip_power[m][side])
+             * $exp(clip_slope[m][side] * (side == SOURCE ? vdd_nominal - v_out : v_out));
         k = knee[m][side];
-        return class_ab / $pow(1.0 + $pow(magnitude(class_ab) / slew, k) - $pow(magnitude(class_ab) / class_ab_full, k), 1.0 / k);
+        if (class_ab_full >= slew)
+            return class_ab / $pow(1.0 + $pow(magnitude(class_ab) / slew, k) - $pow(magnitude(class_ab) / class_ab_full, k), 1.0 / k);
+        return class_ab * (1.0 + (slew / class_ab_full - 1.0) * $pow(magnitude(signal) / tail, k));
     endfunction
 
     // supply transconductance g (1 + s/wz) / (1 + s/wp), written as g (wp/wz) v + g (1 - wp/wz) v_low,
@@ -155,7 +201,13 @@ module vcom_buffer #(
     always #(STEP * 1.0e9) begin : step
         real quiescent, shift, tail, low, high, trial, residual, ripple, v_out, error, a;
         int iteration;
-        m = mode === 1'b1 ? 1 : 0;
+        if (mode !== 1'b0 && mode !== 1'b1) begin
+            // an unknown mode leaves the output unknown
+            vout = 0.0 / 0.0;
+            electrode = vout;
+            disable step;
+        end
+        m = mode;
         place(vin);
         quiescent = between(i_q[m][grid_index], i_q[m][grid_index+1]);
         shift = between(offset[m][grid_index], offset[m][grid_index+1]);
@@ -172,7 +224,7 @@ module vcom_buffer #(
         high = tail;
         for (iteration = 0; iteration < 40; iteration++) begin
             trial = 0.5 * (low + high);
-            i_out = output_current(trial, quiescent, tail) + ripple;
+            i_out = output_current(trial, quiescent, tail, vout) + ripple;
             v_out = v_load + i_out * (R_LOAD + STEP / C_LOAD);
             error = vin + shift - v_out;
             residual = trial - (i_signal + a * tail * $tanh(error / (2.0 * n_input[m][error >= 0.0 ? SOURCE : SINK] * ut))) / (1.0 + a);
@@ -180,7 +232,7 @@ module vcom_buffer #(
             else low = trial;
         end
         i_signal = 0.5 * (low + high);
-        i_out = output_current(i_signal, quiescent, tail) + ripple;
+        i_out = output_current(i_signal, quiescent, tail, vout) + ripple;
         v_load = v_load + i_out * STEP / C_LOAD;
         electrode = v_load;
         vout = v_load + i_out * R_LOAD;

@@ -105,6 +105,41 @@ proc fit::line {xs ys} {
     return [list [expr {($sy - $b * $sx) / $n}] $b]
 }
 
+# Least-squares plane z = a + b x + c y through rows of {x y z}
+proc fit::plane {rows} {
+    if {[llength $rows] < 3} { error "a plane needs three points, got [llength $rows]" }
+    set m [lrepeat 3 [lrepeat 4 0.0]]
+    foreach row $rows {
+        lassign $row x y z
+        set v [list 1.0 $x $y]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] + [lindex $v $i] * [lindex $v $j]}]
+            }
+            lset m $i 3 [expr {[lindex $m $i 3] + [lindex $v $i] * $z}]
+        }
+    }
+    # Gauss-Jordan with partial pivoting
+    for {set col 0} {$col < 3} {incr col} {
+        set pivot $col
+        for {set i $col} {$i < 3} {incr i} {
+            if {abs([lindex $m $i $col]) > abs([lindex $m $pivot $col])} { set pivot $i }
+        }
+        if {abs([lindex $m $pivot $col]) < 1e-12} { error "a plane through points that do not span it" }
+        set swap [lindex $m $col]
+        lset m $col [lindex $m $pivot]
+        lset m $pivot $swap
+        for {set i 0} {$i < 3} {incr i} {
+            if {$i == $col} continue
+            set factor [expr {[lindex $m $i $col] / [lindex $m $col $col]}]
+            for {set j $col} {$j < 4} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] - $factor * [lindex $m $col $j]}]
+            }
+        }
+    }
+    lmap i {0 1 2} { expr {[lindex $m $i 3] / [lindex $m $i $i]} }
+}
+
 # Logistic share = 1 / (1 + exp(-(x - centre) / width)) through the 25% and 75% crossings, which
 # follow the cut-off closely where a regression over the whole edge would be pulled by its tails
 proc fit::logistic {xs shares} {
@@ -153,9 +188,18 @@ proc fit::current {p vin vout} {
     set quiescent [grid_value [dict get $p i_q] $vin]
     set class_ab [expr {2.0 * $quiescent * sinh([dict get $p gate_gain_$side] * $signal)}]
     set class_ab_full [expr {2.0 * $quiescent * sinh([dict get $p gate_gain_$side] * $tail)}]
-    set slew [expr {[dict get $p clip_scale_$side] * pow($tail / 1e-6, [dict get $p clip_power_$side])}]
+    set slew [slew $p $side $tail $vout]
     set k [dict get $p knee_$side]
-    expr {$class_ab / pow(1.0 + pow(abs($class_ab) / $slew, $k) - pow(abs($class_ab) / $class_ab_full, $k), 1.0 / $k)}
+    if {$class_ab_full >= $slew} {
+        return [expr {$class_ab / pow(1.0 + pow(abs($class_ab) / $slew, $k) - pow(abs($class_ab) / $class_ab_full, $k), 1.0 / $k)}]
+    }
+    expr {$class_ab * (1.0 + ($slew / $class_ab_full - 1.0) * pow(abs($signal) / $tail, $k))}
+}
+
+# Slew current of one side from the tail current and the output device's drain voltage
+proc fit::slew {p side tail vout} {
+    set drain [expr {$side eq "source" ? [dict get $p vdd] - $vout : $vout}]
+    expr {[dict get $p clip_scale_$side] * pow($tail / 1e-6, [dict get $p clip_power_$side]) * exp([dict get $p clip_slope_$side] * $drain)}
 }
 
 # Tail current that the pairs can steer: set by VIN, less the pair that has cut off
@@ -201,6 +245,7 @@ proc fit::cost {p side samples point} {
 proc fit::mode {folder mode vdd temp} {
     variable boltzmann_over_q
     dict set p ut [expr {$boltzmann_over_q * ($temp + 273.15)}]
+    dict set p vdd $vdd
 
     # tails set by VIN, rest point
     set table [measure::read_table [file join $folder tail_n_$mode.dat]]
@@ -252,19 +297,20 @@ proc fit::mode {folder mode vdd temp} {
         dict set errors $vx [measure::read_table $path]
     }
     if {[dict size $errors] != 3} { error "expected three error sweeps of mode $mode, found [dict size $errors]" }
-    foreach side {source sink} { set clip_x($side) {}; set clip_y($side) {} }
+    foreach side {source sink} { set clip_rows($side) {} }
     dict for {vin table} $sweeps {
         foreach vx [column $table v-sweep] current [column $table i(vx)] {
             if {abs($vin - $vx) < 0.25} continue
             set side [expr {$vin > $vx ? "source" : "sink"}]
-            lappend clip_x($side) [expr {log([tail $p $vin $vx] / 1e-6)}]
-            lappend clip_y($side) [expr {log(abs($current))}]
+            set drain [expr {$side eq "source" ? $vdd - $vx : $vx}]
+            lappend clip_rows($side) [list [expr {log([tail $p $vin $vx] / 1e-6)}] $drain [expr {log(abs($current))}]]
         }
     }
     foreach side {source sink} {
-        lassign [line $clip_x($side) $clip_y($side)] a b
+        lassign [plane $clip_rows($side)] a b c
         dict set p clip_scale_$side [expr {exp($a)}]
         dict set p clip_power_$side $b
+        dict set p clip_slope_$side $c
     }
 
     # gate-node pole and small-signal gain, mid-range
@@ -315,7 +361,7 @@ proc fit::mode {folder mode vdd temp} {
     dict set p gain_mid $g0
     dict set p a1_over_n_mid [expr {$g0 * [dict get $p ut] / (2.0 * [grid_value [dict get $p i_q] $vmid])}]
     foreach side {source sink} vin {2.8 0.2} vout {0.2 2.8} {
-        dict set p slew_$side [expr {[dict get $p clip_scale_$side] * pow([tail $p $vin $vout] / 1e-6, [dict get $p clip_power_$side])}]
+        dict set p slew_$side [slew $p $side [tail $p $vin $vout] $vout]
     }
 
     # supply transconductance, g (1 + s/wz) / (1 + s/wp), up to 2 MHz
@@ -368,6 +414,7 @@ proc fit::write {path vdd temp modes} {
             }
             puts $channel "clip_scale $mode $index [dict get $p clip_scale_$side]"
             puts $channel "clip_power $mode $index [dict get $p clip_power_$side]"
+            puts $channel "clip_slope $mode $index [dict get $p clip_slope_$side]"
         }
     }
     close $channel
