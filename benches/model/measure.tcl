@@ -23,7 +23,7 @@ proc measure::read_table {path} {
             error "$path:$line_number: [llength $line] fields, expected [llength $names]"
         }
         foreach name $names value $line {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 close $channel
                 error "$path:$line_number: '$value' is not a number"
             }
@@ -71,4 +71,13 @@ proc measure::peak_to_peak {times values t_from t_to} {
     }
     if {$low eq ""} { error "no samples between $t_from and $t_to" }
     return [expr {$high - $low}]
+}
+
+# Settling error of the model in percent, each side taken as the later of its two edges as the
+# settle bench does: |max(model) - max(transistors)| / max(transistors)
+proc measure::settle_error {transistors model} {
+    if {[llength $transistors] != 2 || [llength $model] != 2} { error "two edges each expected" }
+    set reference [tcl::mathfunc::max {*}$transistors]
+    if {$reference <= 0} { error "transistor settling time $reference is not positive" }
+    expr {100.0 * abs([tcl::mathfunc::max {*}$model] - $reference) / $reference}
 }

@@ -84,10 +84,8 @@ proc run {} {
         foreach step {full mid} high {2.8 1.65} {
             set transistors [settle_pair step_${mode}_$step.dat v(vc) 0.2 $high 10e-6 $t2 $t_end]
             set model [settle_pair model_${step}_$mode.dat electrode 0.2 $high 10e-6 $t2 $t_end]
-            set t_transistors [tcl::mathfunc::max {*}$transistors]
-            set t_model [tcl::mathfunc::max {*}$model]
             set prefix [expr {$step eq "full" ? "" : "mid_"}]
-            puts [format "%s%s_error_pct = %.3f" $prefix $name [expr {100.0 * abs($t_model - $t_transistors) / $t_transistors}]]
+            puts [format "%s%s_error_pct = %.3f" $prefix $name [measure::settle_error $transistors $model]]
             foreach edge {rise fall} t $transistors m $model {
                 puts [format "%s%s_%s_transistors_us = %.3f" $prefix $name $edge [expr {$t * 1e6}]]
                 puts [format "%s%s_%s_model_us = %.3f" $prefix $name $edge [expr {$m * 1e6}]]

@@ -1,0 +1,205 @@
+# tests of the real-number model, its testbench and the model bench's measurements and fits
+set model_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $model_root benches model measure.tcl]
+source [file join $model_root benches model fit.tcl]
+
+proc model_folder {name} {
+    set folder [file join $::model_root build tests model $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc model_compile {folder} {
+    exec iverilog -g2012 -o [file join $folder tb.vvp] \
+        [file join $::model_root model vcom_buffer_tb.sv] [file join $::model_root model vcom_buffer.sv]
+}
+
+# vvp's output, and whether it ended in an error
+proc model_run {folder} {
+    set failed [catch {exec sh -c "cd '$folder' && vvp -n tb.vvp" 2>@1} output]
+    list $failed $output
+}
+
+# the self-checking testbench on parameters of known answer
+proc test_model_testbench {} {
+    set folder [model_folder known]
+    exec tclsh [file join $::model_root tests cases model_known.tcl] [file join $folder model_known.par]
+    model_compile $folder
+    lassign [model_run $folder] failed output
+    if {$failed || ![regexp {(\d+) checks, 0 failed} $output -> checks] || $checks != 8} {
+        return "testbench: [join [lrange [split $output \n] end-12 end] \n]"
+    }
+    return ""
+}
+
+proc test_model_missing_parameters {} {
+    set folder [model_folder missing]
+    model_compile $folder
+    lassign [model_run $folder] failed output
+    if {!$failed || ![string match "*cannot open*" $output]} { return "a missing parameter file ran: $output" }
+    return ""
+}
+
+proc test_model_garbled_parameters {} {
+    set folder [model_folder garbled]
+    file copy [file join $::model_root tests cases model_garbled.par] [file join $folder model_known.par]
+    model_compile $folder
+    lassign [model_run $folder] failed output
+    if {!$failed || ![string match "*unreadable line*" $output]} { return "a garbled parameter file ran: $output" }
+    return ""
+}
+
+# one table entry left out
+proc test_model_short_parameters {} {
+    set folder [model_folder short]
+    set path [file join $folder model_known.par]
+    exec tclsh [file join $::model_root tests cases model_known.tcl] $path
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join [lsearch -all -inline -not -exact $lines "i_q 1 5 10e-6"] \n]
+    close $channel
+    model_compile $folder
+    lassign [model_run $folder] failed output
+    if {!$failed || ![string match "*i_q given 47 times, expected 48*" $output]} { return "a short parameter file ran: $output" }
+    return ""
+}
+
+# settling of an exponential of known time constant, rising and falling
+proc model_exponential {from to t_edge tau t_end} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $t_end} {set t [expr {$t + $tau / 50.0}]} {
+        lappend times $t
+        lappend values [expr {$t < $t_edge ? $from : $to + ($from - $to) * exp(-($t - $t_edge) / $tau)}]
+    }
+    list $times $values
+}
+
+proc test_measure_settle {} {
+    lassign [model_exponential 0.2 2.8 10e-6 2e-6 100e-6] times values
+    set rise [measure::settle $times $values 2.8 10e-6 100e-6]
+    set expected [expr {2e-6 * log(2.6 / 0.01)}]
+    if {abs($rise - $expected) > 0.01 * $expected} { return "rise $rise, expected $expected" }
+    lassign [model_exponential 2.8 0.2 10e-6 5e-6 200e-6] times values
+    set fall [measure::settle $times $values 0.2 10e-6 200e-6]
+    set expected [expr {5e-6 * log(2.6 / 0.01)}]
+    if {abs($fall - $expected) > 0.01 * $expected} { return "fall $fall, expected $expected" }
+    return ""
+}
+
+# an edge that is still outside the band at the end, or never left it, must not give a time
+proc test_measure_settle_refuses {} {
+    lassign [model_exponential 0.2 2.8 10e-6 20e-6 60e-6] times values
+    if {![catch {measure::settle $times $values 2.8 10e-6 60e-6}]} { return "an unsettled edge gave a time" }
+    lassign [model_exponential 0.2 0.2 10e-6 2e-6 60e-6] times values
+    if {![catch {measure::settle $times $values 0.2 10e-6 60e-6}]} { return "a missing edge gave a time" }
+    return ""
+}
+
+# the later edge on each side, with the later edge first and last
+proc test_measure_settle_error {} {
+    set first [measure::settle_error {10e-6 20e-6} {21e-6 9e-6}]
+    set second [measure::settle_error {20e-6 10e-6} {9e-6 21e-6}]
+    foreach value [list $first $second] {
+        if {abs($value - 5.0) > 1e-9} { return "settle error $first and $second, expected 5 and 5" }
+    }
+    if {![catch {measure::settle_error {0 0} {1e-6 1e-6}}]} { return "a zero transistor time passed" }
+    return ""
+}
+
+proc test_measure_peak_to_peak {} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        lappend times $t
+        lappend values [expr {1.65 + 0.003 * sin(2 * acos(-1) * 1e6 * $t) + ($t < 10e-6 ? 0.1 : 0.0)}]
+    }
+    set value [measure::peak_to_peak $times $values 20e-6 30e-6]
+    if {abs($value - 0.006) > 1e-5} { return "peak to peak $value, expected 0.006" }
+    return ""
+}
+
+proc test_measure_read_table {} {
+    set folder [model_folder table]
+    set path [file join $folder good.dat]
+    set channel [open $path w]
+    puts $channel " time v(vc)\n 0 0.2\n 1e-6 0.3"
+    close $channel
+    if {[dict get [measure::read_table $path] v(vc)] ne {0.2 0.3}} { return "good table misread" }
+    set channel [open [file join $folder bad.dat] w]
+    puts $channel " time v(vc)\n 0 0.2\n 1e-6 nan"
+    close $channel
+    if {![catch {measure::read_table [file join $folder bad.dat]}]} { return "a table with nan passed" }
+    if {![catch {measure::read_table [file join $folder none.dat]}]} { return "a missing table passed" }
+    return ""
+}
+
+proc test_fit_line_and_plane {} {
+    lassign [fit::line {1 2 3 4} {5 7 9 11}] a b
+    if {abs($a - 3) > 1e-9 || abs($b - 2) > 1e-9} { return "line $a $b, expected 3 2" }
+    set rows {}
+    foreach x {0 1 2 0 1} y {0 0 1 2 3} { lappend rows [list $x $y [expr {1.5 - 2.0 * $x + 0.25 * $y}]] }
+    lassign [fit::plane $rows] a b c
+    if {abs($a - 1.5) > 1e-9 || abs($b + 2.0) > 1e-9 || abs($c - 0.25) > 1e-9} { return "plane $a $b $c, expected 1.5 -2 0.25" }
+    if {![catch {fit::plane {{1 1 1} {2 2 2} {3 3 3}}}]} { return "a plane through a line passed" }
+    return ""
+}
+
+# cut-offs of known centre and width, on a rising and a falling edge
+proc test_fit_logistic {} {
+    foreach centre {0.55 2.4} width {0.04 -0.06} {
+        set xs {}
+        set shares {}
+        for {set x 0.0} {$x <= 3.0} {set x [expr {$x + 0.025}]} {
+            lappend xs $x
+            lappend shares [expr {1.0 / (1.0 + exp(-($x - $centre) / $width))}]
+        }
+        lassign [fit::logistic $xs $shares] got_centre got_width
+        if {abs($got_centre - $centre) > 0.005 || abs($got_width - $width) > 0.05 * abs($width)} {
+            return "logistic $got_centre $got_width, expected $centre $width"
+        }
+    }
+    return ""
+}
+
+proc test_fit_corner {} {
+    set frequencies {}
+    set magnitudes {}
+    foreach exponent {3 4 5 5.5 6 6.2 6.4 6.6 7} {
+        set f [expr {pow(10, $exponent)}]
+        lappend frequencies $f
+        lappend magnitudes [expr {1e-3 / hypot(1.0, $f / 2e6)}]
+    }
+    set corner [fit::corner $frequencies $magnitudes [expr {sqrt(0.5)}]]
+    if {abs($corner - 2e6) > 0.1e6} { return "corner $corner, expected 2 MHz" }
+    return ""
+}
+
+proc test_fit_meter {} {
+    set channel [open [file join $::model_root tests cases model_meter.spice] r]
+    set text [read $channel]
+    close $channel
+    set lines [split [fit::meter $text {ntail ntail VSS mop gp VDD}] \n]
+    foreach want {
+        "X1 ntail_meter ntail VSS VSS sg13_hv_nmos w=5u l=4u"
+        "X2 VSS ntail ntail_meter VSS sg13_hv_nmos w=5u l=4u"
+        "X3 ntail ntail VSS VSS sg13_hv_nmos w=4u l=4u"
+        "X4 mop_meter gp VDD VDD sg13_hv_pmos w=12u l=0.5u"
+        "X5 VDD gp mop_meter VDD sg13_hv_pmos w=12u l=0.5u"
+        "Cw1 ns VSS 1f"
+        "vmeter_ntail ns ntail_meter 0"
+        "vmeter_mop mop_meter VOUT 0"
+    } {
+        if {[lsearch -exact $lines $want] < 0} { return "missing '$want' in:\n[join $lines \n]" }
+    }
+    if {![catch {fit::meter $text {ptail ptail VDD}}]} { return "a meter with no device passed" }
+    set channel [open [file join $::model_root tests cases model_meter_split.spice] r]
+    set text [read $channel]
+    close $channel
+    if {![catch {fit::meter $text {ntail ntail VSS}}]} { return "a meter over two nets passed" }
+    return ""
+}
