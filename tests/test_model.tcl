@@ -203,3 +203,22 @@ proc test_fit_meter {} {
     if {![catch {fit::meter $text {ntail ntail VSS}}]} { return "a meter over two nets passed" }
     return ""
 }
+
+# a pair that never cuts off inside the sweep, on either end, and one that only half cuts off
+proc test_fit_logistic_partial {} {
+    set xs {}
+    for {set x 0.15} {$x <= 3.2} {set x [expr {$x + 0.025}]} { lappend xs $x }
+    foreach centre {-0.3 3.6} width {0.05 -0.05} {
+        set shares [lmap x $xs {expr {1.0 / (1.0 + exp(-($x - $centre) / $width))}}]
+        lassign [fit::logistic $xs $shares] got_centre got_width
+        set edge [expr {$width > 0 ? 0.15 : 3.2}]
+        set share [expr {1.0 / (1.0 + exp(-($edge - $got_centre) / $got_width))}]
+        if {$share < 0.99} { return "a pair that stays on was given a share of $share at $edge" }
+    }
+    set shares [lmap x $xs {expr {1.0 / (1.0 + exp(-($x - 0.2) / 0.05))}}]
+    lassign [fit::logistic $xs $shares] got_centre got_width
+    if {abs($got_centre - 0.2) > 0.005 || abs($got_width - 0.05) > 0.0025} {
+        return "half cut-off fitted as $got_centre $got_width, expected 0.2 0.05"
+    }
+    return ""
+}

@@ -141,12 +141,21 @@ proc fit::plane {rows} {
 }
 
 # Logistic share = 1 / (1 + exp(-(x - centre) / width)) through the 25% and 75% crossings, which
-# follow the cut-off closely where a regression over the whole edge would be pulled by its tails
+# follow the cut-off closely where a regression over the whole edge would be pulled by its tails.
+# A pair that keeps more than a quarter of its tail over the whole sweep is fitted through its 50%
+# and 85% crossings, and one that keeps more than half is taken to stay on: its centre is put ten
+# widths beyond the end of the sweep where it is weakest.
 proc fit::logistic {xs shares} {
-    set x25 [crossing $xs $shares 0.25]
-    set x75 [crossing $xs $shares 0.75]
-    if {$x25 == $x75} { error "a cut-off with no width" }
-    return [list [expr {($x25 + $x75) / 2.0}] [expr {($x75 - $x25) / (2.0 * log(3.0))}]]
+    set weakest [lindex $xs [lsearch -exact -real $shares [tcl::mathfunc::min {*}$shares]]]
+    foreach {low high} {0.25 0.75 0.5 0.85} {
+        if {[catch {crossing $xs $shares $low} x_low] || [catch {crossing $xs $shares $high} x_high]} continue
+        if {$x_low == $x_high} { error "a cut-off with no width" }
+        set scale [expr {log($high / (1.0 - $high)) - log($low / (1.0 - $low))}]
+        set width [expr {($x_high - $x_low) / $scale}]
+        return [list [expr {$x_low - $width * log($low / (1.0 - $low))}] $width]
+    }
+    set width [expr {$weakest < [lindex $xs end] ? 0.05 : -0.05}]
+    return [list [expr {$weakest - 10.0 * $width}] $width]
 }
 
 # First x at which ys crosses level, interpolated
