@@ -52,13 +52,14 @@ covers each case, or says that it is not built yet.
        in the gate swing.
      - likely breaks model_lp
      - The model's output current follows 2 I_Q sinh(A1 e / (n UT)), clipped at the slew current.
-     - model bench, rows model_lp and model_fast. Not built yet.
+     - model bench, rows model_lp and model_fast, at every corner on the extracted buffer.
    * - R6
      - ss_3v0_m20c, fast, rising edge. Once VOUT passes about 2.0 V the PMOS pair's tail collapses, the
        signal current falls by a third, and one slew rate per edge puts the model about 25% off.
      - risk to model_fast
      - Two clip segments per edge, split at the far pair's cut-off.
-     - model bench at ss_3v0_m20c. Not built yet.
+     - model bench at ss_3v0_m20c. The model's pairs cut off by a fitted logistic of the higher (N) or
+       lower (P) of VIN and VOUT, and its slew current follows the tail that is still steered.
    * - R7
      - Low-power, 1 nF, VIN steps from 0.2 V to 1.65 V. Both tails follow VIN, so the signal current stays
        near 1.0 uA for the whole edge and the far pair never cuts off. A clip that assumes 1.5 uA until
@@ -68,7 +69,8 @@ covers each case, or says that it is not built yet.
      - The clip is derived from both tail currents, set by VIN, and from which pairs conduct at the present
        VOUT. The model bench also compares a 0.2 V to 1.65 V step and its reverse with the transistors,
        within 15%.
-     - model bench. Not built yet, listed as model-midrange-step in signoff/pending.
+     - model bench, rows model_midrange_lp and model_midrange_fast of our own configuration, at every
+       corner.
 
 Review of the first circuit
 ---------------------------
@@ -98,5 +100,6 @@ Two findings needed repair.
      - The pending list left out three parts of the specification that were not built: the datasheet,
        our own script that measures LU.b and the wide-metal spacing, and the sleep mode.
      - unmet parts not printed
-     - Each stands under a key with no colon in signoff/pending until it is built.
+     - Each stood under a key with no colon in signoff/pending until it was built. The sleep mode is
+       still listed.
      - the pending list that CI prints

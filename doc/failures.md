@@ -57,3 +57,33 @@ The circuit fault that drew MON at the width of MOP patched only the schematic. 
 the extracted layout, the patched schematic was no longer simulated and the fault passed. The circuit
 fault now patches the schematic and the layout alike: the current source of the MOP replica is drawn with
 four fingers instead of two, and the low-power Iq rises to 8.78 uA at tt on the extracted netlist.
+
+## Real-number model
+
+- The first output law clipped the class-AB current at a power of the instantaneous signal current.
+  Near balance the clip fell below 2 I_Q sinh, so the model crept into its final value over some 100 us.
+  The slew current now follows the tail current that can be steered, not the signal current.
+- A soft clip of the form 1/I^k = 1/A^k + 1/I_slew^k never reached the measured slew current, because at
+  full signal the class-AB law alone stays near it. The model now reaches the slew current exactly when the
+  whole tail is steered. Where the class-AB law falls short of the slew current it is raised towards it,
+  which on the known-answer parameters of the testbench had given a slew 11% low.
+- One gate gain and one knee for both edges left the rising edges 10% to 20% slow and the falling edges
+  fast. The source and sink sides now have their own fit.
+- A fit that weighted every point of the error sweep equally fitted the clip well but the last 30 mV
+  poorly, where a settling edge spends its time. Each point is now weighted by one over its current.
+- The falling edges at tt were 5% to 8% fast, because the transistors' sink current falls as VOUT drops
+  and MON's drain voltage with it. The slew current now rises exponentially with the output device's
+  drain voltage, fitted by a plane in log current.
+- At ff_3v6_m20c the NMOS pair never loses a quarter of its tail within the sweep, and the cut-off fit
+  stopped the bench. A pair that keeps more than half of its tail is now taken to stay on.
+- The supply source of the steps deck was written as sin(0 ...), which gives 0 V in a transient. The
+  offset is now the supply itself.
+
+## Model-moving fault
+
+Two slips that were tried first were followed by the refitted model to within 10%: the adaptive bias
+driven from VFB instead of VIN, and a starved NMOS cascode bias. A third, the gate-resistor switches
+driven from the opposite mode line, crossed wires in the layout and shorted nets. The planted fault is
+now a pair of 1.35 pF Miller capacitors from the gate nodes to VOUT, drawn as cap_cmim left of the output
+block. It takes signal current from the gate nodes during a step, which the model does not represent,
+and model_lp reads 23.2% at tt on the extracted netlist.
