@@ -278,26 +278,19 @@ proc fit::mode {folder mode vdd temp} {
     if {[dict size $sweeps] != 3} { error "expected three output sweeps of mode $mode, found [dict size $sweeps]" }
     set low [lindex [lsort -real [dict keys $sweeps]] 0]
     set high [lindex [lsort -real [dict keys $sweeps]] end]
-    set table [dict get $sweeps $low]
-    set set_n [grid_value [dict get $p tail_n] $low]
-    set xs {}; set shares {}
-    foreach vx [column $table v-sweep] flow [column $table i(v.xdut.vmeter_ntail)] {
-        lappend xs [expr {max($low, $vx)}]
-        lappend shares [expr {$flow / $set_n}]
+    foreach pair {n p} vin [list $low $high] {
+        set table [dict get $sweeps $vin]
+        set set_current [grid_value [dict get $p tail_$pair] $vin]
+        set xs {}
+        set shares {}
+        foreach vx [column $table v-sweep] flow [column $table i(v.xdut.vmeter_${pair}tail)] {
+            lappend xs [expr {$pair eq "n" ? max($vin, $vx) : min($vin, $vx)}]
+            lappend shares [expr {$flow / $set_current}]
+        }
+        lassign [logistic $xs $shares] centre width
+        dict set p ${pair}_cutoff $centre
+        dict set p ${pair}_width [expr {$pair eq "n" ? $width : -$width}]
     }
-    lassign [logistic $xs $shares] centre width
-    dict set p n_cutoff $centre
-    dict set p n_width $width
-    set table [dict get $sweeps $high]
-    set set_p [grid_value [dict get $p tail_p] $high]
-    set xs {}; set shares {}
-    foreach vx [column $table v-sweep] flow [column $table i(v.xdut.vmeter_ptail)] {
-        lappend xs [expr {min($high, $vx)}]
-        lappend shares [expr {$flow / $set_p}]
-    }
-    lassign [logistic $xs $shares] centre width
-    dict set p p_cutoff $centre
-    dict set p p_width [expr {-$width}]
 
     # slew current against the signal current, each side, from points far from balance
     set errors {}

@@ -44,17 +44,21 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `ma
 | pm_fast | at least 45 deg | 79.0 deg | ss_3v0_m20c, 100 pF | extracted |
 | function_tt | at most 20 mV | 3.33 mV | tt | extracted |
 | function | at most 20 mV | 3.57 mV | ff_3v6_m20c | extracted |
-| model_lp | at most 15% | not measured | | the model is not written yet |
-| model_fast | at most 15% | not measured | | the model is not written yet |
+| model_lp | at most 15% | 2.74% | tt | model against extracted |
+| model_fast | at most 15% | 3.03% | tt | model against extracted |
 | thd (stretch) | at most 1% | 0.315% | tt | extracted |
+| model_midrange_lp (own) | at most 15% | 3.61% | ff_3v6_m20c | model against extracted |
+| model_midrange_fast (own) | at most 15% | 4.64% | tt | model against extracted |
+| model_ripple_lp (own) | at most 3 dB | 0.27 dB | ss_3v0_m20c | model against extracted |
+| model_ripple_fast (own) | at most 3 dB | 1.18 dB | ff_3v6_m20c | model against extracted |
 
-The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 43,600 um2, and the extraction carries 1.27 pF of wiring capacitance in all. The extraction puts 50 fF of wiring capacitance on GP and 55 fF on GN, and the low-power phase margin at ss_3v0_m20c with 100 pF is 67.6 deg on the extracted netlist, where it was 74.2 deg on the schematic. An open MODE pin falls to low-power through a weak pull-down (the iq bench's MODE-open run). What is still open stands in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
+The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 43,600 um2, and the extraction carries 1.27 pF of wiring capacitance in all. The extraction puts 50 fF of wiring capacitance on GP and 55 fF on GN, and the low-power phase margin at ss_3v0_m20c with 100 pF is 67.6 deg on the extracted netlist, where it was 74.2 deg on the schematic. An open MODE pin falls to low-power through a weak pull-down (the iq bench's MODE-open run). Only the sleep mode, which is later work, stands open in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
 
-The tail currents against VIN show the adaptive biasing at work. Each tail carries about 0.6 uA in the middle of the range and about 1.2 uA once the other pair has cut off. The output devices' quiescent current rises by about 11% from VIN of 0.2 V to VDD - 0.2 V in both modes. Both plots come from `make plots` (ngspice at tt on the schematic, then gnuplot).
+The real-number model, model/vcom_buffer.sv, is fitted to the extracted buffer at each corner by the model bench and compared with it there. The datasheet, doc/datasheet.md, describes the design, the model and its parameters, and gives every figure with its corner, its source and the run that made it, with the plots.
 
-![tail currents](doc/adaptive_tails.png)
+The step of the settle bench on the extracted transistors and on the model fitted at tt (`make plot-settling`):
 
-![output quiescent current](doc/output_quiescent.png)
+![settling](doc/settling.png)
 
 ## Layout
 
@@ -62,7 +66,7 @@ Each block is drawn by a short Magic Tcl script in layout/, from the kit's devic
 
 ## Using it
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl and `signoff`, the sign-off command of this project's environment. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, Magic, Netgen, KLayout and Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl and `signoff`, the sign-off command of this project's environment. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main       # function bench at tt, printing each hold's error
@@ -71,7 +75,7 @@ make test       # layout, netlist, own tests, the whole sign-off run, the pendin
 make crossings  # the crossing corners of doc/crossings.md, outside CI
 ```
 
-`make plots` remakes the two PNG curves and needs gnuplot (Debian's gnuplot-nox). `make picture` remakes doc/layout.png with KLayout. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make plots` remakes the datasheet's curves and needs gnuplot (Debian's gnuplot-nox). `make rules` runs our own measurement of LU.b and the wide-metal spacing on the drawn buffer. `make picture` remakes doc/layout.png with KLayout. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Layout of the repository
 
@@ -79,9 +83,10 @@ make crossings  # the crossing corners of doc/crossings.md, outside CI
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and vcom_buffer.spice above them |
 | layout | one Magic Tcl script a block, the top script, and the placement and wiring steps they share |
-| benches | ngspice decks named as the rows' benches, and plots/ for the datasheet curves |
+| benches | ngspice decks named as the rows' benches, model/ for the model bench, and plots/ for the datasheet curves |
 | signoff | the configurations (every row, and the drawn buffer alone), the locked limits and the pending list |
 | crossings | the configuration of the crossing corners, kept out of CI |
-| scripts | the netlist rules that tests/ holds every cell to |
+| model | the real-number model, the driver that the model bench runs it with, and its self-checking testbench |
+| scripts | the netlist rules that tests/ holds every cell to, and the measurement of LU.b and the wide-metal spacing |
 | tests | own tests, their inputs in cases/, and planted faults in faults/ |
-| doc | design review, design failures, crossings, the plots and the layout picture |
+| doc | datasheet, design review, design failures, crossings, the plots and the layout picture |

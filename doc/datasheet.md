@@ -38,15 +38,99 @@ The corners of the sign-off are tt (3.3 V, 27 C), ss_3v0_85c, ss_3v0_m20c (slow 
 
 ## Figures
 
-FIGURES
+Every row of the specification is judged at the four corners by the full sign-off run, `signoff run signoff/vcom.toml`, which `make test` and CI start. Every transistor figure comes from the netlist that Magic extracts from the drawn buffer, with the wiring capacitance inside and between the blocks. The dc rows also run 20 fixed-seed mismatch samples at each corner. Each bench is named after its row, so the settle_lp row comes from benches/settle.sp, and the model rows come from the command bench benches/model/model.tcl. A figure is the worst over the corners, or over the corner and the loads that the row names. The rows below the line are our own and are held in the same run.
+
+| Row | Limit | Figure | Worst at | Source | Run |
+|---|---|---|---|---|---|
+| settle_lp, 0.2 V to 2.8 V and back to within 10 mV | at most 100 us | 29.8 us | ss_3v0_85c | extracted | settle bench |
+| settle_fast | at most 25 us | 15.5 us | ss_3v0_85c | extracted | settle bench |
+| iq_lp, supply current with IBIAS, VIN = 1.65 V | at most 8 uA | 7.29 uA | tt | extracted | iq bench |
+| iq_fast | at most 40 uA | 33.2 uA | tt | extracted | iq bench |
+| dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 7.29 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
+| dc_error_fast | at most 20 mV | 7.72 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
+| psrr_lp, worse of VDD and VSS at 10 kHz | at least 40 dB | 61.6 dB | ss_3v0_85c | extracted | psrr bench |
+| psrr_fast | at least 40 dB | 60.4 dB | ss_3v0_85c | extracted | psrr bench |
+| pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 67.6 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| pm_fast | at least 45 deg | 79.0 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| function_tt, whole buffer from supply ramp through steps and a mode change | at most 20 mV | 3.33 mV | tt | extracted | function bench |
+| function, the same at every corner | at most 20 mV | 3.57 mV | ff_3v6_m20c | extracted | function bench |
+| model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.74% | tt | model against extracted | model bench |
+| model_fast | at most 15% | 3.03% | tt | model against extracted | model bench |
+| thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.315% | tt | extracted | thd bench |
+| model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 3.61% | ff_3v6_m20c | model against extracted | model bench |
+| model_midrange_fast | at most 15% | 4.64% | tt | model against extracted | model bench |
+| model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 0.27 dB | ss_3v0_m20c | model against extracted | model bench |
+| model_ripple_fast | at most 3 dB | 1.18 dB | ff_3v6_m20c | model against extracted | model bench |
+
+The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
+
+Two planted faults show that the rows can fail. A current source of the MOP replica drawn with four fingers instead of two raises iq_lp to 8.78 uA at tt. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 22.1% and 29.1% at the four corners, because the refitted model does not represent them. A third fault, which swaps two fingers of the input pair in the layout, fails LVS.
 
 ## Curves
 
-CURVES
+The step of the settle bench on the transistors and on the model, at tt. The transistors are the extracted buffer, and the model is fitted at the same corner by the model bench (`make plot-settling`, which runs `signoff sim signoff/vcom.toml model --corner tt` and plots its run folder).
+
+![settling](settling.png)
+
+Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both modes, with VIN at VDD/2 and the electrode load. It comes from the schematic (`make plot-psrr`, benches/plots/psrr.sp). At 10 kHz it reads 62.9 dB from VDD in low-power mode and 61.4 dB from VSS in fast mode.
+
+![supply rejection](psrr.png)
+
+Phase margin against the load capacitance from 100 pF to 1 nF, with the 200 ohm kept, at tt and at ss_3v0_m20c, for VIN of 0.2 V, VDD/2 and VDD - 0.2 V. It comes from the schematic with the loop-break method of the stability bench (`make plot-phase-margin`, benches/plots/phase_margin.sp). The lowest is 74.8 deg, at ss_3v0_m20c with 100 pF in low-power mode. The extracted buffer gives 67.6 deg there, because of the wiring on the gate nodes (see the table above).
+
+![phase margin](phase_margin.png)
+
+The tail currents against VIN show the adaptive biasing at work, and the output devices' quiescent current rises by about 11% from VIN of 0.2 V to VDD - 0.2 V. Both come from the schematic at tt (`make plot-curves`, benches/plots/curves.sp).
+
+![tail currents](adaptive_tails.png)
+
+![output quiescent current](output_quiescent.png)
+
+Quiescent current at the four corners in both modes, and its spread over 20 mismatch samples at tt, from the schematic (`make plot-quiescent`, benches/plots/quiescent.sp). At tt the 20 samples run from 6.70 to 7.93 uA in low-power mode (sigma 0.31 uA) and from 31.5 to 35.4 uA in fast mode (sigma 1.19 uA). The nominal tt figure, 7.31 uA, is the one that the specification limits, and the extracted buffer gives 7.29 uA.
+
+![quiescent current](quiescent_current.png)
 
 ## Real-number model
 
-MODEL
+model/vcom_buffer.sv is a real-number SystemVerilog model of the whole buffer for full-chip simulation, run in Icarus (`iverilog -g2012`). It takes VIN and VDD as reals, VDD with any ripple on it, and MODE as a logic level, and it drives the electrode's series R and C itself (parameters R_LOAD and C_LOAD, 200 ohm and 1 nF by default). It gives VOUT and the electrode voltage. It steps at a fixed 10 ns, fifty steps in a period at 2 MHz, the highest switching frequency of the boost converter.
+
+The model follows the circuit's own chain of cause and effect. The tail current that the input pairs can steer is set by VIN and reduced by the pair that has cut off,
+
+    I_T = I_N(VIN) S((max(VIN, VOUT) - V_N) / w_N) + I_P(VIN) S((V_P - min(VIN, VOUT)) / w_P),
+
+where S is the logistic function, because the NMOS pair's sources follow the higher of its two gates and the PMOS pair's the lower. That is what makes a step from 0.2 V to 1.65 V slower per volt than the full-swing step, as row R7 of the design review describes. The error e = VIN + V_os(VIN) - VOUT makes a signal current I_T tanh(e / (2 n UT)), which reaches the gate nodes through their pole, tau ds/dt = I_T tanh(...) - s. The output current is the class-AB law A(s) = 2 I_Q sinh(g s), with g = R_T / (n UT) of the gate nodes, brought to the slew current I_slew when the whole tail is steered. The slew current is K (I_T / 1 uA)^p exp(lambda V_DS), where V_DS is the drain voltage of the output device that is on. Where A(I_T) passes I_slew the current is clipped softly, 1/I^k = 1/A(s)^k + 1/I_slew^k - 1/A(I_T)^k, and where it falls short it is raised as A(s) (1 + (I_slew/A(I_T) - 1)(s/I_T)^k). Both edges have their own g, n and k. Supply ripple adds g_s (1 + s/w_z) / (1 + s/w_p) (VDD - VDD_0) to the output current. The output current then charges the load, and VOUT is the electrode voltage plus the drop on the 200 ohm. Each step is solved by backward Euler, with the signal current found by bisection, because the series resistor closes a stiff loop from the output current back to the error.
+
+Its parameters come from the extracted buffer at each corner, through the command bench benches/model/model.tcl (bench model). The bench meters the tails and the output PMOS in the extracted netlist with 0 V sources. It runs benches/model/characterise.sp, which sweeps the tails against VIN, the rest point and quiescent current against VIN, the output current against VOUT with VIN at 0.2 V, VDD/2 and 2.8 V, and against the error around those three points, and also measures the short-circuit transconductance from VIN and from VDD against frequency. Then benches/model/fit.tcl fits the parameters, and the bench writes them to vcom_buffer.par in its run folder. Finally it runs benches/model/steps.sp (the settle bench's step, the mid-range step and 50 mV of 1 MHz ripple on VDD) on the transistors and model/vcom_buffer_run.sv on the model, and measures both with one Tcl procedure. A full-chip simulation takes the parameter file of its corner from build/signoff/vcom/spec/model/CORNER/ after `make test`.
+
+| Parameter | From | tt, low-power | tt, fast |
+|---|---|---|---|
+| N pair tail at VDD/2 | tail meter, VIN swept with VOUT held high | 0.597 uA | 2.92 uA |
+| P pair tail at VDD/2 | tail meter, VIN swept with VOUT held low | 0.663 uA | 3.18 uA |
+| Output quiescent current I_Q at VDD/2 | MOP meter at the rest point | 2.19 uA | 10.4 uA |
+| Short-circuit transconductance G0 at VDD/2 | VIN to output current, 1 kHz | 371 uS | 1208 uS |
+| A1 / n = G0 UT / (2 I_Q) | from the two above | 2.19 | 1.50 |
+| Gate-node pole | -3 dB of the short-circuit transconductance | 2.08 MHz | 6.84 MHz |
+| Slew current, sourcing (VIN 2.8 V, VOUT 0.2 V) | fit of the output sweeps | 186 uA | 393 uA |
+| Slew current, sinking (VIN 0.2 V, VOUT 2.8 V) | fit of the output sweeps | 185 uA | 319 uA |
+| N pair cut-off V_N | tail meter, VOUT swept with VIN at 0.2 V | 0.552 V | 0.629 V |
+| P pair cut-off V_P | tail meter, VOUT swept with VIN at 2.8 V | 2.72 V | 2.62 V |
+| Supply transconductance at DC | VDD to output current | 266 nA/V | 998 nA/V |
+| rms error of the static fit, sourcing and sinking | error sweeps, weighted by settling time | 2.0% and 2.2% | 1.1% and 1.6% |
+| rms error of the supply fit, 10 Hz to 2 MHz | log magnitude | 0.17 dB | 0.13 dB |
+
+The model's agreement with the extracted buffer at each corner, each fitted at its own corner, from the full sign-off run (model bench):
+
+| Corner | model_lp | model_fast | model_midrange_lp | model_midrange_fast | model_ripple_lp | model_ripple_fast |
+|---|---|---|---|---|---|---|
+| tt | 2.74% | 3.03% | 3.44% | 4.64% | 0.01 dB | 1.02 dB |
+| ss_3v0_85c | 2.41% | 2.69% | 3.14% | 4.13% | 0.01 dB | 0.82 dB |
+| ss_3v0_m20c | 2.56% | 2.52% | 3.29% | 4.04% | 0.27 dB | 1.15 dB |
+| ff_3v6_m20c | 1.80% | 1.95% | 3.61% | 4.31% | 0.02 dB | 1.18 dB |
+
+At tt the settle bench's step takes 24.41 us on the transistors and 23.74 us on the model in low-power mode, and 13.68 us and 13.27 us in fast mode. The mid-range step takes 18.79 us and 19.44 us in low-power mode, and the output ripple at 1 MHz is 0.162 mV peak to peak on both in low-power mode.
+
+The model does not represent the first half microsecond of a step, where the charge of the input pair's common source node adds up to about 230 uA for some 0.3 us at tt. It also does not represent a mode change, which it takes as instant, or start-up, and it has no noise. An X or Z on MODE makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g A |Z / (1 + G0 Z)|, and the NaN outputs on an unknown mode.
+
 
 ## Layout
 
@@ -54,4 +138,4 @@ The buffer is 43,600 um2 in Metal1 to TopMetal1. Each block is drawn by a short 
 
 ![layout](layout.png)
 
-LAYOUT
+Our own script, scripts/layout_rules.tcl, measures two of the kit's rules on the flattened buffer in Magic (`make rules`). The own tests of `make test` run it on the buffer too, and fail when either margin is negative. Every part of an N+ area outside a well lies within 13.95 um of a substrate tie, a margin of 6.05 um on LU.b's 20 um. The closest wide-metal spacing is 0.30 um on Metal2 and on Metal3 beside 2 um wide straps, a margin of 0.06 um on the 0.24 um rule, and the buffer has no TopMetal2.
