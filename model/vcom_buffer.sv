@@ -1,8 +1,8 @@
 // VCOM buffer, real-number model for full-chip simulation.
 // The input pairs turn the error into a signal current, limited by the tails that still conduct at
 // the present VIN and VOUT. The gate nodes turn that current into the class-AB output current
-// 2 I_Q sinh(x), clipped at the slew current that the same signal current allows, and the output
-// drives the electrode's series R and C. Supply ripple adds a current through the measured supply
+// 2 I_Q sinh(x), brought to the slew current that the steered tail allows, and the output drives
+// the electrode's series R and C. Supply ripple adds a current through the measured supply
 // transconductance. Parameters are fitted to the transistors at one corner and read from a file.
 `timescale 1ns/1ps
 
@@ -53,8 +53,8 @@ module vcom_buffer #(
     int  m;
     bit  started;                            // the load starts at rest on the first step
 
-    // Parameter file: lines of "name mode index value". Every table entry, side and mode must be
-    // given exactly once, so that a short or garbled file stops the run.
+    // Parameter file: lines of "name mode index value". Each name must come as many times as its
+    // tables, sides and modes need, so that a short or garbled file stops the run.
     localparam int NAMES = 20;
     function automatic string name_of(input int slot);
         case (slot)

@@ -129,7 +129,7 @@ The model's agreement with the extracted buffer at each corner, each fitted at i
 
 At tt the settle bench's step takes 24.41 us on the transistors and 23.74 us on the model in low-power mode, and 13.68 us and 13.27 us in fast mode. The mid-range step takes 18.79 us and 19.44 us in low-power mode, and the output ripple at 1 MHz is 0.162 mV peak to peak on both in low-power mode.
 
-The model does not represent the first half microsecond of a step, where the charge of the input pair's common source node adds up to about 230 uA for some 0.3 us at tt. It also does not represent a mode change, which it takes as instant, or start-up, and it has no noise. An X or Z on MODE makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g A |Z / (1 + G0 Z)|, and the NaN outputs on an unknown mode.
+The model does not represent the first half microsecond of a large step, where the transistors' output current rises to about 230 uA for some 0.3 us at tt in low-power mode, above the slew current of the DC sweeps. We have not traced where that current comes from. It also does not represent a mode change, which it takes as instant, or start-up, and it has no noise. An X or Z on MODE makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g A |Z / (1 + G0 Z)|, and the NaN outputs on an unknown mode.
 
 
 ## Layout
