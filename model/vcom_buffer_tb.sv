@@ -75,7 +75,7 @@ module vcom_buffer_tb;
         end
     endtask
 
-    real t_settle, expected, v0, t0, peak_high, peak_low, z_real, z_imag, loop_real, loop_imag;
+    real t_settle, expected, t0, peak_high, peak_low, z_real, z_imag, loop_real, loop_imag;
 
     initial begin
         vin = 1.0;

@@ -33,21 +33,24 @@ proc test_model_testbench {} {
     return ""
 }
 
-proc test_model_missing_parameters {} {
-    set folder [model_folder missing]
+# a run on a parameter file that must stop with message; "" when it does
+proc model_refusal {folder message} {
     model_compile $folder
     lassign [model_run $folder] failed output
-    if {!$failed || ![string match "*cannot open*" $output]} { return "a missing parameter file ran: $output" }
+    if {!$failed || ![string match $message $output]} { return "ran: $output" }
     return ""
+}
+
+proc test_model_missing_parameters {} {
+    set result [model_refusal [model_folder missing] "*cannot open*"]
+    expr {$result eq "" ? "" : "a missing parameter file $result"}
 }
 
 proc test_model_garbled_parameters {} {
     set folder [model_folder garbled]
     file copy [file join $::model_root tests cases model_garbled.par] [file join $folder model_known.par]
-    model_compile $folder
-    lassign [model_run $folder] failed output
-    if {!$failed || ![string match "*unreadable line*" $output]} { return "a garbled parameter file ran: $output" }
-    return ""
+    set result [model_refusal $folder "*unreadable line*"]
+    expr {$result eq "" ? "" : "a garbled parameter file $result"}
 }
 
 # one table entry left out
@@ -61,10 +64,8 @@ proc test_model_short_parameters {} {
     set channel [open $path w]
     puts $channel [join [lsearch -all -inline -not -exact $lines "i_q 1 5 10e-6"] \n]
     close $channel
-    model_compile $folder
-    lassign [model_run $folder] failed output
-    if {!$failed || ![string match "*i_q given 47 times, expected 48*" $output]} { return "a short parameter file ran: $output" }
-    return ""
+    set result [model_refusal $folder "*i_q given 47 times, expected 48*"]
+    expr {$result eq "" ? "" : "a short parameter file $result"}
 }
 
 # settling of an exponential of known time constant, rising and falling

@@ -56,7 +56,7 @@ proc fit::meter {text meters} {
     return [join $out \n]
 }
 
-# Rows of a table as {x y ...} pairs, from two of its columns
+# One column of a table read by measure::read_table
 proc fit::column {table name} {
     if {![dict exists $table $name]} { error "no column $name" }
     dict get $table $name
@@ -174,16 +174,11 @@ proc fit::crossing {xs ys level} {
 # Frequency at which a magnitude first falls to a share of its first value, interpolated in log f
 proc fit::corner {frequencies magnitudes share} {
     set target [expr {$share * [lindex $magnitudes 0]}]
-    for {set i 1} {$i < [llength $frequencies]} {incr i} {
-        set m0 [lindex $magnitudes $i-1]
-        set m1 [lindex $magnitudes $i]
-        if {($m0 - $target) * ($m1 - $target) <= 0 && $m0 != $m1} {
-            set f0 [lindex $frequencies $i-1]
-            set f1 [lindex $frequencies $i]
-            return [expr {$f0 * pow($f1 / $f0, ($target - $m0) / ($m1 - $m0))}]
-        }
+    set logs [lmap f $frequencies {expr {log($f)}}]
+    if {[catch {crossing $logs $magnitudes $target} x]} {
+        error "the magnitude never reaches [expr {$share * 100}]% of its start"
     }
-    error "the magnitude never reaches [expr {$share * 100}]% of its start"
+    expr {exp($x)}
 }
 
 # The model's own static output current, as model/vcom_buffer.sv computes it
@@ -292,13 +287,8 @@ proc fit::mode {folder mode vdd temp} {
         dict set p ${pair}_width [expr {$pair eq "n" ? $width : -$width}]
     }
 
-    # slew current against the signal current, each side, from points far from balance
-    set errors {}
-    foreach path [glob -directory $folder error_${mode}_*.dat] {
-        regexp {error_\d_([0-9.]+)\.dat$} $path -> vx
-        dict set errors $vx [measure::read_table $path]
-    }
-    if {[dict size $errors] != 3} { error "expected three error sweeps of mode $mode, found [dict size $errors]" }
+    # slew current against the tail current and the output device's drain voltage, each side,
+    # from points far from balance
     foreach side {source sink} { set clip_rows($side) {} }
     dict for {vin table} $sweeps {
         foreach vx [column $table v-sweep] current [column $table i(vx)] {
@@ -325,6 +315,12 @@ proc fit::mode {folder mode vdd temp} {
     # input slope factor, gate gain and the knee into the clip, each side from its half of the error
     # sweeps: a coarse grid and then a pattern search. The gate gain is held as a scale on the value
     # that gives the mid-range gain for each slope factor.
+    set errors {}
+    foreach path [glob -directory $folder error_${mode}_*.dat] {
+        regexp {error_\d_([0-9.]+)\.dat$} $path -> vx
+        dict set errors $vx [measure::read_table $path]
+    }
+    if {[dict size $errors] != 3} { error "expected three error sweeps of mode $mode, found [dict size $errors]" }
     set vmid [expr {$vdd / 2.0}]
     dict set p gain_scale [expr {$g0 * [dict get $p ut] / ([grid_value [dict get $p i_q] $vmid] \
         * ([grid_value [dict get $p tail_n] $vmid] + [grid_value [dict get $p tail_p] $vmid]))}]

@@ -66,22 +66,25 @@ proc run {} {
 
     # the model on the same stimuli
     exec iverilog -g2012 -o model.vvp [file join $root model vcom_buffer_run.sv] [file join $root model vcom_buffer.sv]
+    # each mode with its name and the times of its falling edge and end, each step with its top
+    set modes_timing {0 lp 160e-6 310e-6 1 fast 60e-6 110e-6}
+    set step_tops {full 2.8 mid 1.65}
     set mid [expr {$vdd / 2.0}]
-    set runs [list \
-        full_0 "+mode=0 +low=0.2 +high=2.8 +t2=160e-6 +end=310e-6" \
-        mid_0  "+mode=0 +low=0.2 +high=1.65 +t2=160e-6 +end=310e-6" \
-        full_1 "+mode=1 +low=0.2 +high=2.8 +t2=60e-6 +end=110e-6" \
-        mid_1  "+mode=1 +low=0.2 +high=1.65 +t2=60e-6 +end=110e-6" \
-        ripple_0 "+mode=0 +low=$mid +ripple=0.05 +frequency=1e6 +end=30e-6" \
-        ripple_1 "+mode=1 +low=$mid +ripple=0.05 +frequency=1e6 +end=30e-6"]
-    foreach {name arguments} $runs {
-        set output [exec vvp -n model.vvp {*}$arguments +vdd=$vdd +out=model_$name.dat 2>@1]
-        if {[regexp -line {^(ERROR|FATAL|Error).*} $output line]} { error "model run $name: $line" }
+    foreach {mode name t2 t_end} $modes_timing {
+        set runs {}
+        foreach {step high} $step_tops {
+            lappend runs ${step}_$mode "+mode=$mode +low=0.2 +high=$high +t2=$t2 +end=$t_end"
+        }
+        lappend runs ripple_$mode "+mode=$mode +low=$mid +ripple=0.05 +frequency=1e6 +end=30e-6"
+        foreach {run arguments} $runs {
+            set output [exec vvp -n model.vvp {*}$arguments +vdd=$vdd +out=model_$run.dat 2>@1]
+            if {[regexp -line {^(ERROR|FATAL|Error).*} $output line]} { error "model run $run: $line" }
+        }
     }
 
     # settling by the settle bench's definition, the later of the two edges
-    foreach mode {0 1} name {lp fast} t2 {160e-6 60e-6} t_end {310e-6 110e-6} {
-        foreach step {full mid} high {2.8 1.65} {
+    foreach {mode name t2 t_end} $modes_timing {
+        foreach {step high} $step_tops {
             set transistors [settle_pair step_${mode}_$step.dat v(vc) 0.2 $high 10e-6 $t2 $t_end]
             set model [settle_pair model_${step}_$mode.dat electrode 0.2 $high 10e-6 $t2 $t_end]
             set prefix [expr {$step eq "full" ? "" : "mid_"}]
@@ -103,10 +106,9 @@ proc run {} {
 
         # what the model took from the transistors
         set p [lindex $modes $mode]
-        set vmid_index [expr {int(round($mid / $fit::grid))}]
-        puts [format "%s_tail_n_mid_ua = %.4f" $name [expr {[lindex [dict get $p tail_n] $vmid_index] * 1e6}]]
-        puts [format "%s_tail_p_mid_ua = %.4f" $name [expr {[lindex [dict get $p tail_p] $vmid_index] * 1e6}]]
-        puts [format "%s_i_q_mid_ua = %.4f" $name [expr {[lindex [dict get $p i_q] $vmid_index] * 1e6}]]
+        foreach table {tail_n tail_p i_q} {
+            puts [format "%s_%s_mid_ua = %.4f" $name $table [expr {[fit::grid_value [dict get $p $table] $mid] * 1e6}]]
+        }
         puts [format "%s_gain_mid_us = %.3f" $name [expr {[dict get $p gain_mid] * 1e6}]]
         puts [format "%s_a1_over_n_mid = %.3f" $name [dict get $p a1_over_n_mid]]
         puts [format "%s_gate_pole_mhz = %.4f" $name [expr {1e-6 / (2 * acos(-1) * [dict get $p tau_gate])}]]
