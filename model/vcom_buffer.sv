@@ -68,11 +68,10 @@ module vcom_buffer #(
         endcase
     endfunction
 
-    function automatic int expected_count(input int slot);
-        if (slot < 2) return 1;
-        if (slot < 6) return 2 * POINTS;
-        if (slot < 11 || slot == 19) return 4;
-        return 2;
+    // modes and indices a name takes: vdd and temp once, the VIN tables per mode over the grid,
+    // the per-side values per mode and side, the rest once per mode
+    function automatic int mode_count(input int slot);
+        return slot < 2 ? 1 : 2;
     endfunction
 
     function automatic int index_limit(input int slot);
@@ -80,6 +79,10 @@ module vcom_buffer #(
         if (slot < 6) return POINTS;
         if (slot < 11 || slot == 19) return 2;
         return 1;
+    endfunction
+
+    function automatic int expected_count(input int slot);
+        return mode_count(slot) * index_limit(slot);
     endfunction
 
     initial begin : read_parameters
@@ -96,7 +99,7 @@ module vcom_buffer #(
             slot = -1;
             for (int i = 0; i < NAMES; i++) if (name == name_of(i)) slot = i;
             if (slot < 0) $fatal(1, "vcom_buffer: unknown parameter %0s", name);
-            if (mode_index < 0 || mode_index > (slot < 2 ? 0 : 1) || index < 0 || index >= index_limit(slot))
+            if (mode_index < 0 || mode_index >= mode_count(slot) || index < 0 || index >= index_limit(slot))
                 $fatal(1, "vcom_buffer: %0s %0d %0d is out of range", name, mode_index, index);
             seen[slot]++;
             case (slot)

@@ -245,6 +245,17 @@ proc fit::cost {p side samples point} {
     return $cost
 }
 
+# The three sweeps of one kind and mode, kind_MODE_V.dat, as a dict of V -> table
+proc fit::sweep_set {folder kind mode} {
+    set tables {}
+    foreach path [glob -nocomplain -directory $folder ${kind}_${mode}_*.dat] {
+        regexp {_\d_([0-9.]+)\.dat$} $path -> v
+        dict set tables $v [measure::read_table $path]
+    }
+    if {[dict size $tables] != 3} { error "expected three files ${kind}_${mode}_*.dat, found [dict size $tables]" }
+    return $tables
+}
+
 # Every parameter of one mode from the files of the characterisation deck in folder
 proc fit::mode {folder mode vdd temp} {
     variable boltzmann_over_q
@@ -265,12 +276,7 @@ proc fit::mode {folder mode vdd temp} {
     dict set p i_q [on_grid $vins [column $table i(v.xloop.vmeter_mop)]]
 
     # the far pair's cut-off, from the step ends at 0.2 V and 2.8 V
-    set sweeps {}
-    foreach path [glob -directory $folder sweep_${mode}_*.dat] {
-        regexp {sweep_\d_([0-9.]+)\.dat$} $path -> vin
-        dict set sweeps $vin [measure::read_table $path]
-    }
-    if {[dict size $sweeps] != 3} { error "expected three output sweeps of mode $mode, found [dict size $sweeps]" }
+    set sweeps [sweep_set $folder sweep $mode]
     set low [lindex [lsort -real [dict keys $sweeps]] 0]
     set high [lindex [lsort -real [dict keys $sweeps]] end]
     foreach pair {n p} vin [list $low $high] {
@@ -315,12 +321,7 @@ proc fit::mode {folder mode vdd temp} {
     # input slope factor, gate gain and the knee into the clip, each side from its half of the error
     # sweeps: a coarse grid and then a pattern search. The gate gain is held as a scale on the value
     # that gives the mid-range gain for each slope factor.
-    set errors {}
-    foreach path [glob -directory $folder error_${mode}_*.dat] {
-        regexp {error_\d_([0-9.]+)\.dat$} $path -> vx
-        dict set errors $vx [measure::read_table $path]
-    }
-    if {[dict size $errors] != 3} { error "expected three error sweeps of mode $mode, found [dict size $errors]" }
+    set errors [sweep_set $folder error $mode]
     set vmid [expr {$vdd / 2.0}]
     dict set p gain_scale [expr {$g0 * [dict get $p ut] / ([grid_value [dict get $p i_q] $vmid] \
         * ([grid_value [dict get $p tail_n] $vmid] + [grid_value [dict get $p tail_p] $vmid]))}]
@@ -407,12 +408,9 @@ proc fit::write {path vdd temp modes} {
             puts $channel "$name $mode 0 [dict get $p $name]"
         }
         foreach side {source sink} index {0 1} {
-            foreach name {n_input gate_gain knee} {
+            foreach name {n_input gate_gain knee clip_scale clip_power clip_slope} {
                 puts $channel "$name $mode $index [dict get $p ${name}_$side]"
             }
-            puts $channel "clip_scale $mode $index [dict get $p clip_scale_$side]"
-            puts $channel "clip_power $mode $index [dict get $p clip_power_$side]"
-            puts $channel "clip_slope $mode $index [dict get $p clip_slope_$side]"
         }
     }
     close $channel
