@@ -30,27 +30,27 @@ The input stage is a complementary pair with adaptive tail biasing by current su
 
 Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `make test`) on the netlist that Magic extracts from the drawn buffer, with the wiring capacitance between and inside the blocks. Each figure is the worst over the corners that its row names (tt, ss_3v0_85c, ss_3v0_m20c, ff_3v6_m20c), and over 20 fixed-seed mismatch samples at each corner for the dc rows.
 
-| Row | Limit | Figure | Worst at | Source |
-|---|---|---|---|---|
-| settle_lp | at most 100 us | 29.8 us | ss_3v0_85c | extracted |
-| settle_fast | at most 25 us | 15.5 us | ss_3v0_85c | extracted |
-| iq_lp | at most 8 uA | 7.29 uA | tt | extracted |
-| iq_fast | at most 40 uA | 33.2 uA | tt | extracted |
-| dc_error_lp | at most 20 mV | 7.29 mV | ff_3v6_m20c, sample 14 | extracted |
-| dc_error_fast | at most 20 mV | 7.72 mV | ff_3v6_m20c, sample 14 | extracted |
-| psrr_lp | at least 40 dB | 61.6 dB | ss_3v0_85c | extracted |
-| psrr_fast | at least 40 dB | 60.4 dB | ss_3v0_85c | extracted |
-| pm_lp | at least 45 deg | 67.6 deg | ss_3v0_m20c, 100 pF | extracted |
-| pm_fast | at least 45 deg | 79.0 deg | ss_3v0_m20c, 100 pF | extracted |
-| function_tt | at most 20 mV | 3.33 mV | tt | extracted |
-| function | at most 20 mV | 3.57 mV | ff_3v6_m20c | extracted |
-| model_lp | at most 15% | 2.74% | tt | model against extracted |
-| model_fast | at most 15% | 3.03% | tt | model against extracted |
-| thd (stretch) | at most 1% | 0.315% | tt | extracted |
-| model_midrange_lp (own) | at most 15% | 3.61% | ff_3v6_m20c | model against extracted |
-| model_midrange_fast (own) | at most 15% | 4.64% | tt | model against extracted |
-| model_ripple_lp (own) | at most 3 dB | 0.27 dB | ss_3v0_m20c | model against extracted |
-| model_ripple_fast (own) | at most 3 dB | 1.18 dB | ff_3v6_m20c | model against extracted |
+| Row | Limit | Figure | Worst at | Source | Run |
+|---|---|---|---|---|---|
+| settle_lp | at most 100 us | 29.8 us | ss_3v0_85c | extracted | settle bench, signoff run signoff/vcom.toml |
+| settle_fast | at most 25 us | 15.5 us | ss_3v0_85c | extracted | settle bench, signoff run signoff/vcom.toml |
+| iq_lp | at most 8 uA | 7.29 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
+| iq_fast | at most 40 uA | 33.2 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
+| dc_error_lp | at most 20 mV | 7.29 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
+| dc_error_fast | at most 20 mV | 7.72 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
+| psrr_lp | at least 40 dB | 61.6 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
+| psrr_fast | at least 40 dB | 60.4 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
+| pm_lp | at least 45 deg | 67.6 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| pm_fast | at least 45 deg | 79.0 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| function_tt | at most 20 mV | 3.33 mV | tt | extracted | function bench, signoff run signoff/vcom.toml |
+| function | at most 20 mV | 3.57 mV | ff_3v6_m20c | extracted | function bench, signoff run signoff/vcom.toml |
+| model_lp | at most 15% | 2.74% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_fast | at most 15% | 3.03% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| thd (stretch) | at most 1% | 0.315% | tt | extracted | thd bench, signoff run signoff/vcom.toml |
+| model_midrange_lp (own) | at most 15% | 3.61% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_midrange_fast (own) | at most 15% | 4.64% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_lp (own) | at most 3 dB | 0.27 dB | ss_3v0_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_fast (own) | at most 3 dB | 1.18 dB | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
 
 The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 43,600 um2, and the extraction carries 1.27 pF of wiring capacitance in all. The extraction puts 50 fF of wiring capacitance on GP and 55 fF on GN, and the low-power phase margin at ss_3v0_m20c with 100 pF is 67.6 deg on the extracted netlist, where it was 74.2 deg on the schematic. An open MODE pin falls to low-power through a weak pull-down (the iq bench's MODE-open run). Only the sleep mode, which is later work, stands open in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
 
