@@ -1,15 +1,17 @@
-* VCOM buffer whole-circuit run, supply ramp to mode changes
+* VCOM buffer whole-circuit run, supply ramp through sleep to mode changes
 .include $ROOT/cells/vcom_buffer.spice
 
 * event times
 .param edge=100n
 .param t_supply=20u
 .param t_bias={t_supply + 30u} t_bias_ramp=5u
-.param hold_lp=60u hold_fast=30u
+.param hold_lp=60u hold_fast=30u sleep=20u
 .param t_low={t_bias + t_bias_ramp + hold_lp}
 .param t_high={t_low + hold_lp}
 .param t_mid={t_high + hold_lp}
-.param t_fast={t_mid + hold_lp}
+.param t_sleep={t_mid + hold_lp}
+.param t_wake={t_sleep + sleep}
+.param t_fast={t_wake + hold_lp}
 .param t_fast_low={t_fast + hold_fast}
 .param t_fast_high={t_fast_low + hold_fast}
 .param t_back={t_fast_high + hold_fast}
@@ -20,6 +22,7 @@
 .csparam t_low={t_low}
 .csparam t_high={t_high}
 .csparam t_mid={t_mid}
+.csparam t_sleep={t_sleep}
 .csparam t_fast={t_fast}
 .csparam t_fast_low={t_fast_low}
 .csparam t_fast_high={t_fast_high}
@@ -33,7 +36,8 @@ vsrc src 0 pwl(0 1.0
 + {t_low} 1.0 {t_low + edge} 0.2
 + {t_high} 0.2 {t_high + edge} {vdd - 0.2}
 + {t_mid} {vdd - 0.2} {t_mid + edge} {vdd/2}
-+ {t_fast_low} {vdd/2} {t_fast_low + edge} 0.3
++ {t_sleep + 5u} {vdd/2} {t_sleep + 5u + edge} 2.0
++ {t_fast_low} 2.0 {t_fast_low + edge} 0.3
 + {t_fast_high} 0.3 {t_fast_high + edge} {vdd - 0.3}
 + {t_back} {vdd - 0.3} {t_back + edge} 1.0)
 rsrc src vin 1k
@@ -41,41 +45,48 @@ rsrc src vin 1k
 vmsrc msrc 0 pwl(0 0 {t_fast} 0 {t_fast + edge} {vdd} {t_slow} {vdd} {t_slow + edge} 0)
 rmode msrc mode 1k
 
+* EN rises with the supply, and VIN moves while the buffer sleeps
+vensrc ensrc 0 pwl(0 0 {t_supply} {vdd} {t_sleep} {vdd} {t_sleep + edge} 0 {t_wake} 0 {t_wake + edge} {vdd})
+ren ensrc en 1k
+
 * IBIAS arrives after the supply
 ib vdd ibias pwl(0 0 {t_bias} 0 {t_bias + t_bias_ramp} 0.5u)
-rib vdd ibias 100meg
+rib vdd ibias 10g
 
-xdut vdd 0 vin vout vout ibias mode vcom_buffer
+xdut vdd 0 vin vout vout ibias mode en vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 
 .control
 set num_threads=1
 save v(vc) v(vin)
-tran 20n $&t_end 0 200n
+let t_stop = t_end + 1u
+tran 20n $&t_stop 0 200n
 
 let error = abs(v(vc) - v(vin)) * 1000
-foreach n 1 2 3 4 5 6 7 8 9
+foreach n 1 2 3 4 5 6 7 8 9 10
   let hold$n = -1
 end
 
 * each hold ends where the next edge starts
 * hold1 is the start-up at 1.0 V, hold2 to hold4 low-power at 0.2 V, VDD - 0.2 V and VDD/2,
-* hold5 fast at VDD/2, hold6 to hold8 fast at 0.3 V, VDD - 0.3 V and 1.0 V, hold9 low-power at 1.0 V
+* hold5 low-power at 2.0 V after a sleep, hold6 fast at 2.0 V, hold7 to hold9 fast at 0.3 V,
+* VDD - 0.3 V and 1.0 V, hold10 low-power at 1.0 V
 meas tran hold1 find error at=$&t_low
 meas tran hold2 find error at=$&t_high
 meas tran hold3 find error at=$&t_mid
-meas tran hold4 find error at=$&t_fast
-meas tran hold5 find error at=$&t_fast_low
-meas tran hold6 find error at=$&t_fast_high
-meas tran hold7 find error at=$&t_back
-meas tran hold8 find error at=$&t_slow
-meas tran hold9 find error at=$&t_end
+meas tran hold4 find error at=$&t_sleep
+meas tran hold5 find error at=$&t_fast
+meas tran hold6 find error at=$&t_fast_low
+meas tran hold7 find error at=$&t_fast_high
+meas tran hold8 find error at=$&t_back
+meas tran hold9 find error at=$&t_slow
+meas tran hold10 find error at=$&t_end
 
 * a failed meas keeps the sentinel, and then nothing is printed
 let worst = 0
 set failed = 0
-foreach n 1 2 3 4 5 6 7 8 9
+foreach n 1 2 3 4 5 6 7 8 9 10
   let value = hold$n
   if value < 0
     echo "function: hold $n not measured"
@@ -87,7 +98,7 @@ foreach n 1 2 3 4 5 6 7 8 9
 end
 
 if $failed = 0
-  foreach n 1 2 3 4 5 6 7 8 9
+  foreach n 1 2 3 4 5 6 7 8 9 10
     let value = hold$n
     echo hold{$n}_mv = $&value
   end

@@ -12,8 +12,10 @@ smode mdrv mode mctl 0 release
 vmctl mctl 0 pwl(0 1 20u 1 20.1u {1 - open})
 .model release sw vt=0.5 vh=0.1 ron=1 roff=1e15
 ib vdd ibias 0.5u
-rib vdd ibias 100meg
-xdut vdd 0 vin vout vout ibias mode vcom_buffer
+rib vdd ibias 10g
+ven ensrc 0 pwl(0 0 10u {vdd})
+ren ensrc en 1k
+xdut vdd 0 vin vout vout ibias mode en vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 
@@ -22,23 +24,24 @@ set num_threads=1
 save v(vin) v(vout) i(vdd) v(mode)
 set failed = 0
 
-* Low-power mode settles to 0.1 % within 13 us of the ramp at every corner. We run to 100 us and take the
-* last 20 us, and the window before it must agree to 0.2 % or the run fails.
+* From power-up the low-power output slews the electrode from 0 V at about 50 uA and settles within
+* 60 us, mismatch samples included. We run to 150 us and take the last 20 us, and the window before it
+* must agree to 0.2 % or the run fails.
 foreach m 0 1
   foreach p 0 1 2
     alterparam mode=$m
     alterparam point=$p
     reset
-    tran 50n 100u 0 500n
+    tran 50n 150u 0 500n
 
     let idd = -i(vdd) * 1e6
     let idd_late_ua = -1
     let idd_early_ua = -1
     let vout_error_mv = -1
-    meas tran idd_late_ua avg idd from=80u to=100u
-    meas tran idd_early_ua avg idd from=60u to=80u
+    meas tran idd_late_ua avg idd from=130u to=150u
+    meas tran idd_early_ua avg idd from=110u to=130u
     let offset_mv = abs(v(vout) - v(vin)) * 1000
-    meas tran vout_error_mv find offset_mv at=100u
+    meas tran vout_error_mv find offset_mv at=150u
     let drift = abs(idd_late_ua - idd_early_ua) / abs(idd_late_ua)
     if idd_late_ua <= 0 | idd_early_ua <= 0 | vout_error_mv < 0
       echo "iq: measure failed at mode $m, point $p"
@@ -63,12 +66,12 @@ alterparam mode=0
 alterparam point=1
 alterparam open=1
 reset
-tran 50n 100u 0 500n
+tran 50n 150u 0 500n
 let idd = -i(vdd) * 1e6
 let open_ua = -1
 let open_mode_v = -1
-meas tran open_ua avg idd from=80u to=100u
-meas tran open_mode_v find v(mode) at=100u
+meas tran open_ua avg idd from=130u to=150u
+meas tran open_mode_v find v(mode) at=150u
 if open_ua <= 0 | open_mode_v < 0
   echo "iq: measure failed with MODE open"
   set failed = 1

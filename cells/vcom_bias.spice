@@ -1,5 +1,5 @@
 * vcom_bias
-.subckt vcom_bias VDD VSS IBIAS MODE VBP VBN FAST FAST_B
+.subckt vcom_bias VDD VSS IBIAS MODE EN VBP VBN FAST FAST_B HOLD HOLD_B
 
 * mode decode
 xinv1p FAST_B MODE VDD VDD sg13_hv_pmos w=2u l=0.5u          ; static, small and short enough to switch in ns
@@ -7,20 +7,54 @@ xinv1n FAST_B MODE VSS VSS sg13_hv_nmos w=1u l=0.5u      ; half the PMOS width, 
 xinv2p FAST FAST_B VDD VDD sg13_hv_pmos w=2u l=0.5u      ; as xinv1p
 xinv2n FAST FAST_B VSS VSS sg13_hv_nmos w=1u l=0.5u      ; as xinv1n
 
-* An open MODE pin must not leave the inverter between modes, so a weak copy of the reference diode
-* sinks a few nA from it and selects low-power.
-xmpd MODE IBIAS VSS VSS sg13_hv_nmos w=0.5u l=8u         ; 1/16 of a 4u/4u unit, about 6 nA
+* Open MODE and EN pins must not float between states, so weak copies of the reference diode sink a few
+* nA from each and select low-power and sleep.
+xmpd MODE ref VSS VSS sg13_hv_nmos w=0.5u l=8u           ; 1/16 of an 8u/8u unit, about 6 nA
+xepd EN ref VSS VSS sg13_hv_nmos w=0.5u l=8u             ; as xmpd
 
-* reference diode, five units
-xmref IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=4u ng=5   ; 5 x 4u/4u at 0.5 uA
+* enable Schmitt trigger, SLEEP high while EN is low
+* The input stack conducts while a slow EN edge sits between the thresholds, so it is long and narrow.
+xstp1 stp EN VDD VDD sg13_hv_pmos w=0.5u l=4u            ; thresholds near 1.8 V and 1.45 V at tt
+xstp2 SLEEP EN stp VDD sg13_hv_pmos w=0.5u l=4u          ; as xstp1
+xstn2 SLEEP EN stn VSS sg13_hv_nmos w=0.5u l=12u         ; a third of the PMOS W/L, under 4 uA at the threshold
+xstn1 stn EN VSS VSS sg13_hv_nmos w=0.5u l=12u           ; as xstn2
+xstfp VSS SLEEP stp VDD sg13_hv_pmos w=0.5u l=10u        ; feedback, about 0.4 V of hysteresis
+xstfn VDD SLEEP stn VSS sg13_hv_nmos w=0.5u l=40u        ; feedback, as xstfp
+xslp SLEEP_B SLEEP VDD VDD sg13_hv_pmos w=2u l=0.5u      ; as xinv1p
+xsln SLEEP_B SLEEP VSS VSS sg13_hv_nmos w=1u l=0.5u      ; as xinv1n
+
+* reference, five units under a cascode diode
+xmrc IBIAS IBIAS ref VSS sg13_hv_nmos w=20u l=4u ng=5    ; gate sets the low-power leg's drain at ref
+xmref ref ref VSS VSS sg13_hv_nmos w=40u l=8u ng=5       ; 5 x 8u/8u at 0.5 uA, four times the area for Iq spread
 
 * unit current legs, 1/5 always and 4/5 in fast mode
-xleg1 VBP IBIAS VSS VSS sg13_hv_nmos w=4u l=4u           ; Iu = IBIAS/5 in low-power
-xleg4 leg4 IBIAS VSS VSS sg13_hv_nmos w=16u l=4u ng=4    ; adds 4/5 for Iu = IBIAS
-xsw4 VBP FAST leg4 VSS sg13_hv_nmos w=2u l=0.5u           ; drain switch, well below 1 kohm on
+xleg1 leg1 ref VSS VSS sg13_hv_nmos w=8u l=8u            ; Iu = IBIAS/5 in low-power
+xlc1 legs IBIAS leg1 VSS sg13_hv_nmos w=4u l=4u          ; one unit of xmrc, holds leg1 at the reference's voltage
+xleg4 leg4 ref VSS VSS sg13_hv_nmos w=32u l=8u ng=4      ; adds 4/5 for Iu = IBIAS
+xsw4 legs FAST leg4 VSS sg13_hv_nmos w=2u l=0.5u         ; fast-mode switch, below threshold at 0.4 uA, so it also cascodes leg4
+xsleep VBP SLEEP_B legs VSS sg13_hv_nmos w=2u l=0.5u     ; opens both legs in sleep
 
 * master diodes
-xmbp VBP VBP VDD VDD sg13_hv_pmos w=8u l=4u              ; PMOS unit source, Iu
-xfeed VBN VBP VDD VDD sg13_hv_pmos w=8u l=4u             ; copies Iu into the NMOS master
-xmbn VBN VBN VSS VSS sg13_hv_nmos w=4u l=4u              ; NMOS unit sink, Iu
+xmbp VBP VBP VDD VDD sg13_hv_pmos w=16u l=8u ng=2        ; PMOS unit source, Iu
+xfeed VBN VBP VDD VDD sg13_hv_pmos w=16u l=8u ng=2       ; copies Iu into the NMOS master
+xmbn VBN VBN VSS VSS sg13_hv_nmos w=8u l=8u              ; NMOS unit sink, Iu
+
+* bias clamps in sleep, so every mirror sees Vgs = 0
+xcvp VBP SLEEP_B VDD VDD sg13_hv_pmos w=1u l=0.5u        ; only has to beat leakage
+xcvn VBN SLEEP VSS VSS sg13_hv_nmos w=1u l=0.5u          ; as xcvp
+
+* bias-ready detector
+* VBN comes up after VBP, so DET falls only once the NMOS copy sinks more than the PMOS copy sources.
+* Watching the MON replica instead deadlocks, because the clamped GN keeps it below threshold.
+xdetp DET VBP VDD VDD sg13_hv_pmos w=4u l=4u             ; half of xmbp's W/L, Iu/2
+xdetn DET VBN VSS VSS sg13_hv_nmos w=4u l=4u             ; xmbn's W/L, Iu
+xdets DET SLEEP_B VDD VDD sg13_hv_pmos w=1u l=0.5u       ; presets DET high in sleep
+
+* output gate clamps, HOLD while asleep or while the bias is not ready
+xhp1 hn SLEEP VDD VDD sg13_hv_pmos w=2u l=0.5u           ; NOR of SLEEP and DET
+xhp2 HOLD_B DET hn VDD sg13_hv_pmos w=2u l=0.5u          ; as xhp1
+xhn1 HOLD_B SLEEP VSS VSS sg13_hv_nmos w=1u l=0.5u       ; as xinv1n
+xhn2 HOLD_B DET VSS VSS sg13_hv_nmos w=1u l=0.5u         ; as xinv1n
+xhip HOLD HOLD_B VDD VDD sg13_hv_pmos w=2u l=0.5u        ; as xinv1p
+xhin HOLD HOLD_B VSS VSS sg13_hv_nmos w=1u l=0.5u        ; as xinv1n
 .ends vcom_bias

@@ -1,5 +1,5 @@
 * vcom_output
-.subckt vcom_output VDD VSS GP GN VBP VBN FAST FAST_B VOUT
+.subckt vcom_output VDD VSS GP GN VBP VBN FAST FAST_B HOLD HOLD_B VOUT
 
 * MOP replica, 4 Iu
 xrpf XP VBN VSS VSS sg13_hv_nmos w=16u l=4u ng=2         ; 4 units of VBN
@@ -18,6 +18,10 @@ xrnd XN XN VSS VSS sg13_hv_nmos w=10u l=1u               ; one quarter of MON, l
 xrgn1 GN gnm VSS rppd w=0.5u l=100u                      ; about 51 kohm
 xrgn2 gnm XN VSS rppd w=0.5u l=400u                      ; about 204 kohm
 xsgn gnm FAST XN VSS sg13_hv_nmos w=2u l=0.5u            ; shorts xrgn2 in fast mode, RG to one fifth
+
+* gate clamps, MOP and MON off while HOLD
+xcgp GP HOLD_B VDD VDD sg13_hv_pmos w=1u l=0.5u          ; tens of uA, far above the summing stage's full scale
+xcgn GN HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u            ; as xcgp
 
 * output devices
 xmop VOUT GP VDD VDD sg13_hv_pmos w=96u l=0.5u ng=8      ; 0.4 mA at 0.45 V of extra drive

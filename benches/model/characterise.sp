@@ -7,18 +7,20 @@
 vdd vdd 0 dc {vdd} ac {asup}
 vmode mode 0 {mode*vdd}
 ib vdd ibias 0.5u
-rib vdd ibias 100meg
+rib vdd ibias 10g
+ven ensrc 0 {vdd}
+ren ensrc en 1k
 
 * open loop: VFB and VOUT held by vx
 vx vx 0 {vx_set}
 vin vin 0 dc {vin_set} ac {ain}
-xdut vdd 0 vin vx vx ibias mode vcom_buffer
+xdut vdd 0 vin vx vx ibias mode en vcom_buffer
 
 * closed loop, no load current
 vin2 vin2 0 {vin_set}
 ib2 vdd ibias2 0.5u
-rib2 vdd ibias2 100meg
-xloop vdd 0 vin2 out2 out2 ibias2 mode vcom_buffer
+rib2 vdd ibias2 10g
+xloop vdd 0 vin2 out2 out2 ibias2 mode en vcom_buffer
 
 .control
 set num_threads=1

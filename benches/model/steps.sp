@@ -9,8 +9,10 @@ rsrc src vin 1k
 vmsrc msrc 0 {mode*vdd}
 rmode msrc mode 1k
 ib vdd ibias 0.5u
-rib vdd ibias 100meg
-xdut vdd 0 vin vout vout ibias mode vcom_buffer
+rib vdd ibias 10g
+ven ensrc 0 {vdd}
+ren ensrc en 1k
+xdut vdd 0 vin vout vout ibias mode en vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 .ic v(vc)={vin_rest} v(vout)={vin_rest}

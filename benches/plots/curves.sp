@@ -13,8 +13,10 @@ vdd vdd 0 3.3
 vin vin 0 1.65
 vmode mode 0 {mode*3.3}
 ib vdd ibias 0.5u
-rib vdd ibias 100meg
-xdut vdd 0 vin vout vout ibias mode vcom_buffer
+rib vdd ibias 10g
+ven ensrc 0 3.3
+ren ensrc en 1k
+xdut vdd 0 vin vout vout ibias mode en vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 .option method=gear reltol=1e-4

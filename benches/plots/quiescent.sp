@@ -6,8 +6,10 @@ rsrc src vin 1k
 vmsrc msrc 0 pwl(0 0 10u {mode*vdd})
 rmode msrc mode 1k
 ib vdd ibias 0.5u
-rib vdd ibias 100meg
-xdut vdd 0 vin vout vout ibias mode vcom_buffer
+rib vdd ibias 10g
+ven ensrc 0 pwl(0 0 10u {vdd})
+ren ensrc en 1k
+xdut vdd 0 vin vout vout ibias mode en vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 
