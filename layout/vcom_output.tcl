@@ -74,10 +74,17 @@ set gnm_start $x
 wire m1 0.3 $strip_x(1) $head_bottom $strip_x(1) $xn_y
 via 1 3 $strip_x(1) $xn_y
 
-# Rings and tie row
+# Rings
 tie_ring 0 0 $right $top
 well_ring $well_left $well_bottom $well_right $well_top
 tie_row 25.0 0 25.0 25.0
+
+# Tie row under the well
+# In the GDS the well reaches 0.62 um beyond its tap diffusion, and a substrate tie must stay 0.62 um
+# from it (NW.f1). The short joint to the row at x = 25 leaves that row's contact cuts clear of the ring's.
+set row_under_well [expr {$well_bottom - 1.6}]
+tie_row 25.0 25.0 25.0 $row_under_well
+tie_row 25.0 $row_under_well [expr {$well_right + 1.0}] $row_under_well
 
 # PMOS row A: switch, replica and MOP, aligned at the top
 set row_a_top [expr {$well_top - 0.7}]
@@ -94,9 +101,17 @@ device rnf sg13_hv_pmos 25.7 $row_b w 8 l 4 nf 4 conn_gates 1
 set row_n1 [expr {$head_bottom + 0.7}]
 device sgn sg13_hv_nmos 26.0 $row_n1 w 2 l 0.5 nf 1
 device rnd sg13_hv_nmos 27.8 $row_n1 w 10 l 1 nf 1
-device mon sg13_hv_nmos 30.4 $row_n1 w 10 l 1 nf 4 conn_gates 1
+set mon_box [device mon sg13_hv_nmos 31.4 $row_n1 w 10 l 1 nf 4 conn_gates 1]
 set row_n2 16.36
 device rpf sg13_hv_nmos 26.0 $row_n2 w 8 l 4 nf 2 conn_gates 1
+
+# Guard ring of MON
+# MON drives the pad, so the SG13G2 layout rules (section 7.2.1, latch-up) ask for a ring of its own and a
+# double ring towards the PMOS, which the top side of this ring makes with the tie row under the well.
+# The free space right of this ring, and right of MOP in the well, is kept for the gate pull switches.
+lassign $mon_box x1 y1 x2 y2
+set mon_ring [list [expr {$x1 - 0.75}] [expr {$head_bottom - 1.0}] [expr {$x2 + 0.75}] [expr {$y2 + 1.2}]]
+tie_ring {*}$mon_ring
 
 # Vertical runs
 set xp_x 23.6
@@ -150,6 +165,7 @@ via 1 2 $vss_x 0 3 1
 # Well and ring ties
 foreach y [list $vdd_a $vdd_b] { via 1 3 $well_right $y 1 3 }
 via 1 3 $right $vss_n1 1 3
+foreach x [list [lindex $mon_ring 0] [lindex $mon_ring 2]] { via 1 3 $x $vss_n1 1 3 }
 
 # Diode connections
 lassign [terminal rpd D0] x y
