@@ -24,10 +24,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	@! grep "^Error" $(LAYOUT_DIR)/$*.log
 	test -s $@
 
-# own measurement of LU.b and the wide-metal spacing rules on the drawn buffer
+# own measurement of LU.b, the wide-metal spacing rules and the guard rings on VOUT on the drawn buffer
 .PHONY: rules
 rules: layout
-	RULES_LAYOUT=$(LAYOUT_DIR)/vcom_buffer.mag $(MAGIC) scripts/layout_rules.tcl < /dev/null
+	RULES_LAYOUT=$(LAYOUT_DIR)/vcom_buffer.mag RULES_RING_NET=VOUT $(MAGIC) scripts/layout_rules.tcl < /dev/null
 
 # whole schematic in one file, the leaves first, for LVS and the benches
 $(NETLIST): $(LEAVES) cells/vcom_buffer.spice

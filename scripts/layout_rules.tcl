@@ -1,4 +1,5 @@
-# LU.b and wide-metal spacing on flattened geometry; run in Magic batch with the .mag paths in RULES_LAYOUT (space separated)
+# LU.b, wide-metal spacing and pad guard rings on flattened geometry; run in Magic batch with the .mag paths
+# in RULES_LAYOUT (space separated), and the pad net whose MOS need closed rings in RULES_RING_NET
 
 # Magic types by mask layer, as Magic names them in a .mag file
 set nwell_types {nwell}
@@ -36,6 +37,18 @@ set wide_rules {
 set lu_b_limit 20.0
 set lu_b_tolerance 0.005
 
+# guard rings of the MOS on a pad net: P+ substrate ties around an NMOS, N+ well taps around a PMOS
+set substrate_tie_types {
+    psubdiff psubdiffcont hvpsubdiff hvpsubdiffcont ptapdiff ptapdiffcont hvptapdiff hvptapdiffcont
+}
+set well_tap_types {
+    nsubdiff nsubdiffcont hvnsubdiff hvnsubdiffcont ntapdiff ntapdiffcont hvntapdiff hvntapdiffcont
+}
+set channel_types(nmos) {nmos hvnmos}
+set channel_types(pmos) {pmos hvpmos}
+set diffusion_types(nmos) {ndiff ndiffc hvndiff hvndiffc}
+set diffusion_types(pmos) {pdiff pdiffc hvpdiff hvpdiffc}
+
 # a .mag file and its subcells line by line: Magic reads a garbled file in part and carries on
 proc check_file {path} {
     global checked
@@ -68,10 +81,32 @@ proc check_file {path} {
     error "$path has no end line, so it is truncated"
 }
 
-# flat copy of a layout, read back as type -> list of {x1 y1 x2 y2}; returns the unit in um
-proc flat_shapes {path number shapes_name} {
-    global scratch loaded
+# rectangles of a .mag file as type -> list of {x1 y1 x2 y2}, and its labels as {text layer x y}; returns the unit in um
+proc read_shapes {path shapes_name {labels_name ""}} {
     upvar $shapes_name shapes
+    if {$labels_name ne ""} { upvar $labels_name labels }
+    set labels {}
+    set channel [open $path r]
+    set unit 0.01
+    set type ""
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set unit [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> type]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes($type) [list $x1 $y1 $x2 $y2]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) -?\d+ (.+)$} $line -> layer x1 y1 x2 y2 text]} {
+            lappend labels [list $text $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        }
+    }
+    close $channel
+    return $unit
+}
+
+# flat copy of a layout, loaded in Magic and read back; returns the unit in um
+proc flat_shapes {path number shapes_name labels_name} {
+    global scratch loaded
+    upvar $shapes_name shapes $labels_name labels
     set cell [file rootname [file tail $path]]
     set path [file normalize $path]
     # Magic keeps one cell per name and would quietly measure the first file again
@@ -83,20 +118,7 @@ proc flat_shapes {path number shapes_name} {
     flatten $flat
     load $flat -silent
     save [file join $scratch $flat.mag]
-
-    set channel [open [file join $scratch $flat.mag] r]
-    set unit 0.01
-    set type ""
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-            set unit [expr {0.01 * $num / $den}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> type]} {
-        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            lappend shapes($type) [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $channel
-    return $unit
+    read_shapes [file join $scratch $flat.mag] shapes labels
 }
 
 proc gather {shapes_name types} {
@@ -268,11 +290,309 @@ proc transpose {rects} {
     return $result
 }
 
+# groups of rectangles joined by overlap or a shared edge; returns lists of indices
+proc islands {rects} {
+    set count [llength $rects]
+    for {set i 0} {$i < $count} {incr i} { set parent($i) $i }
+    set order [lsort -integer -index 0 -indices $rects]
+    for {set a 0} {$a < $count} {incr a} {
+        set i [lindex $order $a]
+        lassign [lindex $rects $i] x1 y1 x2 y2
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            set j [lindex $order $b]
+            lassign [lindex $rects $j] u1 v1 u2 v2
+            if {$u1 > $x2} break
+            if {$v1 > $y2 || $v2 < $y1} continue
+            if {min($x2, $u2) == max($x1, $u1) && min($y2, $v2) == max($y1, $v1)} continue
+            while {$parent($i) != $i} { set i $parent($i) }
+            while {$parent($j) != $j} { set j $parent($j) }
+            set parent($j) $i
+            set i [lindex $order $a]
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set root $i
+        while {$parent($root) != $root} { set root $parent($root) }
+        dict lappend groups $root $i
+    }
+    return [dict values $groups]
+}
+
+proc bbox {rects} {
+    lassign [lindex $rects 0] x1 y1 x2 y2
+    foreach rect $rects {
+        lassign $rect u1 v1 u2 v2
+        set x1 [expr {min($x1, $u1)}]
+        set y1 [expr {min($y1, $v1)}]
+        set x2 [expr {max($x2, $u2)}]
+        set y2 [expr {max($y2, $v2)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc overlaps {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b u1 v1 u2 v2
+    expr {$u1 < $x2 && $x1 < $u2 && $v1 < $y2 && $y1 < $v2}
+}
+
+# space left free by the ties in a frame, as bands {y1 y2 {x1 x2 x1 x2 ...}} from the bottom up
+proc free_bands {ties frame} {
+    lassign $frame fx1 fy1 fx2 fy2
+    set ys [list $fy1 $fy2]
+    foreach rect $ties { lappend ys [lindex $rect 1] [lindex $rect 3] }
+    set ys [lsort -integer -unique $ys]
+    set result {}
+    foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        set covered {}
+        foreach rect $ties {
+            lassign $rect x1 v1 x2 v2
+            if {$v1 <= $y1 && $v2 >= $y2} { lappend covered [list $x1 $x2] }
+        }
+        set xs {}
+        set x $fx1
+        foreach span [lsort -integer -index 0 $covered] {
+            lassign $span a b
+            if {$a > $x} { lappend xs $x $a }
+            if {$b > $x} { set x $b }
+        }
+        if {$x < $fx2} { lappend xs $x $fx2 }
+        lappend result [list $y1 $y2 $xs]
+    }
+    return $result
+}
+
+# Flood of the free space from the start rectangles; returns {escaped reached}, reached as rectangles.
+# Free pieces that meet only at a corner count as joined, so a ring closed only at a corner is open.
+proc flood {ties starts} {
+    lassign [bbox [concat $ties $starts]] x1 y1 x2 y2
+    set frame [list [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]]
+    set bands [free_bands $ties $frame]
+    set last [expr {[llength $bands] - 1}]
+
+    set queue {}
+    set k 0
+    foreach band $bands {
+        lassign $band y1 y2 xs
+        set i 0
+        foreach {a b} $xs {
+            foreach start $starts {
+                if {[overlaps [list $a $y1 $b $y2] $start]} {
+                    lappend queue [list $k $i]
+                    break
+                }
+            }
+            incr i
+        }
+        incr k
+    }
+
+    set escaped 0
+    set reached {}
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        if {[info exists seen($node)]} continue
+        set seen($node) 1
+        lassign $node k i
+        lassign [lindex $bands $k] y1 y2 xs
+        set a [lindex $xs [expr {2 * $i}]]
+        set b [lindex $xs [expr {2 * $i + 1}]]
+        lappend reached [list $a $y1 $b $y2]
+        if {$k == 0 || $k == $last || $a == [lindex $frame 0] || $b == [lindex $frame 2]} { set escaped 1 }
+        foreach next [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {$next < 0 || $next > $last} continue
+            set j 0
+            foreach {c d} [lindex $bands $next 2] {
+                if {$c <= $b && $a <= $d && ![info exists seen([list $next $j])]} { lappend queue [list $next $j] }
+                incr j
+            }
+        }
+    }
+    return [list $escaped $reached]
+}
+
+proc merge_spans {spans} {
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span start end
+        if {[llength $merged] && $start <= [lindex $merged end 1]} {
+            if {$end > [lindex $merged end 1]} { lset merged end 1 $end }
+        } else {
+            lappend merged [list $start $end]
+        }
+    }
+    return $merged
+}
+
+# where reached free space crosses the outline of a ring's bounding box; returns {x y length}
+proc gaps {reached ring} {
+    lassign $ring x1 y1 x2 y2
+    set found {}
+    foreach x [list $x1 $x2] {
+        set spans {}
+        foreach rect $reached {
+            lassign $rect a v1 b v2
+            if {$a < $x && $b > $x && $v1 >= $y1 && $v2 <= $y2} { lappend spans [list $v1 $v2] }
+        }
+        foreach span [merge_spans $spans] {
+            lassign $span start end
+            lappend found [list $x [expr {($start + $end) / 2.0}] [expr {$end - $start}]]
+        }
+    }
+    foreach y [list $y1 $y2] {
+        set below {}
+        set above {}
+        foreach rect $reached {
+            lassign $rect a v1 b v2
+            if {$v2 == $y} { lappend below [list $a $b] }
+            if {$v1 == $y} { lappend above [list $a $b] }
+        }
+        set spans {}
+        foreach low [merge_spans $below] {
+            foreach high [merge_spans $above] {
+                set start [expr {max([lindex $low 0], [lindex $high 0], $x1)}]
+                set end [expr {min([lindex $low 1], [lindex $high 1], $x2)}]
+                if {$end > $start} { lappend spans [list $start $end] }
+            }
+        }
+        foreach span [merge_spans $spans] {
+            lassign $span start end
+            lappend found [list [expr {($start + $end) / 2.0}] $y [expr {$end - $start}]]
+        }
+    }
+    return $found
+}
+
+# Guard rings of every MOS with a diffusion on the net, which Magic selects from the net's labels.
+# A device is closed when no path from its drains reaches the outside without crossing tie diffusion, and a
+# gap is placed where such a path crosses the outline of the smallest tie group around the device.
+# Prints a line a device; returns 1 if one is not closed.
+proc guard_rings {net shapes_name labels unit number} {
+    global scratch nwell_types substrate_tie_types well_tap_types channel_types diffusion_types
+    upvar $shapes_name shapes
+    set key [string tolower $net]
+
+    # the net
+    select clear
+    set found 0
+    foreach label $labels {
+        lassign $label text layer x y
+        if {$text ne $net} continue
+        incr found
+        set x [format %.4fum [expr {$x * $unit}]]
+        set y [format %.4fum [expr {$y * $unit}]]
+        box values $x $y $x $y
+        select more net $layer
+    }
+    if {!$found} { error "no label $net" }
+    set selection [file join $scratch rules_net_$number]
+    select save $selection
+    select clear
+    if {[read_shapes $selection.mag on_net] != $unit} { error "selection of $net saved at another scale" }
+
+    # devices: islands of MOS active holding a channel and a diffusion of the net
+    set devices {}
+    foreach kind {nmos pmos} {
+        set drains [gather on_net $diffusion_types($kind)]
+        if {![llength $drains]} continue
+        set channels [gather shapes $channel_types($kind)]
+        set active [concat $channels [gather shapes $diffusion_types($kind)]]
+        foreach island [islands $active] {
+            if {[tcl::mathfunc::min {*}$island] >= [llength $channels]} continue
+            set rects [lmap i $island { lindex $active $i }]
+            set box [bbox $rects]
+            set own {}
+            foreach drain $drains {
+                if {![overlaps $drain $box]} continue
+                foreach rect $rects {
+                    if {[overlaps $drain $rect]} { lappend own $drain; break }
+                }
+            }
+            if {![llength $own]} continue
+
+            # name from the terminal labels of a flattened instance, if any
+            set name ""
+            foreach label [lsort -index 0 $labels] {
+                lassign $label text - x y
+                if {![string match *.* $text]} continue
+                foreach rect $rects {
+                    lassign $rect x1 y1 x2 y2
+                    if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+                        set name " [string range $text 0 [string last . $text]-1]"
+                        break
+                    }
+                }
+                if {$name ne ""} break
+            }
+            lassign $box x1 y1 x2 y2
+            lappend devices [list $kind $name [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $box $own]
+        }
+    }
+    if {![llength $devices]} { error "no MOS diffusion on $net" }
+
+    # ties of each kind, and their connected groups from the smallest outline up
+    set nwell [gather shapes $nwell_types]
+    set ties(nmos) [subtract [gather shapes $substrate_tie_types] $nwell]
+    set taps [gather shapes $well_tap_types]
+    set ties(pmos) [subtract $taps [subtract $taps $nwell]]
+    foreach kind {nmos pmos} {
+        set groups {}
+        foreach group [islands $ties($kind)] {
+            set rects [lmap i $group { lindex $ties($kind) $i }]
+            lassign [bbox $rects] x1 y1 x2 y2
+            lappend groups [list [expr {double($x2 - $x1) * ($y2 - $y1)}] [list $x1 $y1 $x2 $y2] $rects]
+        }
+        set rings($kind) [lsort -real -index 0 $groups]
+    }
+
+    set closed 0
+    set broken 0
+    foreach device [lsort -index 0 [lsort -real -index 3 [lsort -real -index 2 $devices]]] {
+        lassign $device kind name x y box drains
+        lassign $box x1 y1 x2 y2
+        set where [format "%s%s at %.3f %.3f" $kind $name [expr {$x * $unit}] [expr {$y * $unit}]]
+        set around {}
+        foreach ring $rings($kind) {
+            lassign [lindex $ring 1] u1 v1 u2 v2
+            if {$u1 <= $x1 && $v1 <= $y1 && $u2 >= $x2 && $v2 >= $y2} { lappend around $ring }
+        }
+        if {![llength $ties($kind)] || [lindex [set flooded [flood $ties($kind) $drains]] 0]} {
+            set broken 1
+            if {![llength $around]} {
+                puts "${key}_unguarded = $where"
+                continue
+            }
+            puts "${key}_device = $where open"
+            foreach gap [gaps [lindex $flooded 1] [lindex $around 0 1]] {
+                lassign $gap gx gy length
+                puts [format "%s_gap = %.3f um at %.3f %.3f (%s)" $key [expr {$length * $unit}] \
+                    [expr {$gx * $unit}] [expr {$gy * $unit}] $where]
+            }
+            continue
+        }
+        incr closed
+
+        # the smallest ring that closes on its own
+        set size ""
+        foreach ring $around {
+            if {![lindex [flood [lindex $ring 2] $drains] 0]} {
+                lassign [lindex $ring 1] u1 v1 u2 v2
+                set size [format " by a ring of %.3f x %.3f um" [expr {($u2 - $u1) * $unit}] [expr {($v2 - $v1) * $unit}]]
+                break
+            }
+        }
+        puts "${key}_device = $where closed$size"
+    }
+    puts "${key}_guard_rings = $closed of [llength $devices] closed"
+    return $broken
+}
+
 # measure one layout and print its lines; returns 1 if a rule is broken
 proc measure {path number} {
-    global nwell_types nplus_types pplus_types metal_types wide_rules lu_b_limit lu_b_tolerance
+    global nwell_types nplus_types pplus_types metal_types wide_rules lu_b_limit lu_b_tolerance ring_net
     check_file [file normalize $path]
-    set unit [flat_shapes $path $number shapes]
+    set unit [flat_shapes $path $number shapes labels]
 
     set nwell [gather shapes $nwell_types]
     set nplus [gather shapes $nplus_types]
@@ -330,6 +650,9 @@ proc measure {path number} {
     } else {
         puts "wide_spacing_margin_um = none"
     }
+
+    # guard rings on the pad net
+    if {$ring_net ne "" && [guard_rings $ring_net shapes $labels $unit $number]} { set broken 1 }
     return $broken
 }
 
@@ -340,6 +663,7 @@ if {![info exists env(RULES_LAYOUT)] || ![llength $env(RULES_LAYOUT)]} {
     puts "error = RULES_LAYOUT names no layout"
     exit 1
 }
+set ring_net [expr {[info exists env(RULES_RING_NET)] ? $env(RULES_RING_NET) : ""}]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] layout_rules_[pid]]
 file mkdir $scratch
 set number 0

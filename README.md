@@ -62,7 +62,7 @@ The step of the settle bench on the extracted transistors and on the model fitte
 
 ## Layout
 
-Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins.
+Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. MON, which drives the pad, has a substrate-tie ring of its own, and its top side and a tie row under the output stage's N-well make the double ring between the output NMOS and PMOS. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins.
 
 ## Using it
 
@@ -75,7 +75,7 @@ make test       # layout, netlist, own tests, the whole sign-off run, the pendin
 make crossings  # the crossing corners of doc/crossings.md, outside CI
 ```
 
-`make plots` remakes the datasheet's curves and needs gnuplot (Debian's gnuplot-nox). `make rules` runs our own measurement of LU.b and the wide-metal spacing on the drawn buffer. `make picture` remakes doc/layout.png with KLayout. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+`make plots` remakes the datasheet's curves and needs gnuplot (Debian's gnuplot-nox). `make rules` runs our own measurement of LU.b, the wide-metal spacing and the guard rings of the MOS on VOUT on the drawn buffer. `make picture` remakes doc/layout.png with KLayout. CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 ## Layout of the repository
 
@@ -87,6 +87,6 @@ make crossings  # the crossing corners of doc/crossings.md, outside CI
 | signoff | the configurations (every row, and the drawn buffer alone), the locked limits and the pending list |
 | crossings | the configuration of the crossing corners, kept out of CI |
 | model | the real-number model, the driver that the model bench runs it with, and its self-checking testbench |
-| scripts | the netlist rules that tests/ holds every cell to, and the measurement of LU.b and the wide-metal spacing |
+| scripts | the netlist rules that tests/ holds every cell to, and the measurement of LU.b, the wide-metal spacing and the VOUT guard rings |
 | tests | own tests, their inputs in cases/, and planted faults in faults/ |
 | doc | datasheet, design review, design failures, crossings, the plots and the layout picture |
