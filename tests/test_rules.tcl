@@ -60,17 +60,65 @@ namespace eval layout_rules_test {
         lub_far_right {{lu_b_margin_um 6.000 15.0 0.0}}
         lub_far_left {{lu_b_margin_um 4.000 -16.0 0.0}}
     }
+
+    # guard-ring cases, measured with VOUT as the ring net: every line expected, word for word
+    variable ring_net VOUT
+    variable expected_rings {
+        ring_closed {
+            {vout_device {nmos at 1.250 1.000 closed by a ring of 6.500 x 6.000 um}}
+            {vout_guard_rings {1 of 1 closed}}
+        }
+        ring_gap_bottom {
+            {vout_device {nmos at 1.250 1.000 open}}
+            {vout_gap {1.000 um at 1.500 -2.000 (nmos at 1.250 1.000)}}
+            {vout_guard_rings {0 of 1 closed}}
+        }
+        ring_gap_left {
+            {vout_device {nmos at 1.250 1.000 open}}
+            {vout_gap {1.000 um at -2.000 1.000 (nmos at 1.250 1.000)}}
+            {vout_guard_rings {0 of 1 closed}}
+        }
+        ring_pair_open_right {
+            {vout_device {nmos at 1.250 1.000 closed by a ring of 6.500 x 6.000 um}}
+            {vout_device {nmos at 11.250 1.000 open}}
+            {vout_gap {1.000 um at 11.500 -2.000 (nmos at 11.250 1.000)}}
+            {vout_guard_rings {1 of 2 closed}}
+        }
+        ring_pair_open_left {
+            {vout_device {nmos at 1.250 1.000 open}}
+            {vout_gap {1.000 um at 1.500 -2.000 (nmos at 1.250 1.000)}}
+            {vout_device {nmos at 11.250 1.000 closed by a ring of 6.500 x 6.000 um}}
+            {vout_guard_rings {1 of 2 closed}}
+        }
+        ring_outer_closes {
+            {vout_device {nmos at 1.250 1.000 closed by a ring of 10.500 x 10.000 um}}
+            {vout_guard_rings {1 of 1 closed}}
+        }
+        ring_well_tap_nmos {
+            {vout_unguarded {nmos at 1.250 1.000}}
+            {vout_guard_rings {0 of 1 closed}}
+        }
+        ring_pmos {
+            {vout_device {pmos at 1.250 1.000 closed by a ring of 6.500 x 6.000 um}}
+            {vout_guard_rings {1 of 1 closed}}
+        }
+        ring_substrate_pmos {
+            {vout_unguarded {pmos at 1.250 1.000}}
+            {vout_guard_rings {0 of 1 closed}}
+        }
+    }
 }
 
-# Magic batch run of a script with RULES_LAYOUT set; returns {exit status, output}
-proc layout_rules_test::magic {script layouts} {
+# Magic batch run of a script with RULES_LAYOUT and RULES_RING_NET set; returns {exit status, output}
+proc layout_rules_test::magic {script layouts {ring_net ""}} {
     set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]/ihp-sg13g2
     set ::env(RULES_LAYOUT) $layouts
+    set ::env(RULES_RING_NET) $ring_net
     set status 0
     set failed [catch {
         exec magic -dnull -noconsole -rcfile $kit/libs.tech/magic/ihp-sg13g2.magicrc $script < /dev/null 2>@1
     } output options]
-    unset ::env(RULES_LAYOUT)
+    unset ::env(RULES_LAYOUT) ::env(RULES_RING_NET)
     if {$failed} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} { error "magic did not run: $output" }
@@ -88,6 +136,21 @@ proc layout_rules_test::parse {output} {
             set name [file rootname [file tail $path]]
         } elseif {$name ne "" && [regexp {^(lu_b_margin_um|wide_spacing_\w+|error) = (.*)$} $line -> key text]} {
             dict set results $name $key $text
+        }
+    }
+    return $results
+}
+
+# guard-ring lines by layout name, in their order: name -> {{key text} ...}
+proc layout_rules_test::ring_lines {output} {
+    set results [dict create]
+    set name ""
+    foreach line [split $output \n] {
+        if {[regexp {^layout = (\S+)} $line -> path]} {
+            set name [file rootname [file tail $path]]
+            dict set results $name {}
+        } elseif {$name ne "" && [regexp {^(vout_\w+|error) = (.*)$} $line -> key text]} {
+            dict lappend results $name [list $key $text]
         }
     }
     return $results
@@ -119,6 +182,25 @@ proc layout_rules_test::results {} {
         error "expected exit status 2 from the cases, got $status $errors"
     }
     set results $parsed
+}
+
+# the guard-ring cases in one run with the ring net set; the open rings give exit status 2
+proc layout_rules_test::ring_results {} {
+    variable script
+    variable cells
+    variable expected_rings
+    variable ring_net
+    variable ring_results
+    if {[info exists ring_results]} { return $ring_results }
+    results
+    set paths [lmap name [dict keys $expected_rings] { file join $cells $name.mag }]
+    lassign [magic $script $paths $ring_net] status output
+    set lines [ring_lines $output]
+    if {$status != 2} {
+        set errors [lmap {name found} $lines { lsearch -inline -index 0 $found error }]
+        error "expected exit status 2 from the ring cases, got $status [string trim [join $errors]]"
+    }
+    set ring_results $lines
 }
 
 # every expectation of the cases whose name matches a pattern
@@ -174,6 +256,36 @@ proc layout_rules_test::refused {paths} {
 
 proc test_rules_metal1 {} { layout_rules_test::check m1_* }
 
+# each ring case prints exactly its expected lines
+proc test_rules_guard_rings {} {
+    set results [layout_rules_test::ring_results]
+    set faults {}
+    dict for {name lines} $layout_rules_test::expected_rings {
+        if {![dict exists $results $name]} {
+            lappend faults "$name: no result"
+            continue
+        }
+        set got [dict get $results $name]
+        if {$got ne [lmap line $lines { lrange $line 0 end }]} { lappend faults "$name: got [join $got {, }]" }
+    }
+    join $faults \n
+}
+
+# no device on VOUT, or no VOUT label at all, cannot be measured
+proc test_rules_guard_rings_refused {} {
+    layout_rules_test::results
+    set faults {}
+    foreach name {ring_no_device ring_no_label} {
+        set path [file join $layout_rules_test::cells $name.mag]
+        lassign [layout_rules_test::magic $layout_rules_test::script [list $path] VOUT] status output
+        set lines [dict get [layout_rules_test::ring_lines $output] $name]
+        if {$status != 1 || [lsearch -index 0 $lines error] < 0} {
+            lappend faults "$name gave status $status and [join $lines {, }]"
+        }
+    }
+    join $faults \n
+}
+
 proc test_rules_metal2_to_metal5 {} {
     string trim [join [list [layout_rules_test::check m2_*] [layout_rules_test::check metals_*]] \n]
 }
@@ -186,9 +298,9 @@ proc test_rules_lu_b {} { layout_rules_test::check lub_* }
 proc test_rules_status {} {
     layout_rules_test::results
     set faults {}
-    foreach {name want} {m1_space_023 0 m1_space_021 2 lub_199 0 lub_201 2} {
+    foreach {name want net} {m1_space_023 0 "" m1_space_021 2 "" lub_199 0 "" lub_201 2 "" ring_closed 0 VOUT ring_gap_bottom 2 VOUT} {
         set path [file join $layout_rules_test::cells $name.mag]
-        set status [lindex [layout_rules_test::magic $layout_rules_test::script [list $path]] 0]
+        set status [lindex [layout_rules_test::magic $layout_rules_test::script [list $path] $net] 0]
         if {$status != $want} { lappend faults "$name gave status $status, expected $want" }
     }
     join $faults \n
@@ -217,12 +329,13 @@ proc test_rules_nothing_to_measure {} {
     layout_rules_test::refused [lmap name {no_layers lub_no_tie} { file join $layout_rules_test::cells $name.mag }]
 }
 
-# the drawn buffer keeps both rules
+# the drawn buffer keeps both rules, and MON and MOP are each closed in a ring
 proc test_rules_buffer {} {
     set path [file join $layout_rules_test::root build layout vcom_buffer.mag]
     if {![file exists $path]} { return "no $path, run make layout" }
-    lassign [layout_rules_test::magic $layout_rules_test::script [list $path]] status output
+    lassign [layout_rules_test::magic $layout_rules_test::script [list $path] VOUT] status output
     set results [dict get [layout_rules_test::parse $output] vcom_buffer]
+    set rings [dict get [layout_rules_test::ring_lines $output] vcom_buffer]
     set faults {}
     if {$status != 0} { lappend faults "exit status $status" }
     foreach key {lu_b_margin_um wide_spacing_margin_um} {
@@ -234,6 +347,20 @@ proc test_rules_buffer {} {
         if {![string is double -strict $margin] || $margin < 0} {
             lappend faults "$key = [dict get $results $key]"
         }
+    }
+    if {[lsearch -inline -index 0 $rings vout_guard_rings] ne {vout_guard_rings {2 of 2 closed}}} {
+        lappend faults "guard rings: [join $rings {, }]"
+    }
+    foreach device {{nmos vcom_output_0.mon} {pmos vcom_output_0.mop}} {
+        if {![llength [lsearch -inline -index 1 -glob $rings "$device at * closed by a ring of *"]]} {
+            lappend faults "no closed ring around $device"
+        }
+    }
+
+    # MON's own ring, not the 57 um ring of the whole output block
+    set mon [lindex [lsearch -inline -index 1 -glob $rings "nmos vcom_output_0.mon *"] 1]
+    if {![regexp {ring of (\S+) x (\S+) um} $mon -> width height] || $width > 15 || $height > 15} {
+        lappend faults "MON is not in a ring of its own: $mon"
     }
     join $faults \n
 }

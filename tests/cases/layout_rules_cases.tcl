@@ -1,13 +1,17 @@
 # Known-answer cells for the layout rule script, drawn into the working directory
 drc off
 
-proc case {name shapes} {
+proc case {name shapes {labels {}}} {
     file delete -force $name.mag
     load $name -silent
     units microns
     foreach {layer x1 y1 x2 y2} $shapes {
         box ${x1}um ${y1}um ${x2}um ${y2}um
         paint $layer
+    }
+    foreach {text layer x y} $labels {
+        box values $x $y $x $y
+        label $text c $layer
     }
     save $name
 }
@@ -88,6 +92,61 @@ case lub_ties_near_right {psd 0 0 1 1  psd 40 0 41 1  ndiff 31 0 38 1}
 case lub_between_ties {psd 0 0 1 1  psd 40 0 41 1  ndiff 3 0 38 1}
 case lub_far_right {psd 0 0 1 1  ndiff -12 0 -2 1  ndiff 3 0 15 1}
 case lub_far_left {psd 0 0 1 1  ndiff -16 0 -2 1  ndiff 3 0 11 1}
+
+# MOS of 2.5 x 2 um at (x, y): source, channel and drain, left to right
+proc mos {kind x y} {
+    set diffusion [expr {$kind eq "nmos" ? "hvndiff" : "hvpdiff"}]
+    list $diffusion $x $y [expr {$x + 1}] [expr {$y + 2}] \
+        hv$kind [expr {$x + 1}] $y [expr {$x + 1.5}] [expr {$y + 2}] \
+        $diffusion [expr {$x + 1.5}] $y [expr {$x + 2.5}] [expr {$y + 2}]
+}
+
+# the drain's VOUT label
+proc drain {kind x y} {
+    list VOUT [expr {$kind eq "nmos" ? "hvndiff" : "hvpdiff"}] [expr {$x + 2}] [expr {$y + 1}]
+}
+
+# ring 0.3 um wide, margin um beyond the MOS at (x, y); a 1 um gap in its bottom or left side
+proc ring {layer x y {gap none} {margin 2}} {
+    set x1 [expr {$x - $margin}]
+    set y1 [expr {$y - $margin}]
+    set x2 [expr {$x + 2.5 + $margin}]
+    set y2 [expr {$y + 2 + $margin}]
+    set shapes [list $layer $x1 [expr {$y2 - 0.3}] $x2 $y2 \
+        $layer [expr {$x2 - 0.3}] [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]]
+    if {$gap eq "bottom"} {
+        lappend shapes $layer $x1 $y1 [expr {$x + 1}] [expr {$y1 + 0.3}] $layer [expr {$x + 2}] $y1 $x2 [expr {$y1 + 0.3}]
+    } else {
+        lappend shapes $layer $x1 $y1 $x2 [expr {$y1 + 0.3}]
+    }
+    set left_bottom [expr {$y1 + 0.3}]
+    set left_top [expr {$y2 - 0.3}]
+    if {$gap eq "left"} {
+        lappend shapes $layer $x1 $left_bottom [expr {$x1 + 0.3}] [expr {$y + 0.5}] \
+            $layer $x1 [expr {$y + 1.5}] [expr {$x1 + 0.3}] $left_top
+    } else {
+        lappend shapes $layer $x1 $left_bottom [expr {$x1 + 0.3}] $left_top
+    }
+    return $shapes
+}
+
+# Guard rings of the VOUT MOS: closed, with a gap in either axis, the open one of two in either order,
+# an open ring inside a closed one, and rings of the wrong tie
+case ring_closed [concat [mos nmos 0 0] [ring hvpsd 0 0]] [drain nmos 0 0]
+case ring_gap_bottom [concat [mos nmos 0 0] [ring hvpsd 0 0 bottom]] [drain nmos 0 0]
+case ring_gap_left [concat [mos nmos 0 0] [ring hvpsd 0 0 left]] [drain nmos 0 0]
+case ring_pair_open_right [concat [mos nmos 0 0] [ring hvpsd 0 0] [mos nmos 10 0] [ring hvpsd 10 0 bottom]] \
+    [concat [drain nmos 0 0] [drain nmos 10 0]]
+case ring_pair_open_left [concat [mos nmos 0 0] [ring hvpsd 0 0 bottom] [mos nmos 10 0] [ring hvpsd 10 0]] \
+    [concat [drain nmos 0 0] [drain nmos 10 0]]
+case ring_outer_closes [concat [mos nmos 0 0] [ring hvpsd 0 0 bottom] [ring hvpsd 0 0 none 4]] [drain nmos 0 0]
+case ring_well_tap_nmos [concat [mos nmos 0 0] [ring hvnsd 0 0] {psd 20 0 21 1}] [drain nmos 0 0]
+case ring_pmos [concat {nwell -3 -3 5.5 5} [mos pmos 0 0] [ring hvnsd 0 0]] [drain pmos 0 0]
+case ring_substrate_pmos [concat {nwell -1 -1 3.5 3} [mos pmos 0 0] [ring hvpsd 0 0]] [drain pmos 0 0]
+
+# no device on VOUT: the label on a loose Metal1 strip, and no label at all
+case ring_no_device [concat [mos nmos 0 0] [ring hvpsd 0 0] {m1 6 0 7 2}] {VOUT m1 6.5 1}
+case ring_no_label [concat [mos nmos 0 0] [ring hvpsd 0 0]]
 
 # cells that cannot be measured
 case lub_no_tie {ndiff 0 0 5 1}
