@@ -59,7 +59,7 @@ set gnm_y [expr {$head_bottom - 0.7}]
 set xn_y [expr {$head_bottom - 1.4}]
 
 via 1 3 $strip_x(20) $gp_y
-set x [expr {($strip_x(18) + $strip_x(19)) / 2.0}]
+set x [expr {($strip_x(16) + $strip_x(17)) / 2.0}]
 wire m1 0.3 $x $head_top $x $gpm_y
 via 1 3 $x $gpm_y
 set gpm_start $x
@@ -67,7 +67,7 @@ wire m1 0.3 $strip_x(11) $head_top $strip_x(11) $xp_y
 via 1 3 $strip_x(11) $xp_y
 
 via 1 3 $strip_x(10) $gn_y
-set x [expr {($strip_x(8) + $strip_x(9)) / 2.0}]
+set x [expr {($strip_x(6) + $strip_x(7)) / 2.0}]
 wire m1 0.3 $x $head_bottom $x $gnm_y
 via 1 3 $x $gnm_y
 set gnm_start $x
@@ -104,6 +104,10 @@ device rnd sg13_hv_nmos 27.8 $row_n1 w 10 l 1 nf 1
 set mon_box [device mon sg13_hv_nmos 31.4 $row_n1 w 10 l 1 nf 4 conn_gates 1]
 set row_n2 16.36
 device rpf sg13_hv_nmos 26.0 $row_n2 w 8 l 4 nf 2 conn_gates 1
+
+# Gate clamps, right of MON's ring and right of MOP in the well
+device cgn sg13_hv_nmos 41.0 2.33 w 1 l 0.5 nf 1
+device cgp sg13_hv_pmos 42.3 [expr {$row_a_top - 3.24}] w 1 l 0.5 nf 1
 
 # Guard ring of MON
 # MON drives the pad, so the SG13G2 layout rules (section 7.2.1, latch-up) ask for a ring of its own and a
@@ -202,6 +206,11 @@ via 2 3 $xn_x $xn_y
 wire m2 0.3 $xn_x $xn_y $xn_x $xn_b
 via 2 3 $xn_x $xn_b
 
+drop_to_line cgn D 1 $gn_y
+drop_to_line cgn S 1 $vss_n1
+drop_to_line cgp D 1 $gp_y
+drop_to_line cgp S 1 $vdd_a
+
 # Output gates
 # The via sits above the gate bar, because on the bar its pads come too close to the strips.
 lassign [terminal mop G] x y
@@ -221,7 +230,7 @@ wire m3 0.4 $strip_x(10) $gn_y $pad_x $gn_y
 
 # Spare gate contacts of the switches
 # The unused contact of a one-finger gate is below the Metal1 minimum area on its own.
-foreach {name side} {sgn -1 sgp 1} {
+foreach {name side} {sgn -1 sgp 1 cgn -1 cgp -1} {
     lassign $device_origin($name) x oy
     set y [expr {$oy + $side * abs([lindex [terminal $name G] 1] - $oy)}]
     rect m1 [expr {$x - 0.23}] [expr {$y - 0.08 * $side}] [expr {$x + 0.23}] [expr {$y + 0.28 * $side}]
@@ -246,9 +255,20 @@ gate_to_pad rpf $vbn_y $pad_x
 gate_to_pad rnf $vbp_y $pad_x
 gate_to_pad sgp $fast_b_y $pad_x
 
+# Clamp gates up from their top contact to a via stack beside it, clear of both strips' risers
+foreach {name dx dy} {cgn -0.14 0.33 cgp 0.14 0.44} {
+    lassign [terminal $name G] x y
+    set via_x [expr {$x + $dx}]
+    set via_y [expr {$y + $dy}]
+    rect m1 [expr {min($x, $via_x) - 0.2}] [expr {$y - 0.08}] [expr {max($x, $via_x) + 0.2}] [expr {$via_y + 0.2}]
+    via 1 4 $via_x $via_y
+    wire m4 0.4 $via_x $via_y $pad_x $via_y
+    set clamp_y($name) $via_y
+}
+
 # Ports
 foreach y [list $gn_y $gp_y] { via 3 4 $pad_x $y }
-foreach {name y} [list GN $gn_y FAST $fast_y VBN $vbn_y VBP $vbp_y FAST_B $fast_b_y GP $gp_y] {
+foreach {name y} [list GN $gn_y HOLD $clamp_y(cgn) FAST $fast_y VBN $vbn_y VBP $vbp_y FAST_B $fast_b_y HOLD_B $clamp_y(cgp) GP $gp_y] {
     pin $name m4 $pad_x $y 1.0
 }
 foreach {name y} [list VSS $vss_n1 VOUT $vout_pad VDD $vdd_a] {
