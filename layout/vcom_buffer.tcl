@@ -5,12 +5,13 @@ set blocks {vcom_output vcom_summing vcom_input vcom_adaptive_bias vcom_bias}
 set gap 2.0
 
 # trunks in TopMetal1 to the right of the blocks: net, width
+# The mode and enable lines run beyond the VDD trunk, so that their edges do not couple into VBN and VBP.
 set trunks {
-    VSS 5.0  VOUT 5.0  GN 1.64  GP 1.64  FAST 1.64  FAST_B 1.64  VBN 1.64  VBP 1.64
-    N1 1.64  N2 1.64  P1 1.64  P2 1.64  NTAIL 1.64  PTAIL 1.64  VIN 1.64  VFB 1.64
-    IBIAS 1.64  MODE 1.64  VDD 5.0
+    VSS 5.0  VOUT 5.0  GN 1.64  GP 1.64  VBN 1.64  VBP 1.64  N1 1.64  N2 1.64  P1 1.64  P2 1.64
+    NTAIL 1.64  PTAIL 1.64  VIN 1.64  VFB 1.64  IBIAS 1.64  VDD 5.0
+    FAST 1.64  FAST_B 1.64  HOLD 1.64  HOLD_B 1.64  MODE 1.64  EN 1.64
 }
-set top_pins {VDD VSS VIN VFB VOUT IBIAS MODE}
+set top_pins {VDD VSS VIN VFB VOUT IBIAS MODE EN}
 
 foreach block $blocks {
     load $block
