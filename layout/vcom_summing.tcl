@@ -5,10 +5,10 @@ open_cell vcom_summing
 set row_x0 0.0
 set track_pitch 0.65
 set diff_gap 0.6
-# type, rail, well margin of the cell, rail below centre, first track above centre
+# type, rail, well margin of the cell, rail below and first track above the widest finger's edge
 array set row_style {
-    pmos {sg13_hv_pmos VDD 0.62 1.6 1.6}
-    nmos {sg13_hv_nmos VSS 0.0 1.15 1.2}
+    pmos {sg13_hv_pmos VDD 0.62 0.8 0.8}
+    nmos {sg13_hv_nmos VSS 0.0 0.75 0.8}
 }
 set tracks {}
 set rails {}
@@ -32,11 +32,16 @@ proc mirror_row {kind w l gate pattern roles} {
     return $devices
 }
 
-# One row: devices left to right centred on yc, the rail in Metal2 below,
+# One row above the height below: devices left to right, the rail in Metal2 under them,
 # one Metal3 track per net above in the given order (- leaves a slot empty); returns the row's top
-proc lay_row {row kind yc nets devices} {
+proc lay_row {row kind below nets devices} {
     global row_x0 track_pitch diff_gap tracks rails track_y row_right
-    lassign $::row_style($kind) type rail margin rail_drop first_track
+    lassign $::row_style($kind) type rail margin rail_gap track_gap
+    set half 0.0
+    foreach entry $devices { set half [expr {max($half, [lindex $entry 1] / 2.0)}] }
+    set rail_drop [expr {$half + $rail_gap}]
+    set first_track [expr {$half + $track_gap}]
+    set yc [expr {$below + 0.45 + 0.3 + $rail_drop}]
     set yr [expr {$yc - $rail_drop}]
     set k 0
     foreach net $nets {
@@ -115,37 +120,27 @@ proc close_run {run} {
     return [list $net gate [lindex $xs [expr {[llength $xs] / 2}]] $gy]
 }
 
-# next row centre above a row top
-proc next_row {top kind} {
-    lassign $::row_style($kind) type rail margin rail_drop
-    return [expr {$top + 0.45 + 0.3 + $rail_drop}]
-}
-
 # NMOS rows, bottom up
 set y_tie_bottom -2.5
-set yc [next_row [expr {$y_tie_bottom + 1.0}] nmos]
-set top [lay_row bias nmos $yc {cf VCP VCN nb} {
+set top [lay_row bias nmos [expr {$y_tie_bottom + 1.0}] {cf VCP VCN nb} {
     {xcfd 0.8 4 1 cf cf VSS}
     {xcs0 0.8 4 1 VCP cf VSS}
     {xcnb 0.8 4 2 nb nb VSS}
     {xcnt 0.8 1 2 VCN VCN nb}
 }]
 
-set yc [next_row $top nmos]
-set top [lay_row p1_load nmos $yc {P1 fpc FP VCN VCP} [concat \
+set top [lay_row p1_load nmos $top {P1 fpc FP VCN VCP} [concat \
     [mirror_row nmos 0.8 4 P1 xDCDDCDCDx {D {xdp1 P1} C {xfpm fpc}}] {
     {xcs1 0.4 4 1 VCP P1 VSS}
     {xfpc 0.8 1 3 FP VCN fpc}
 }]]
 
-set yc [next_row $top nmos]
-set top [lay_row fn_fold nmos $yc {GP - FN gpc VCN - GN} [concat \
+set top [lay_row fn_fold nmos $top {GP - FN gpc VCN - GN} [concat \
     [mirror_row nmos 0.8 4 FN xFGHHFGGHFx {F {xfnd FN} G {xgpc gpc} H {xgnc GN}}] {
     {xgpcc 0.8 1 3 GP VCN gpc}
 }]]
 
-set yc [next_row $top nmos]
-set top [lay_row p2_load nmos $yc {P2 gpd VCN VCP - GP - GN} [concat \
+set top [lay_row p2_load nmos $top {P2 gpd VCN VCP - GP - GN} [concat \
     [mirror_row nmos 0.8 4 P2 xADBDADBDBDAx {D {xdp2 P2} A {xgpd gpd} B {xgnd GN}}] {
     {xcs2 0.4 4 1 VCP P2 VSS}
     {xgpdc 0.8 1 3 GP VCN gpd}
@@ -154,15 +149,13 @@ set y_tie_top [expr {$top + 1.0}]
 
 # PMOS rows in one N-well
 set y_well_bottom [expr {$y_tie_top + 2.5}]
-set yc [next_row [expr {$y_well_bottom + 1.0}] pmos]
-set top [lay_row n2_load pmos $yc {N2 gna cf VCP - GP - GN} [concat \
+set top [lay_row n2_load pmos [expr {$y_well_bottom + 1.0}] {N2 gna cf VCP - GP - GN} [concat \
     [mirror_row pmos 1.6 2 N2 xADBDADBDBDAx {D {xdn2 N2} A {xgpa GP} B {xgna gna}}] {
     {xcf2 0.8 2 1 cf N2 VDD}
     {xgnac 1.6 1 3 GN VCP gna}
 }]]
 
-set yc [next_row $top pmos]
-set top [lay_row fp_fold pmos $yc {FP gnb VCP pb VCN - GP - GN} [concat \
+set top [lay_row fp_fold pmos $top {FP gnb VCP pb VCN - GP - GN} [concat \
     [mirror_row pmos 1.6 2 FP xFGHHFGGHFx {F {xfpd FP} G {xgpb GP} H {xgnb gnb}}] {
     {xgnbc 1.6 1 3 GN VCP gnb}
     {xcpt 1.6 1 2 VCP VCP pb}
@@ -170,8 +163,7 @@ set top [lay_row fp_fold pmos $yc {FP gnb VCP pb VCN - GP - GN} [concat \
     {xcnf 1.6 2 2 VCN pb VDD}
 }]]
 
-set yc [next_row $top pmos]
-set top [lay_row n1_load pmos $yc {N1 fnc cf FN VCP} [concat \
+set top [lay_row n1_load pmos $top {N1 fnc cf FN VCP} [concat \
     [mirror_row pmos 1.6 2 N1 xDCDDCDCDx {D {xdn1 N1} C {xfnm fnc}}] {
     {xcf1 0.8 2 1 cf N1 VDD}
     {xfnc 1.6 1 3 FN VCP fnc}
