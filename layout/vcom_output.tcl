@@ -59,17 +59,20 @@ set gnm_y [expr {$head_bottom - 0.7}]
 set xn_y [expr {$head_bottom - 1.4}]
 
 via 1 3 $strip_x(20) $gp_y
-set x [expr {($strip_x(16) + $strip_x(17)) / 2.0}]
-wire m1 0.3 $x $head_top $x $gpm_y
-via 1 3 $x $gpm_y
+# The fast-mode taps sit three strips in, on the far heads, so each rises or falls over the array on Metal2.
+set x [expr {($strip_x(17) + $strip_x(18)) / 2.0}]
+via 1 2 $x $head_bottom
+wire m2 0.3 $x $head_bottom $x $gpm_y
+via 2 3 $x $gpm_y
 set gpm_start $x
 wire m1 0.3 $strip_x(11) $head_top $strip_x(11) $xp_y
 via 1 3 $strip_x(11) $xp_y
 
 via 1 3 $strip_x(10) $gn_y
-set x [expr {($strip_x(6) + $strip_x(7)) / 2.0}]
-wire m1 0.3 $x $head_bottom $x $gnm_y
-via 1 3 $x $gnm_y
+set x [expr {($strip_x(7) + $strip_x(8)) / 2.0}]
+via 1 2 $x $head_top
+wire m2 0.3 $x $head_top $x $gnm_y
+via 2 3 $x $gnm_y
 set gnm_start $x
 wire m1 0.3 $strip_x(1) $head_bottom $strip_x(1) $xn_y
 via 1 3 $strip_x(1) $xn_y
