@@ -87,3 +87,39 @@ driven from the opposite mode line, crossed wires in the layout and shorted nets
 now a pair of 1.35 pF Miller capacitors from the gate nodes to VOUT, drawn as cap_cmim left of the output
 block. It takes signal current from the gate nodes during a step, which the model does not represent,
 and model_lp reads 23.2% at tt on the extracted netlist.
+
+## Sleep mode and the repairs of the drawn buffer
+
+- The first enable Schmitt trigger had its NMOS input pair at 0.5u/20u and strong feedback devices. At tt
+  it switched at 2.50 V rising and 0.77 V falling, 1.7 V of hysteresis centred well below mid-supply, and
+  the input stack drew 3.9 uA just before it switched. Shorter PMOS inputs (0.5u/4u), NMOS inputs at a
+  third of their W/L (0.5u/12u) and weak feedback devices (0.5u/10u and 0.5u/40u) put the thresholds at
+  1.81 V and 1.42 V, and the stack current at about 2 uA (sleep bench, 1 ms ramps).
+- Holding the low-power leg's drain at the reference's voltage and giving the benches a reference of
+  exactly 0.5 uA removed about 12% of excess unit current, which the slew current had relied on. On the
+  schematic, fast-mode settling at tt went from 13.7 us to 17.3 us, and wake_fast at ff_3v6_m20c came to
+  20.5 us against 25 us. The fast-mode gate resistance was raised from one fifth of RG to three tenths
+  (77 kohm, three of the ten strips), which gives the output device more gate swing for the same signal
+  current. wake_fast at ff_3v6_m20c fell to 12.8 us on the schematic.
+- The summing-stage mirrors at four times their area lowered the mirror poles by about four, and with
+  the fast-mode gate resistance at 102 kohm (four strips, tried first) the fast phase margin at
+  ss_3v0_m20c with 100 pF came to 51.9 deg on the schematic. Three strips give 60.4 deg there. Three
+  strips put each fast-mode tap on the far heads of the array, so the tap is carried over the array on
+  Metal2 to the switch.
+- With the larger bias chain and the exact reference, the buffer leaves power-up more slowly. In the iq
+  bench the output slews the electrode from 0 V at about 50 uA, and 3 of 50 mismatch samples were still
+  drifting by more than 0.2% at 100 us, so the iq row of those samples printed nothing. The iq bench now
+  runs to 150 us and averages the last 20 us.
+- The first sleep bench printed its per-run measures under the row's own figure name, so the output
+  leakage, which is negative into the source, appeared as a negative figure of the row. Per-run measures
+  now have names of their own, and the row figure is the largest magnitude.
+- The function bench's last hold could not be measured at the run's final time point (out of interval
+  after rounding). The transient now runs 1 us past the last hold.
+- Layout: a tie row under the N-well of the output PMOS sat 0.34 um from the well (NW.f1) and was moved
+  to 0.68 um. Lengthening the tie row at x = 25 moved its contact cuts within 0.18 um of the ring's
+  (Cnt.b), so a separate short joint now connects the new row. In the bias block, a Via1 pad on the
+  N-well ring left a 0.07 um notch at the corner (M1.b) and is extended to the corner, and two gate
+  risers that landed 0.5 um apart on the EN track left 0.1 um gaps on Metal2 and Metal3 (M2.b, M3.b),
+  so one of them now takes EN 1 um to the side. In the output block, a gate tap drawn sideways from a
+  clamp's gate crossed the source strip and shorted HOLD to VSS, and another came within 0.18 um of the
+  N-well ring (M1.b). The clamp gates now rise straight from their top contact to a via stack beside it.
