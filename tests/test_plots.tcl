@@ -147,7 +147,7 @@ proc test_plot_psrr_known {} {
     return ""
 }
 
-# 7 and 35 uA drawn by the stand-in, plus IBIAS and the 100 Mohm beside it
+# 7 and 35 uA drawn by the stand-in, plus IBIAS and 0.33 nA through the 10 Gohm beside it
 proc test_plot_quiescent_known {} {
     lassign [plot_tests::run quiescent plot_quiescent] folder status
     if {$status != 0} { return "deck refused the stand-in, status $status" }
@@ -155,9 +155,9 @@ proc test_plot_quiescent_known {} {
     set row [string trim [read $channel]]
     close $channel
     if {[llength $row] != 2} { return "expected two currents, got '$row'" }
-    set problem [plot_tests::near "low-power" [lindex $row 0] 7.533 0.01]
+    set problem [plot_tests::near "low-power" [lindex $row 0] 7.500 0.01]
     if {$problem ne ""} { return $problem }
-    plot_tests::near "fast" [lindex $row 1] 35.533 0.01
+    plot_tests::near "fast" [lindex $row 1] 35.500 0.01
 }
 
 # An output stuck at VSS, an input offset of 60 mV and a netlist that is not there (tests/cases has no

@@ -20,22 +20,22 @@ let failed = 0
 let lp_ua = -1
 let fast_ua = -1
 
-* As in the sign-off bench, we average the last 20 us of a 100 us run, and the 20 us before
+* As in the sign-off bench, we average the last 20 us of a 150 us run, and the 20 us before
 * must agree to 0.2 % with the output within 50 mV of VIN, or the run fails.
 let mode_value = 0
 foreach name lp fast
   alterparam mode=$&mode_value
   reset
-  tran 50n 100u 0 500n
+  tran 50n 150u 0 500n
 
   let idd = -i(vdd) * 1e6
   let late_ua = -1
   let early_ua = -1
   let error_mv = -1
-  meas tran late_ua avg idd from=80u to=100u
-  meas tran early_ua avg idd from=60u to=80u
+  meas tran late_ua avg idd from=130u to=150u
+  meas tran early_ua avg idd from=110u to=130u
   let offset_mv = abs(v(vout) - v(vin)) * 1000
-  meas tran error_mv find offset_mv at=100u
+  meas tran error_mv find offset_mv at=150u
   if late_ua <= 0 | early_ua <= 0 | error_mv < 0
     echo "quiescent: measure failed in $name mode"
     let failed = 1

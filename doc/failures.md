@@ -123,3 +123,19 @@ and model_lp reads 23.2% at tt on the extracted netlist.
   so one of them now takes EN 1 um to the side. In the output block, a gate tap drawn sideways from a
   clamp's gate crossed the source strip and shorted HOLD to VSS, and another came within 0.18 um of the
   N-well ring (M1.b). The clamp gates now rise straight from their top contact to a via stack beside it.
+
+## Model ripple rows after the sleep-mode and bias repairs
+
+The whole sign-off run after the repairs gave model_ripple_lp 3.23 dB at ss_3v0_85c and model_ripple_fast
+4.51 dB at ff_3v6_m20c against 3 dB, where they had read 0.27 dB and 1.18 dB. The model reads the
+transistors' ripple at 1 MHz low (0.068 mV against 0.115 mV in fast mode at ff_3v6_m20c). The fast-mode
+supply transconductance of the transistors peaks near 630 kHz, dips at 1 MHz and rises again by 2.5 MHz,
+and the model fits it with one zero and one pole. Two refits were tried at ff_3v6_m20c and kept out:
+
+1. The gate-node pole placed where the transconductance from VIN lags by 45 deg, instead of where its
+   magnitude falls by 3 dB: 2.24 dB and 4.10 dB.
+2. The supply zero and pole fitted to magnitude and phase together: 2.86 dB and 6.73 dB.
+
+The same run with the summing mirrors at their former size also gave 4.11 dB, so the larger mirrors
+are not the cause. Both rows stay on the pending list with their figures until the model is refitted
+with its sleep mode.
