@@ -30,7 +30,7 @@ cl vc 0 1n
 set num_threads=1
 save vpin#branch v(xdut.xbias.sleep)
 set failed = 0
-tran 200n 2.4m 0 1u
+tran 100n 2.4m 0 0.5u
 
 let idd_ua = vpin#branch * 1e6
 let up_peak = -1

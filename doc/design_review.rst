@@ -100,6 +100,100 @@ Two findings needed repair.
      - The pending list left out three parts of the specification that were not built: the datasheet,
        our own script that measures LU.b and the wide-metal spacing, and the sleep mode.
      - unmet parts not printed
-     - Each stood under a key with no colon in signoff/pending until it was built. The sleep mode is
-       still listed.
+     - Each stood under a key with no colon in signoff/pending until it was built. The sleep mode was
+       the last, and left the list when its rows held.
      - the pending list that CI prints
+
+Review of the drawn buffer
+--------------------------
+
+The drawn buffer was run whole, its extraction read against the schematic and its layout against the
+kit's layout rules, and the low-power quiescent current was run with mismatch. Three findings needed
+repair, and one comment was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Case
+     - Severity
+     - Repair
+     - Covered by
+   * - C3
+     - tt, low-power, 50 fixed-seed mismatch samples on the extracted buffer: a mean of 7.37 uA and a
+       sigma of 0.40 uA, 3 samples above 8 uA. The bias chain carried two thirds of the variance, the
+       low-power leg ran 6.5% high because its drain sat at VBP, and the benches' 100 Mohm added 5.3% to
+       the reference.
+     - yield loss against iq_lp
+     - Bias chain at four times its gate area at the same W/L. The low-power leg under a cascode whose
+       gate comes from a cascode diode above the reference, so its drain sits at the reference's voltage.
+       Gate-node mirrors of the summing stages at four times their area. Every bench gives IBIAS exactly
+       0.5 uA (10 Gohm beside the source). The phase margin was rerun at every corner.
+     - own row iq_lp_3sigma (mean plus three sigma of 50 samples at tt), and pm_lp and pm_fast
+   * - C4
+     - MON drives the pad and had no closed guard ring of its own, no double ring towards the output
+       PMOS, and a replica diode and a switch within 3 um.
+     - latch-up risk on a pad-connected output
+     - MON in its own substrate-tie ring, whose top side and a tie row under the output stage's N-well
+       form the double ring.
+     - our rule script (`make rules`, test test_rules_buffer) finds every MOS on VOUT and requires a
+       closed ring around each, with known-answer layouts that pass closed and fail with a gap;
+       DRC and LVS of the drawn buffer
+   * - C5
+     - A mode change at tt, extracted: TopMetal1 trunks ran VBN beside FAST_B, and 13.3 fF moved VBN on
+       each mode edge, so the electrode moved by up to 2 mV.
+     - eats into the hold window
+     - The mode and enable trunks (FAST, FAST_B, HOLD, HOLD_B, MODE, EN) run beyond the VDD trunk, away
+       from VBP and VBN.
+     - own row hold, its MODE changes both ways in each mode
+   * - C6
+     - The comment on the fast-mode leg switch called it a switch well below 1 kohm. It carries 0.4 uA
+       below threshold and cascodes the leg.
+     - wrong comment
+     - The comment says what it does.
+     - reading cells/vcom_bias.spice
+
+Review of the sleep-mode plan
+-----------------------------
+
+The sleep-mode plan was read against the built cells, and the plan's switch and clamps were run in
+copies of them. Three faults were shown and one claim was wrong. The plan carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - EN rises, and the gate clamps wait for an inverter that watches the MON replica. While GN is
+       clamped the replica's 4 Iu flows out through RGN, so the replica node sits near 0.1 V, below its
+       threshold, and the clamps never release.
+     - the buffer never wakes
+     - A bias-ready detector with its own copies: an NMOS copy of VBN sinks against a PMOS copy of VBP
+       at half weight, its output DET is preset high while asleep and falls only once VBN is up.
+       HOLD_B is the NOR of SLEEP and DET.
+     - rows wake_lp and wake_fast at every corner
+   * - S2
+     - The sleep current read at the supply source includes the 0.5 uA of the reference, which the
+       reference diode keeps drawing, and the bench's own parallel resistor.
+     - the row fails for a reason outside the buffer
+     - The sleep bench reads the VDD pin through a 0 V source in series with it, with IBIAS on and off.
+     - own row sleep_current
+   * - S3
+     - A long sleep at the fast hot crossing: MOP leaks about 1.6 nA with Vgs = 0 and 3.4 V across it,
+       so 1 nF rises by 10 mV in about 6 ms.
+     - the electrode drifts in a long sleep
+     - An own row on the output leakage, at most 1 nA, at the four corners. The fast hot crossing is run
+       outside CI and recorded.
+     - own row sleep_leakage; the crossing ff_3v6_85c in crossings.md
+   * - S4
+     - A 1 ms EN ramp keeps the trigger's input stack conducting while EN sits between its thresholds.
+     - wrong claim in the plan, no row broken
+     - Long, narrow input devices limit that current.
+     - enable bench, its stretch row enable_stack, which prints the stack current just before the
+       trigger switches

@@ -4,13 +4,16 @@ seiche-vcom is the VCOM buffer of a display power-management chip on IHP SG13G2.
 
 The input stage is a complementary pair with adaptive tail biasing by current subtraction. When one pair cuts off near a rail, its sense path hands the spare tail current to the other pair, so the transconductance stays nearly constant over the range. Two mirrored summing stages add both pairs' currents into the gate nodes GP and GN of a push-pull output. The gate resistors return to replica diodes of the output devices, and that translinear loop sets the quiescent current. The load is the dominant pole, so there is no Miller capacitor.
 
+With EN low the buffer sleeps. A Schmitt trigger on EN gives SLEEP, which opens the unit legs of the bias block, clamps VBP to VDD and VBN to VSS, and asserts HOLD, whose clamps pull GP to VDD and GN to VSS. Every current stops and the output is high impedance, so the electrode keeps its charge. On wake-up the bias clamps release first. HOLD stays asserted until a bias-ready detector, an NMOS copy of VBN against a PMOS copy of VBP at half weight, sees VBN up, and only then are the output gates released.
+
 <table><tr><td>
 
 ```
- IBIAS, MODE --> vcom_bias --VBP, VBN, FAST, FAST_B-----------------+
-                     |                                              |
- VIN ------+--> vcom_adaptive_bias --NTAIL, PTAIL--+                |
-           |                                       v                v
+ IBIAS, MODE, EN --> vcom_bias --VBP, VBN, FAST, FAST_B------------------+
+                        |    \--HOLD, HOLD_B (asleep or bias not ready)--+
+                        |                                                |
+ VIN ------+--> vcom_adaptive_bias --NTAIL, PTAIL--+                     |
+           |                                       v                     v
            +-----------------------------> vcom_input --N1,N2,P1,P2--> vcom_summing --GP,GN--> vcom_output --> VOUT
  VFB ------------------------------------------^
 ```
@@ -22,9 +25,10 @@ The input stage is a complementary pair with adaptive tail biasing by current su
 | VDD, VSS | supply | 3.0 to 3.6 V, and ground |
 | VIN | input | voltage to be buffered, 0 to VDD |
 | VFB | input | inverting input, tied to VOUT at the pad |
-| VOUT | output | drives the electrode through its 200 ohm, 0.15 V to VDD - 0.15 V |
-| IBIAS | input | 0.5 uA reference current sourced from VDD into the pin |
-| MODE | input | 0 for low-power (unit current Iu of 0.1 uA), 1 for fast (0.5 uA), static |
+| VOUT | output | drives the electrode through its 200 ohm, 0.15 V to VDD - 0.15 V; high impedance asleep |
+| IBIAS | input | 0.5 uA reference current sourced from VDD into the pin; may be turned off asleep |
+| MODE | input | 0 for low-power (unit current Iu of 0.1 uA), 1 for fast (0.5 uA), static; an open pin selects low-power |
+| EN | input | 1 awake, 0 asleep, Schmitt trigger; an open pin sleeps while IBIAS is on |
 
 ## Results
 
