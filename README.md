@@ -36,27 +36,34 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `ma
 
 | Row | Limit | Figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| settle_lp | at most 100 us | 29.8 us | ss_3v0_85c | extracted | settle bench, signoff run signoff/vcom.toml |
-| settle_fast | at most 25 us | 15.5 us | ss_3v0_85c | extracted | settle bench, signoff run signoff/vcom.toml |
-| iq_lp | at most 8 uA | 7.29 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
-| iq_fast | at most 40 uA | 33.2 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
-| dc_error_lp | at most 20 mV | 7.29 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
-| dc_error_fast | at most 20 mV | 7.72 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
-| psrr_lp | at least 40 dB | 61.6 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
-| psrr_fast | at least 40 dB | 60.4 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
-| pm_lp | at least 45 deg | 67.6 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
-| pm_fast | at least 45 deg | 79.0 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
-| function_tt | at most 20 mV | 3.33 mV | tt | extracted | function bench, signoff run signoff/vcom.toml |
-| function | at most 20 mV | 3.57 mV | ff_3v6_m20c | extracted | function bench, signoff run signoff/vcom.toml |
-| model_lp | at most 15% | 2.74% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_fast | at most 15% | 3.03% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| thd (stretch) | at most 1% | 0.315% | tt | extracted | thd bench, signoff run signoff/vcom.toml |
-| model_midrange_lp (own) | at most 15% | 3.61% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_midrange_fast (own) | at most 15% | 4.64% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_ripple_lp (own) | at most 3 dB | 0.27 dB | ss_3v0_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_ripple_fast (own) | at most 3 dB | 1.18 dB | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| settle_lp | at most 100 us | 44.6 us | ss_3v0_85c | extracted | settle bench, signoff run signoff/vcom.toml |
+| settle_fast | at most 25 us | 11.7 us | ss_3v0_85c | extracted | settle bench, signoff run signoff/vcom.toml |
+| iq_lp | at most 8 uA | 6.14 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
+| iq_fast | at most 40 uA | 29.6 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
+| dc_error_lp | at most 20 mV | 9.85 mV | ss_3v0_85c, sample 11 | extracted | dc bench, signoff run signoff/vcom.toml |
+| dc_error_fast | at most 20 mV | 9.21 mV | ff_3v6_m20c, sample 18 | extracted | dc bench, signoff run signoff/vcom.toml |
+| psrr_lp | at least 40 dB | 59.9 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
+| psrr_fast | at least 40 dB | 62.8 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
+| pm_lp | at least 45 deg | 56.6 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| pm_fast | at least 45 deg | 51.4 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| function_tt | at most 20 mV | 3.55 mV | tt | extracted | function bench, signoff run signoff/vcom.toml |
+| function | at most 20 mV | 3.72 mV | ss_3v0_85c | extracted | function bench, signoff run signoff/vcom.toml |
+| model_lp | at most 15% | 2.76% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_fast | at most 15% | 2.35% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| wake_lp | at most 100 us | 56.7 us | ff_3v6_m20c | extracted | wake bench, signoff run signoff/vcom.toml |
+| wake_fast | at most 25 us | 12.9 us | ff_3v6_m20c | extracted | wake bench, signoff run signoff/vcom.toml |
+| thd (stretch) | at most 1% | 0.344% | tt | extracted | thd bench, signoff run signoff/vcom.toml |
+| model_midrange_lp (own) | at most 15% | 2.37% | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_midrange_fast (own) | at most 15% | 3.64% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_lp (own), pending | at most 3 dB | 3.23 dB, unmet | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_fast (own), pending | at most 3 dB | 4.51 dB, unmet | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| iq_lp_3sigma (own), mean plus three sigma of 50 samples | at most 8 uA | 6.81 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
+| sleep_current (own), VDD pin asleep, IBIAS on and off | at most 100 nA | 3.29 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
+| sleep_leakage (own), output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
+| hold (own), electrode through entry, sleep, wake-up and mode changes | at most 10 mV | 3.88 mV | ss_3v0_85c | extracted | hold bench, signoff run signoff/vcom.toml |
+| enable_stack (own, stretch), trigger input stack on a 1 ms ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench, signoff run signoff/vcom.toml |
 
-The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 43,600 um2, and the extraction carries 1.27 pF of wiring capacitance in all. The extraction puts 50 fF of wiring capacitance on GP and 55 fF on GN, and the low-power phase margin at ss_3v0_m20c with 100 pF is 67.6 deg on the extracted netlist, where it was 74.2 deg on the schematic. An open MODE pin falls to low-power through a weak pull-down (the iq bench's MODE-open run). Only the sleep mode, which is later work, stands open in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
+The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 65,500 um2. The phase margins are the lowest they have been, because the summing mirrors were given four times their area for a tighter quiescent current and the fast-mode gate resistance was raised for wake-up and settling time. Open MODE and EN pins fall to low-power and to sleep through weak pull-downs (the iq bench's MODE-open run). The sleep current is a few nA at the VDD pin, and the electrode droops by less than 0.1 nA at the four corners. The two model ripple rows miss their own 3 dB limit since the repairs and stand in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
 
 The real-number model, model/vcom_buffer.sv, is fitted to the extracted buffer at each corner by the model bench and compared with it there. The datasheet, doc/datasheet.md, describes the design, the model and its parameters, and gives every figure with its corner, its source and the run that made it, with the plots.
 

@@ -10,7 +10,9 @@ The input stage is a complementary pair, an NMOS pair for the upper part of the 
 
 Two summing stages fold the drain currents of both pairs onto the gate nodes GP and GN of the output devices. Each gate node returns through a gate resistor to a diode-connected replica of its output device, so with no signal the output device copies the replica and the quiescent current is set by that translinear loop. A signal current through the gate resistor moves the gate by up to about 0.45 V, which raises the output current by about three decades. That is how the buffer slews its 1 nF without a slew-boost circuit. The load capacitor is the dominant pole, so there is no Miller capacitor, and the gate resistors are cut to one fifth in fast mode so that the gate-node pole stays well above the loop crossover in both modes.
 
-A step of the input is followed in three phases. First the output current sits near the slew current that the steered tail current allows, about 180 uA in low-power mode and about 390 uA in fast mode at tt. Then, within some 50 mV of the target, the output current falls as 2 I_Q sinh of the gate swing, and finally the loop settles linearly with the load's time constant. The settle bench's step of 0.2 V to 2.8 V takes about 24 us in low-power mode and 14 us in fast mode at tt, well inside the limits of 100 us and 25 us.
+A step of the input is followed in three phases. First the output current sits near the slew current that the steered tail current allows. Then, within some 50 mV of the target, the output current falls as 2 I_Q sinh of the gate swing, and finally the loop settles linearly with the load's time constant. The settle bench's step of 0.2 V to 2.8 V takes 39.0 us in low-power mode and 10.4 us in fast mode at tt on the extracted buffer, inside the limits of 100 us and 25 us.
+
+With EN low the buffer sleeps. A Schmitt trigger on EN opens the unit legs of the bias block, clamps VBP to VDD and VBN to VSS, and clamps the gate nodes GP to VDD and GN to VSS, so every current stops and the output is high impedance. The electrode keeps its charge, and the VDD pin draws a few nA. On wake-up the bias lines come up first, and a bias-ready detector, an NMOS copy of VBN against a PMOS copy of VBP at half weight, releases the gate nodes only once VBN is up. From an electrode at 0 V with VIN at 2.8 V the buffer wakes to within 10 mV in at most 56.7 us in low-power mode and 12.9 us in fast mode, inside the settling limits. The chip may keep IBIAS on or turn it off while the buffer sleeps.
 
 ## Ports
 
@@ -23,6 +25,7 @@ A step of the input is followed in three phases. First the output current sits n
 | VOUT | output | 0.15 V to VDD - 0.15 V | drives the electrode through its 200 ohm |
 | IBIAS | input | 0.5 uA | reference current sourced from VDD into the pin |
 | MODE | input | CMOS, VDD domain | 0 for low-power, 1 for fast, static; an open pin falls to low-power |
+| EN | input | CMOS, VDD domain, Schmitt trigger | 1 awake, 0 asleep with the output at high impedance; an open pin sleeps while IBIAS is on |
 
 ## Operating conditions
 
@@ -42,29 +45,38 @@ Every row of the specification is judged at the four corners by the full sign-of
 
 | Row | Limit | Figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| settle_lp, 0.2 V to 2.8 V and back to within 10 mV | at most 100 us | 29.8 us | ss_3v0_85c | extracted | settle bench |
-| settle_fast | at most 25 us | 15.5 us | ss_3v0_85c | extracted | settle bench |
-| iq_lp, supply current with IBIAS, VIN = 1.65 V | at most 8 uA | 7.29 uA | tt | extracted | iq bench |
-| iq_fast | at most 40 uA | 33.2 uA | tt | extracted | iq bench |
-| dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 7.29 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
-| dc_error_fast | at most 20 mV | 7.72 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
-| psrr_lp, worse of VDD and VSS at 10 kHz | at least 40 dB | 61.6 dB | ss_3v0_85c | extracted | psrr bench |
-| psrr_fast | at least 40 dB | 60.4 dB | ss_3v0_85c | extracted | psrr bench |
-| pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 67.6 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| pm_fast | at least 45 deg | 79.0 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| function_tt, whole buffer from supply ramp through steps and a mode change | at most 20 mV | 3.33 mV | tt | extracted | function bench |
-| function, the same at every corner | at most 20 mV | 3.57 mV | ff_3v6_m20c | extracted | function bench |
-| model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.74% | tt | model against extracted | model bench |
-| model_fast | at most 15% | 3.03% | tt | model against extracted | model bench |
-| thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.315% | tt | extracted | thd bench |
-| model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 3.61% | ff_3v6_m20c | model against extracted | model bench |
-| model_midrange_fast | at most 15% | 4.64% | tt | model against extracted | model bench |
-| model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 0.27 dB | ss_3v0_m20c | model against extracted | model bench |
-| model_ripple_fast | at most 3 dB | 1.18 dB | ff_3v6_m20c | model against extracted | model bench |
+| settle_lp, 0.2 V to 2.8 V and back to within 10 mV | at most 100 us | 44.6 us | ss_3v0_85c | extracted | settle bench |
+| settle_fast | at most 25 us | 11.7 us | ss_3v0_85c | extracted | settle bench |
+| iq_lp, supply current with IBIAS, VIN = 1.65 V | at most 8 uA | 6.14 uA | tt | extracted | iq bench |
+| iq_fast | at most 40 uA | 29.6 uA | tt | extracted | iq bench |
+| dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 9.85 mV | ss_3v0_85c, sample 11 | extracted | dc bench |
+| dc_error_fast | at most 20 mV | 9.21 mV | ff_3v6_m20c, sample 18 | extracted | dc bench |
+| psrr_lp, worse of VDD and VSS at 10 kHz | at least 40 dB | 59.9 dB | ss_3v0_85c | extracted | psrr bench |
+| psrr_fast | at least 40 dB | 62.8 dB | ss_3v0_85c | extracted | psrr bench |
+| pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 56.6 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| pm_fast | at least 45 deg | 51.4 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| function_tt, whole buffer from supply ramp through steps, a sleep and a mode change | at most 20 mV | 3.55 mV | tt | extracted | function bench |
+| function, the same at every corner | at most 20 mV | 3.72 mV | ss_3v0_85c | extracted | function bench |
+| model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.76% | tt | model against extracted | model bench |
+| model_fast | at most 15% | 2.35% | ff_3v6_m20c | model against extracted | model bench |
+| wake_lp, EN rising, electrode from 0 V to within 10 mV of 2.8 V | at most 100 us | 56.7 us | ff_3v6_m20c | extracted | wake bench |
+| wake_fast | at most 25 us | 12.9 us | ff_3v6_m20c | extracted | wake bench |
+| thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.344% | tt | extracted | thd bench |
+| model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 2.37% | ss_3v0_85c | model against extracted | model bench |
+| model_midrange_fast | at most 15% | 3.64% | tt | model against extracted | model bench |
+| model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 3.23 dB, unmet | ss_3v0_85c | model against extracted | model bench |
+| model_ripple_fast | at most 3 dB | 4.51 dB, unmet | ff_3v6_m20c | model against extracted | model bench |
+| iq_lp_3sigma, mean plus three sigma of 50 mismatch samples | at most 8 uA | 6.81 uA | tt | extracted | iq bench |
+| sleep_current, VDD pin asleep, each mode, IBIAS on and off | at most 100 nA | 3.29 nA | ss_3v0_85c | extracted | sleep bench |
+| sleep_leakage, output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench |
+| hold, electrode through entry, 100 us and 1 us of sleep, wake-up and mode changes | at most 10 mV | 3.88 mV | ss_3v0_85c | extracted | hold bench |
+| enable_stack, stretch, trigger input stack on a 1 ms EN ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench |
 
 The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
 
-Two planted faults show that the rows can fail. A current source of the MOP replica drawn with four fingers instead of two raises iq_lp to 8.78 uA at tt. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 22.1% and 29.1% at the four corners, because the refitted model does not represent them. A third fault, which swaps two fingers of the input pair in the layout, fails LVS.
+Three planted faults show that the rows can fail. The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 29.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 17.6% and 23.9% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS.
+
+The two model ripple rows miss their own 3 dB limit since the sleep mode and the repairs of the drawn buffer were built, and stand in the pending list. The curves, the model parameters and the model table below were made on the buffer before those changes and have not been remade since, so they show its earlier figures.
 
 ## Curves
 
@@ -134,8 +146,8 @@ The model does not represent the first half microsecond of a large step, where t
 
 ## Layout
 
-The buffer is 43,600 um2 in Metal1 to TopMetal1. Each block is drawn by a short Magic Tcl script from the kit's device generators, with its matched devices placed by hand. The input pairs are common-centroid rows between dummies, the mirrors of the adaptive bias, the bias block and the summing stages are interdigitated with dummies at the row ends, and the gate resistors are one folded rppd array with a dummy strip at each end. Every block sits in its own substrate-tie ring, and the top script joins the blocks' Metal4 pads with Metal5 stubs to TopMetal1 trunks that carry the pins.
+The buffer is 65,500 um2 in Metal1 to TopMetal1. Each block is drawn by a short Magic Tcl script from the kit's device generators, with its matched devices placed by hand. The input pairs are common-centroid rows between dummies, the mirrors of the adaptive bias, the bias block and the summing stages are interdigitated with dummies at the row ends, and the gate resistors are one folded rppd array with a dummy strip at each end. Every block sits in its own substrate-tie ring, and the top script joins the blocks' Metal4 pads with Metal5 stubs to TopMetal1 trunks that carry the pins.
 
 ![layout](layout.png)
 
-Our own script, scripts/layout_rules.tcl, measures two of the kit's rules on the flattened buffer in Magic (`make rules`). The own tests of `make test` run it on the buffer too, and fail when either margin is negative. Every part of an N+ area outside a well lies within 13.95 um of a substrate tie, a margin of 6.05 um on LU.b's 20 um. The closest wide-metal spacing is 0.30 um on Metal2 and on Metal3 beside 2 um wide straps, a margin of 0.06 um on the 0.24 um rule, and the buffer has no TopMetal2.
+Our own script, scripts/layout_rules.tcl, measures two of the kit's rules on the flattened buffer in Magic (`make rules`), and the guard rings of the devices on VOUT. The own tests of `make test` run it on the buffer too, and fail when a margin is negative or a ring is open. Every part of an N+ area outside a well lies within 15.15 um of a substrate tie, a margin of 4.85 um on LU.b's 20 um. The closest wide-metal spacing is 0.30 um on Metal2 and on Metal3 beside 2 um wide straps, a margin of 0.06 um on the 0.24 um rule, and the buffer has no TopMetal2. MON sits in a closed substrate-tie ring of its own, 7.6 um by 13.9 um, and MOP in the closed tap ring of its N-well, as the kit's layout rules ask for devices on a pad (latch-up, section 7.2.1).
