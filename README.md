@@ -63,7 +63,7 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `ma
 | hold (own), electrode through entry, sleep, wake-up and mode changes | at most 10 mV | 3.88 mV | ss_3v0_85c | extracted | hold bench, signoff run signoff/vcom.toml |
 | enable_stack (own, stretch), trigger input stack on a 1 ms ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench, signoff run signoff/vcom.toml |
 
-The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 65,500 um2. The phase margins are the lowest they have been, because the summing mirrors were given four times their area for a tighter quiescent current and the fast-mode gate resistance was raised for wake-up and settling time. Open MODE and EN pins fall to low-power and to sleep through weak pull-downs (the iq bench's MODE-open run). The sleep current is a few nA at the VDD pin, and the electrode droops by less than 0.1 nA at the four corners. The two model ripple rows miss their own 3 dB limit since the repairs and stand in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
+The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 65,500 um2. The phase margins are lower than before the sleep mode was added, because the summing mirrors were given four times their area for a tighter quiescent current and the fast-mode gate resistance was raised for wake-up and settling time. Open MODE and EN pins fall to low-power and to sleep through weak pull-downs (the iq bench's MODE-open run). The sleep current is a few nA at the VDD pin, and the electrode droops by less than 0.1 nA at the four corners. The two model ripple rows miss their own 3 dB limit since the repairs and stand in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
 
 The real-number model, model/vcom_buffer.sv, is fitted to the extracted buffer at each corner by the model bench and compared with it there. The datasheet, doc/datasheet.md, describes the design, the model and its parameters, and gives every figure with its corner, its source and the run that made it, with the plots.
 
@@ -73,7 +73,7 @@ The step of the settle bench on the extracted transistors and on the model fitte
 
 ## Layout
 
-Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. MON, which drives the pad, has a substrate-tie ring of its own, and its top side and a tie row under the output stage's N-well make the double ring between the output NMOS and PMOS. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins.
+Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. MON, which drives the pad, has a substrate-tie ring of its own, and its top side and a tie row under the output stage's N-well make the double ring between the output NMOS and PMOS. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins. The mode and enable trunks (FAST, FAST_B, HOLD, HOLD_B, MODE, EN) run beyond the VDD trunk, so that their edges do not couple into the bias trunks VBP and VBN.
 
 ## Using it
 
