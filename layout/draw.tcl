@@ -158,14 +158,19 @@ proc pin {name layer x y {size 1.0}} {
 
 # Metal2 riser from a terminal at y1 to a Metal3 track at y2; the track's left and right ends are kept
 proc riser {x y1 y2} {
-    global track_ends
     wire m2 0.2 $x $y1 $x $y2
     via 2 3 $x $y2
-    if {[info exists track_ends($y2)]} {
-        lassign $track_ends($y2) left right
-        set track_ends($y2) [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
+    reach $y2 $x
+}
+
+# widens the kept ends of the Metal3 track at y to take in x
+proc reach {y x} {
+    global track_ends
+    if {[info exists track_ends($y)]} {
+        lassign $track_ends($y) left right
+        set track_ends($y) [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
     } else {
-        set track_ends($y2) [list $x $x]
+        set track_ends($y) [list $x $x]
     }
 }
 

@@ -28,20 +28,14 @@ proc tie {x y ring_y} {
     via 1 2 $x $ring_y
 }
 
+# a device's strip, by its terminal, to a ring edge or to a track
+proc tie_strip {name side ring_y} { tie {*}[terminal $name $side] $ring_y }
+proc riser_strip {name side track_y} { riser {*}[terminal $name $side] $track_y }
+
 # Via2 of a strip onto the track that crosses it
 proc land {x y} {
     via 2 3 $x $y
     reach $y $x
-}
-
-proc reach {y x} {
-    global track_ends
-    if {[info exists track_ends($y)]} {
-        lassign $track_ends($y) left right
-        set track_ends($y) [list [expr {min($left, $x)}] [expr {max($right, $x)}]]
-    } else {
-        set track_ends($y) [list $x $x]
-    }
 }
 
 # Metal4 column from a via stack at (x, y1) up or down to a track at y2
@@ -141,16 +135,14 @@ foreach {name width length gap} {xmbn 8 8 0.42 xdetn 4 4 0.42 xcvn 1 0.5 1.52 xs
 }
 
 foreach {name drain} {xmbn VBN xdetn DET xcvn VBN xsleep VBP} {
-    lassign [terminal $name D] strip_x strip_y
-    riser $strip_x $strip_y $band1($drain)
+    riser_strip $name D $band1($drain)
 }
 foreach name {xmbn xdetn} {
     gate_riser $name $band1(VBN)
     lassign [terminal $name S] strip_x strip_y
     drop $strip_x [expr {$strip_y + 1.9}] $tie_low
 }
-lassign [terminal xcvn S] strip_x strip_y
-tie $strip_x $strip_y $tie_low
+tie_strip xcvn S $tie_low
 land [lindex [terminal xsleep S] 0] $over_b(legs)
 land [lindex [terminal xsw4 D] 0] $over_b(legs)
 
@@ -213,8 +205,7 @@ foreach {name x net} {xmpd 83.9 MODE xepd 93.0 EN} {
     via 1 2 $gate_x $row_a_gate
     lassign [terminal $name D] strip_x strip_y
     column $strip_x $strip_y $band2($net) 2
-    lassign [terminal $name S] strip_x strip_y
-    tie $strip_x $strip_y $tie_low
+    tie_strip $name S $tie_low
 }
 
 # PMOS row, analog part: PMOS master diodes side by side, detector source and clamps, gates below
@@ -235,10 +226,8 @@ foreach {name drain width fingers} {xmbp VBP 8 2 xfeed VBN 8 2 xdetp DET 4 1} {
     }
 }
 foreach {name drain} {xdets DET xcvp VBP} {
-    lassign [terminal $name D] strip_x strip_y
-    riser $strip_x $strip_y $band1($drain)
-    lassign [terminal $name S] strip_x strip_y
-    tie $strip_x $strip_y $well_top
+    riser_strip $name D $band1($drain)
+    tie_strip $name S $well_top
 }
 lassign [terminal xdets G] left gate_y
 set right [lindex [terminal xcvp G] 0]
@@ -302,13 +291,10 @@ foreach {from to} {{xstp2 D} {xstfp D} {xstn2 D} {xstn1 D}} {
 }
 
 # Schmitt trigger strips and gates
-lassign [terminal xstp1 D] strip_x strip_y
-tie $strip_x $strip_y $well_top
-lassign [terminal xstp2 S] strip_x strip_y
-riser $strip_x $strip_y $band2(SLEEP)
+tie_strip xstp1 D $well_top
+riser_strip xstp2 S $band2(SLEEP)
 # xstfp sinks to VSS, so its Metal2 crosses the logic band to the tie edge above
-lassign [terminal xstfp S] strip_x strip_y
-tie $strip_x $strip_y $tie_high
+tie_strip xstfp S $tie_high
 foreach name {xstp1 xstp2} { gate_riser $name $band2(EN) }
 gate_riser xstfp $band2(SLEEP)
 
@@ -317,10 +303,8 @@ lassign [terminal xstfn D] strip_x strip_y
 tie $strip_x $strip_y $well_top
 # the via sits near the ring corner, so its pad is run out to the corner to avoid a Metal1 notch
 rect m1 [expr {$well_left - 0.08}] [expr {$well_top - 0.2}] $strip_x [expr {$well_top + 0.2}]
-lassign [terminal xstn2 S] strip_x strip_y
-riser $strip_x $strip_y $band2(SLEEP)
-lassign [terminal xstn1 S] strip_x strip_y
-tie $strip_x $strip_y $tie_top
+riser_strip xstn2 S $band2(SLEEP)
+tie_strip xstn1 S $tie_top
 # xstn2 takes EN off the middle of its bar, where xstp1's riser lands on the same track
 gate_riser xstn2 $band2(EN) -1.0
 gate_riser xstn1 $band2(EN)
@@ -331,10 +315,8 @@ riser 30.0 $gate_y $band2(SLEEP)
 # inverters, whose P and N drains share an x as do their gate taps
 foreach {p n output input} {xslp xsln SLEEP_B SLEEP xinv1p xinv1n FAST_B MODE xinv2p xinv2n FAST FAST_B xhip xhin HOLD HOLD_B} {
     foreach name [list $p $n] rail [list $well_top $tie_top] {
-        lassign [terminal $name D] strip_x strip_y
-        riser $strip_x $strip_y $band2($output)
-        lassign [terminal $name S] strip_x strip_y
-        tie $strip_x $strip_y $rail
+        riser_strip $name D $band2($output)
+        tie_strip $name S $rail
         lassign [gate_tap $name 1.3] tap_x tap_y
         riser $tap_x $tap_y $band2($input)
     }
@@ -343,16 +325,11 @@ foreach {p n output input} {xslp xsln SLEEP_B SLEEP xinv1p xinv1n FAST_B MODE xi
 # NOR with hn and HOLD_B bridged between the halves, SLEEP tapped left and DET right
 bridge {xhp1 S} {xhp2 D}
 bridge {xhn1 S} {xhn2 D}
-lassign [terminal xhp1 D] strip_x strip_y
-tie $strip_x $strip_y $well_top
-lassign [terminal xhp2 S] strip_x strip_y
-riser $strip_x $strip_y $band2(HOLD_B)
-lassign [terminal xhn1 D] strip_x strip_y
-tie $strip_x $strip_y $tie_top
-lassign [terminal xhn1 S] strip_x strip_y
-riser $strip_x $strip_y $band2(HOLD_B)
-lassign [terminal xhn2 S] strip_x strip_y
-tie $strip_x $strip_y $tie_top
+tie_strip xhp1 D $well_top
+riser_strip xhp2 S $band2(HOLD_B)
+tie_strip xhn1 D $tie_top
+riser_strip xhn1 S $band2(HOLD_B)
+tie_strip xhn2 S $tie_top
 foreach {name dx net} {xhp1 -1.3 SLEEP xhn1 -1.3 SLEEP xhp2 1.3 DET xhn2 1.3 DET} {
     lassign [gate_tap $name $dx] tap_x tap_y
     riser $tap_x $tap_y $band2($net)
