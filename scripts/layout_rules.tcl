@@ -199,6 +199,20 @@ proc farthest {regions ties tolerance} {
     return [list $best {*}$where]
 }
 
+# spans {start end} joined where they overlap or touch, in order
+proc merge_spans {spans} {
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span start end
+        if {[llength $merged] && $start <= [lindex $merged end 1]} {
+            if {$end > [lindex $merged end 1]} { lset merged end 1 $end }
+        } else {
+            lappend merged [list $start $end]
+        }
+    }
+    return $merged
+}
+
 # merged horizontal bands of a rectangle set: {y1 y2 {x1 x2 x1 x2 ...}} from the bottom up
 proc bands {rects} {
     set ys {}
@@ -220,15 +234,7 @@ proc bands {rects} {
             incr next
         }
         if {![llength $active]} continue
-        set xs {}
-        foreach rect [lsort -integer -index 0 $active] {
-            lassign $rect x1 - x2
-            if {[llength $xs] && $x1 <= [lindex $xs end]} {
-                if {$x2 > [lindex $xs end]} { lset xs end $x2 }
-            } else {
-                lappend xs $x1 $x2
-            }
-        }
+        set xs [concat {*}[merge_spans [lmap rect $active { list [lindex $rect 0] [lindex $rect 2] }]]]
         lappend result [list $y1 $y2 $xs]
     }
     return $result
@@ -337,27 +343,22 @@ proc overlaps {a b} {
     expr {$u1 < $x2 && $x1 < $u2 && $v1 < $y2 && $y1 < $v2}
 }
 
-# space left free by the ties in a frame, as bands {y1 y2 {x1 x2 x1 x2 ...}} from the bottom up
+# space left free by the ties in a frame that holds them clear of its edges, as bands
+# {y1 y2 {x1 x2 x1 x2 ...}} from the bottom up: the gaps between the ties' own bands
 proc free_bands {ties frame} {
     lassign $frame fx1 fy1 fx2 fy2
+    foreach band [bands $ties] {
+        lassign $band y1 y2 xs
+        set covered($y1) $xs
+    }
     set ys [list $fy1 $fy2]
     foreach rect $ties { lappend ys [lindex $rect 1] [lindex $rect 3] }
     set ys [lsort -integer -unique $ys]
     set result {}
     foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
-        set covered {}
-        foreach rect $ties {
-            lassign $rect x1 v1 x2 v2
-            if {$v1 <= $y1 && $v2 >= $y2} { lappend covered [list $x1 $x2] }
-        }
-        set xs {}
-        set x $fx1
-        foreach span [lsort -integer -index 0 $covered] {
-            lassign $span a b
-            if {$a > $x} { lappend xs $x $a }
-            if {$b > $x} { set x $b }
-        }
-        if {$x < $fx2} { lappend xs $x $fx2 }
+        set xs [list $fx1]
+        if {[info exists covered($y1)]} { lappend xs {*}$covered($y1) }
+        lappend xs $fx2
         lappend result [list $y1 $y2 $xs]
     }
     return $result
@@ -410,19 +411,6 @@ proc flood {ties starts} {
         }
     }
     return [list $escaped $reached]
-}
-
-proc merge_spans {spans} {
-    set merged {}
-    foreach span [lsort -real -index 0 $spans] {
-        lassign $span start end
-        if {[llength $merged] && $start <= [lindex $merged end 1]} {
-            if {$end > [lindex $merged end 1]} { lset merged end 1 $end }
-        } else {
-            lappend merged [list $start $end]
-        }
-    }
-    return $merged
 }
 
 # where reached free space crosses the outline of a ring's bounding box; returns {x y length}
