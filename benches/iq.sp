@@ -1,6 +1,6 @@
 * VCOM buffer quiescent supply current, both modes
 .include $ROOT/cells/vcom_buffer.spice
-.param mode=0 point=1 open=0
+.param mode=0 point=1 open=0 iref=0.5u
 vdd vdd 0 pwl(0 0 10u {vdd})
 vsrc src 0 {point == 0 ? 0.2 : (point == 1 ? 1.65 : vdd - 0.2)}
 rsrc src vin 1k
@@ -11,7 +11,7 @@ rmode msrc mdrv 1k
 smode mdrv mode mctl 0 release
 vmctl mctl 0 pwl(0 1 20u 1 20.1u {1 - open})
 .model release sw vt=0.5 vh=0.1 ron=1 roff=1e15
-ib vdd ibias 0.5u
+ib vdd ibias {iref}
 rib vdd ibias 10g
 ven ensrc 0 pwl(0 0 10u {vdd})
 ren ensrc en 1k

@@ -1,12 +1,12 @@
 * VCOM buffer settling, 0.2 V to 2.8 V and back, both modes
 .include $ROOT/cells/vcom_buffer.spice
-.param mode=0 t1=10u t2=160u tend=310u
+.param mode=0 t1=10u t2=160u tend=310u iref=0.5u
 vdd vdd 0 {vdd}
 vsrc src 0 pwl(0 0.2 {t1} 0.2 {t1+100n} 2.8 {t2} 2.8 {t2+100n} 0.2)
 rsrc src vin 1k
 vmsrc msrc 0 {mode*vdd}
 rmode msrc mode 1k
-ib vdd ibias 0.5u
+ib vdd ibias {iref}
 rib vdd ibias 10g
 ven ensrc 0 {vdd}
 ren ensrc en 1k

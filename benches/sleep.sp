@@ -13,9 +13,11 @@ rmode msrc mode 1k
 ven ensrc 0 pwl(0 {vdd} {t1} {vdd} {t1 + 100n} 0)
 ren ensrc en 1k
 
-* reference exactly 0.5 uA at the pin, turned off after entry in the runs without it
-ib vdd ibias pwl(0 0.5u {t1 + 5u} 0.5u {t1 + 5.1u} {ibias_off ? 0 : 0.5u})
-rib vdd ibias 10g
+* reference exactly 0.5 uA at the pin, turned off after entry in the runs without it, and the
+* IBIAS pin read through vref
+ib vdd ref pwl(0 0.5u {t1 + 5u} 0.5u {t1 + 5.1u} {ibias_off ? 0 : 0.5u})
+rib vdd ref 10g
+vref ref ibias 0
 xdut vdd_pin 0 vin vout vout ibias mode en vcom_buffer
 rl vout vc 200
 cl vc 0 1n
@@ -27,7 +29,7 @@ rforce force vout {rforce}
 
 .control
 set num_threads=1
-save vpin#branch vforce#branch v(xdut.hold)
+save vpin#branch vref#branch vforce#branch v(xdut.hold)
 set failed = 0
 let worst_idd = 0
 let worst_leak = 0
@@ -40,13 +42,16 @@ foreach m 0 1
     reset
     tran 100n 300u 0 1u
     let idd = vpin#branch * 1e9
+    let iref = vref#branch * 1e9
     let run_na = -1
     let run_early_na = -1
     let hold_v = -1
+    let ibias_na = -1e6
     meas tran run_na avg idd from=250u to=300u
+    meas tran ibias_na avg iref from=250u to=300u
     meas tran run_early_na avg idd from=200u to=250u
     meas tran hold_v find v(xdut.hold) at=300u
-    if run_na < 0 | run_early_na < 0 | hold_v < 1.5
+    if run_na < 0 | run_early_na < 0 | hold_v < 1.5 | ibias_na < -1e5
       echo "sleep: mode $m, IBIAS off $off: not asleep or not measured"
       set failed = 1
     end
@@ -55,7 +60,7 @@ foreach m 0 1
       echo "sleep: mode $m, IBIAS off $off: VDD pin current still moving"
       set failed = 1
     end
-    echo "mode $m, IBIAS off $off: VDD pin $&run_na nA"
+    echo "mode $m, IBIAS off $off: VDD pin $&run_na nA, IBIAS pin $&ibias_na nA"
     let worst_idd = max(worst_idd, run_na)
   end
 end
