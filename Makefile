@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 NETLIST := build/vcom_buffer.spice
 LEAVES := $(BLOCKS:%=cells/%.spice)
 
-.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling layout picture clean
+.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling layout lef picture clean
 all: main
 
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
@@ -22,6 +22,23 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@! grep "^Error" $(LAYOUT_DIR)/$*.log
+	test -s $@
+
+# LEF abstract of the drawn buffer: pins from the top cell's ports, everything else under OBS.
+# The thick-oxide area reaches 1 um past the shapes, so its hint is taken as the cell's boundary.
+define lef_commands
+load vcom_buffer
+property FIXED_BBOX [property MASKHINTS_THKOX]
+lef write vcom_buffer -pinonly
+quit -noprompt
+endef
+export lef_commands
+
+lef: $(LAYOUT_DIR)/vcom_buffer.lef
+$(LAYOUT_DIR)/vcom_buffer.lef: $(LAYOUT_DIR)/vcom_buffer.gds
+	rm -f $@
+	cd $(LAYOUT_DIR) && echo "$$lef_commands" | $(MAGIC) > vcom_buffer_lef.log 2>&1
+	@! grep "^Error" $(LAYOUT_DIR)/vcom_buffer_lef.log
 	test -s $@
 
 # own measurement of LU.b, the wide-metal spacing rules and the guard rings on VOUT on the drawn buffer
@@ -39,7 +56,7 @@ main: $(NETLIST)
 	signoff sim signoff/vcom.toml function --corner tt
 
 # own tests, then the whole sign-off
-test: layout $(NETLIST)
+test: layout lef $(NETLIST)
 	tclsh tests/run.tcl
 
 signoff: layout $(NETLIST)

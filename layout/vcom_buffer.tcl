@@ -11,7 +11,12 @@ set trunks {
     NTAIL 1.64  PTAIL 1.64  VIN 1.64  VFB 1.64  IBIAS 1.64  VDD 5.0
     FAST 1.64  FAST_B 1.64  HOLD 1.64  HOLD_B 1.64  MODE 1.64  EN 1.64
 }
-set top_pins {VDD VSS VIN VFB VOUT IBIAS MODE EN}
+
+# pins of the buffer in the subcircuit's order, with their class and use
+set top_pins {
+    VDD {inout power}  VSS {inout ground}  VIN {input analog}  VFB {input analog}
+    VOUT {output analog}  IBIAS {input analog}  MODE {input signal}  EN {input signal}
+}
 
 foreach block $blocks {
     load $block
@@ -71,8 +76,12 @@ foreach {net width} $trunks {
     set y1 [tcl::mathfunc::min {*}$trunk_y($net)]
     set y2 [tcl::mathfunc::max {*}$trunk_y($net)]
     wire m6 $width $trunk_x($net) [expr {$y1 - 1.0}] $trunk_x($net) [expr {$y2 + 1.0}]
-    if {$net in $top_pins} {
+    if {[dict exists $top_pins $net]} {
         pin $net m6 $trunk_x($net) [expr {($y1 + $y2) / 2.0}] $width
+        lassign [dict get $top_pins $net] class use
+        port class $class
+        port use $use
+        port index [expr {[lsearch [dict keys $top_pins] $net] + 1}]
     }
 }
 

@@ -82,6 +82,7 @@ The project needs ngspice 45, Magic, Netgen, KLayout and Icarus Verilog 13, the 
 ```
 make main       # function bench at tt, printing each hold's error
 make layout     # .mag and GDS of every block and of the buffer, under build/layout
+make lef        # LEF abstract of the buffer, build/layout/vcom_buffer.lef
 make test       # layout, netlist, own tests, the whole sign-off run, the pending list
 make crossings  # the crossing corners of doc/crossings.md, outside CI
 ```
