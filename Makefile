@@ -24,20 +24,11 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	@! grep "^Error" $(LAYOUT_DIR)/$*.log
 	test -s $@
 
-# LEF abstract of the drawn buffer: pins from the top cell's ports, everything else under OBS.
-# The thick-oxide area reaches 1 um past the shapes, so its hint is taken as the cell's boundary.
-define lef_commands
-load vcom_buffer
-property FIXED_BBOX [property MASKHINTS_THKOX]
-lef write vcom_buffer -pinonly
-quit -noprompt
-endef
-export lef_commands
-
+# LEF abstract of the drawn buffer
 lef: $(LAYOUT_DIR)/vcom_buffer.lef
-$(LAYOUT_DIR)/vcom_buffer.lef: $(LAYOUT_DIR)/vcom_buffer.gds
+$(LAYOUT_DIR)/vcom_buffer.lef: $(LAYOUT_DIR)/vcom_buffer.gds layout/vcom_buffer_lef.tcl
 	rm -f $@
-	cd $(LAYOUT_DIR) && echo "$$lef_commands" | $(MAGIC) > vcom_buffer_lef.log 2>&1
+	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/vcom_buffer_lef.tcl > vcom_buffer_lef.log 2>&1 < /dev/null
 	@! grep "^Error" $(LAYOUT_DIR)/vcom_buffer_lef.log
 	test -s $@
 
