@@ -40,7 +40,8 @@ module vcom_buffer #(
     real n_cutoff [0:1], n_width [0:1];      // N pair stops below this higher gate voltage, V
     real p_cutoff [0:1], p_width [0:1];      // P pair stops above this lower gate voltage, V
     real supply_g [0:1];                     // supply transconductance at DC, A/V
-    real supply_zero [0:1], supply_pole [0:1];   // its zero and pole, Hz
+    real supply_zero [0:1][0:1];             // zeros of its two sections, Hz
+    real supply_pole [0:1][0:1];             // poles of its two sections, Hz
     real vdd_nominal;
     real temperature;
 
@@ -48,7 +49,8 @@ module vcom_buffer #(
     real v_load;                             // load capacitor, V
     real i_signal;                           // signal current at the gate nodes, A
     real i_out;
-    real supply_low;                         // supply ripple through the pole, V
+    real section_in [0:1];                   // each supply section's input at the step before, V
+    real section_out [0:1];                  // and its output, V
     real ut;
     int  m;
     bit  started;                            // the load starts at rest on the first step
@@ -77,7 +79,7 @@ module vcom_buffer #(
     function automatic int index_limit(input int slot);
         if (slot < 2) return 1;
         if (slot < 6) return POINTS;
-        if (slot < 11 || slot == 19) return 2;
+        if (slot < 11 || slot >= 17) return 2;
         return 1;
     endfunction
 
@@ -120,8 +122,8 @@ module vcom_buffer #(
                 14: p_cutoff[mode_index] = value;
                 15: p_width[mode_index] = value;
                 16: supply_g[mode_index] = value;
-                17: supply_zero[mode_index] = value;
-                18: supply_pole[mode_index] = value;
+                17: supply_zero[mode_index][index] = value;
+                18: supply_pole[mode_index][index] = value;
                 19: clip_slope[mode_index][index] = value;
             endcase
         end
@@ -132,7 +134,8 @@ module vcom_buffer #(
         ut = BOLTZMANN_OVER_Q * (temperature + 273.15);
         i_signal = 0.0;
         i_out = 0.0;
-        supply_low = vdd_nominal;
+        section_in = '{0.0, 0.0};
+        section_out = '{0.0, 0.0};
         started = 1'b0;
     end
 
@@ -190,12 +193,23 @@ module vcom_buffer #(
         return class_ab * (1.0 + (slew / class_ab_full - 1.0) * $pow(magnitude(signal) / tail, k));
     endfunction
 
-    // supply transconductance g (1 + s/wz) / (1 + s/wp), written as g (wp/wz) v + g (1 - wp/wz) v_low,
-    // where v_low is the supply through the pole
-    function automatic real supply_current(input real v_supply, input real v_low);
-        real ratio;
-        ratio = supply_pole[m] / supply_zero[m];
-        return supply_g[m] * (ratio * (v_supply - vdd_nominal) + (1.0 - ratio) * (v_low - vdd_nominal));
+    // Supply transconductance g (1 + s/wz1)(1 + s/wz2) / ((1 + s/wp1)(1 + s/wp2)), two first-order
+    // sections stepped in the bilinear form s = (2/T)(1 - 1/z)/(1 + 1/z). That form keeps the
+    // response at 2 MHz within 0.2% at T = 10 ns wherever a corner lies, where a pole stepped as an
+    // exponential is wrong by tens of percent above some 10 MHz.
+    function automatic real supply_current(input real v_supply);
+        real x, y, k, wz, wp;
+        k = 2.0 / STEP;
+        x = v_supply - vdd_nominal;
+        for (int i = 0; i < 2; i++) begin
+            wz = 2.0 * 3.141592653589793 * supply_zero[m][i];
+            wp = 2.0 * 3.141592653589793 * supply_pole[m][i];
+            y = ((1.0 + k / wz) * x + (1.0 - k / wz) * section_in[i] - (1.0 - k / wp) * section_out[i]) / (1.0 + k / wp);
+            section_in[i] = x;
+            section_out[i] = y;
+            x = y;
+        end
+        return supply_g[m] * x;
     endfunction
 
     // One backward-Euler step. The signal current at the gate nodes is solved by bisection, because
@@ -221,8 +235,7 @@ module vcom_buffer #(
         end
         tail = available(vin, vout);
         a = STEP / tau_gate[m];
-        supply_low = supply_low + (vdd - supply_low) * (1.0 - $exp(-2.0 * 3.141592653589793 * supply_pole[m] * STEP));
-        ripple = supply_current(vdd, supply_low);
+        ripple = supply_current(vdd);
         low = -tail;
         high = tail;
         for (iteration = 0; iteration < 40; iteration++) begin

@@ -109,7 +109,8 @@ module vcom_buffer_tb;
         expected = time_constant(1) * $ln(2.0 / 0.2);
         check("small-step settling, fast (s)", t_settle, expected, 0.02 * expected);
 
-        // 50 mV of 100 kHz on VDD, low-power: |VOUT| = g A |Z / (1 + G0 Z)|, Z = R + 1/(j w C)
+        // 50 mV of 100 kHz on VDD, low-power: |VOUT| = g |1 + jf/200 kHz| / |1 + jf/1 MHz| A |Z / (1 + G0 Z)|,
+        // Z = R + 1/(j w C)
         mode = 1'b0;
         #100000;
         ripple_amplitude = 0.05;
@@ -125,7 +126,8 @@ module vcom_buffer_tb;
         z_imag = -1.0 / (2.0 * PI * ripple_frequency * C_LOAD);
         loop_real = 1.0 + gain(0) * z_real;
         loop_imag = gain(0) * z_imag;
-        expected = 2.0 * 1e-6 * 0.05 * $sqrt((z_real * z_real + z_imag * z_imag) / (loop_real * loop_real + loop_imag * loop_imag));
+        expected = 2.0 * 1e-6 * 0.05 * $sqrt((z_real * z_real + z_imag * z_imag) / (loop_real * loop_real + loop_imag * loop_imag))
+                 * $sqrt((1.0 + (ripple_frequency / 2e5) ** 2) / (1.0 + (ripple_frequency / 1e6) ** 2));
         check("ripple at 100 kHz, peak to peak (V)", peak_high - peak_low, expected, 0.05 * expected);
         ripple_amplitude = 0.0;
 

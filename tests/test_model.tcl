@@ -223,3 +223,75 @@ proc test_fit_logistic_partial {} {
     }
     return ""
 }
+
+# the supply transconductance back from the closed-loop response that it gives through a loop of
+# known gain and pole on the electrode load
+proc test_fit_loop_supply {} {
+    set frequencies {1e3 1e5 1e6 2e6}
+    set g0 3e-4
+    set tau 1.5e-7
+    set h_real {}
+    set h_imag {}
+    set wanted {}
+    foreach f $frequencies {
+        set w [expr {2 * acos(-1) * $f}]
+        # g = 1 uA/V (1 + jf/100 kHz), Z = 200 - j/(w C), G = G0 / (1 + j w tau)
+        set gr 1e-6
+        set gi [expr {1e-6 * $f / 1e5}]
+        set zi [expr {-1.0 / ($w * 1e-9)}]
+        set d [expr {1.0 + ($w * $tau) ** 2}]
+        set lr [expr {$g0 / $d}]
+        set li [expr {-$g0 * $w * $tau / $d}]
+        set ar [expr {1.0 + $lr * 200.0 - $li * $zi}]
+        set ai [expr {$lr * $zi + $li * 200.0}]
+        set nr [expr {$gr * 200.0 - $gi * $zi}]
+        set ni [expr {$gr * $zi + $gi * 200.0}]
+        set aa [expr {$ar * $ar + $ai * $ai}]
+        lappend h_real [expr {($nr * $ar + $ni * $ai) / $aa}]
+        lappend h_imag [expr {($ni * $ar - $nr * $ai) / $aa}]
+        lappend wanted $gr $gi
+    }
+    set got [fit::loop_supply $frequencies $h_real $h_imag $g0 $tau 200.0 1e-9]
+    foreach g $got w $wanted {
+        if {abs($g - $w) > 1e-6 * 1e-3 * (1 + abs($w) / 1e-6)} { return "loop supply $got, expected $wanted" }
+    }
+    return ""
+}
+
+# two sections of known corners, one of them a zero with no pole below 100 MHz, then inputs that
+# must be refused
+proc test_fit_sections {} {
+    set frequencies {}
+    set magnitudes {}
+    for {set exponent 1.0} {$exponent <= 6.3} {set exponent [expr {$exponent + 0.1}]} {
+        set f [expr {10 ** $exponent}]
+        lappend frequencies $f
+        lappend magnitudes [expr {2.4e-7 * hypot(1, $f / 2e4) * hypot(1, $f / 8e5) / hypot(1, $f / 2.5e5) / hypot(1, $f / 1e8)}]
+    }
+    set fitted [fit::sections $frequencies $magnitudes]
+    if {[dict get $fitted rms_db] > 0.05} { return "sections fitted with [dict get $fitted rms_db] dB rms" }
+    lassign [dict get $fitted zeros] z1 z2
+    lassign [dict get $fitted poles] p1 p2
+    foreach f {1e3 1e5 1e6 2e6} {
+        set want [expr {2.4e-7 * hypot(1, $f / 2e4) * hypot(1, $f / 8e5) / hypot(1, $f / 2.5e5) / hypot(1, $f / 1e8)}]
+        set got [expr {[dict get $fitted g] * hypot(1, $f / $z1) * hypot(1, $f / $z2) / hypot(1, $f / $p1) / hypot(1, $f / $p2)}]
+        if {abs(20 * log10($got / $want)) > 0.1} { return "sections at $f Hz: $got, expected $want ($fitted)" }
+    }
+    if {![catch {fit::sections [lrange $frequencies 0 5] [lrange $magnitudes 0 5]}]} { return "six frequencies passed" }
+    if {![catch {fit::sections $frequencies [lreplace $magnitudes 3 3 0.0]}]} { return "a zero magnitude passed" }
+    return ""
+}
+
+proc model_bowl {point} {
+    lassign $point x y
+    expr {($x - 1.0) ** 2 + 10.0 * ($y + 2.0) ** 2}
+}
+
+# a bowl of known minimum, and the same bowl with the minimum beyond the upper bound
+proc test_fit_simplex {} {
+    lassign [fit::simplex model_bowl {3.0 3.0} 0.5 -5.0 5.0] x y
+    if {abs($x - 1.0) > 1e-3 || abs($y + 2.0) > 1e-3} { return "simplex ended at $x $y, expected 1 -2" }
+    lassign [fit::simplex model_bowl {-3.0 -4.0} 0.5 -5.0 0.5] x y
+    if {abs($x - 0.5) > 1e-3 || abs($y + 2.0) > 1e-3} { return "bounded simplex ended at $x $y, expected 0.5 -2" }
+    return ""
+}

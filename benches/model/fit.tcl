@@ -256,6 +256,166 @@ proc fit::sweep_set {folder kind mode} {
     return $tables
 }
 
+# Supply transconductance that a loop of transconductance G = G0 / (1 + s tau) on the load
+# R + 1/(sC) needs to give the closed-loop supply response h, g = h (1 + G Z) / Z, as a flat list
+# of real and imaginary parts at each frequency
+proc fit::loop_supply {frequencies h_real h_imag g0 tau r c} {
+    set result {}
+    foreach f $frequencies hr $h_real hi $h_imag {
+        set w [expr {2 * acos(-1) * $f}]
+        set zi [expr {-1.0 / ($w * $c)}]
+        set d [expr {1.0 + ($w * $tau) ** 2}]
+        set gr [expr {$g0 / $d}]
+        set gi [expr {-$g0 * $w * $tau / $d}]
+        set ar [expr {1.0 + $gr * $r - $gi * $zi}]
+        set ai [expr {$gr * $zi + $gi * $r}]
+        set nr [expr {$hr * $ar - $hi * $ai}]
+        set ni [expr {$hr * $ai + $hi * $ar}]
+        set zz [expr {$r * $r + $zi * $zi}]
+        lappend result [expr {($nr * $r + $ni * $zi) / $zz}] [expr {($ni * $r - $nr * $zi) / $zz}]
+    }
+    return $result
+}
+
+# Two first-order sections g |1 + jf/z1| |1 + jf/z2| / (|1 + jf/p1| |1 + jf/p2|) through
+# magnitudes, in log magnitude. Corners lie from 100 Hz to 100 MHz. A grid of quarter decades over
+# every pair of zeros and pair of poles, then a simplex search from its best point, restarted
+# once, because a zero and the next pole trade along narrow valleys that a search along each
+# axis in turn does not follow.
+proc fit::sections {frequencies magnitudes} {
+    if {[llength $frequencies] < 8 || [llength $frequencies] != [llength $magnitudes]} {
+        error "a supply fit needs eight or more frequencies with a magnitude each"
+    }
+    set logs {}
+    foreach m $magnitudes {
+        if {!($m > 0)} { error "a supply magnitude of $m" }
+        lappend logs [expr {log($m)}]
+    }
+    set axes {}
+    for {set i 0} {$i <= 24} {incr i} { lappend axes [expr {2.0 + 0.25 * $i}] }
+    set corners [section_grid $frequencies $logs [list $axes $axes $axes $axes]]
+    foreach size {0.25 0.05} {
+        set corners [simplex [list fit::section_cost $frequencies $logs] $corners $size 2.0 8.0]
+    }
+    set residuals [lmap f $frequencies y $logs {expr {$y - [section_log $f $corners]}}]
+    lassign $corners z1 z2 p1 p2
+    dict create g [expr {exp([tcl::mathop::+ {*}$residuals] / [llength $residuals])}] \
+        zeros [lsort -real [list [expr {10 ** $z1}] [expr {10 ** $z2}]]] \
+        poles [lsort -real [list [expr {10 ** $p1}] [expr {10 ** $p2}]]] \
+        rms_db [expr {20.0 / log(10) * sqrt([spread $residuals] / [llength $residuals])}]
+}
+
+# best corners {z1 z2 p1 p2}, as exponents, on a grid of four axes, z1 <= z2 and p1 <= p2
+proc fit::section_grid {frequencies logs axes} {
+    foreach axis $axes {
+        foreach e $axis {
+            if {![info exists shape($e)]} {
+                set shape($e) [lmap f $frequencies {expr {0.5 * log(1.0 + ($f / 10 ** $e) ** 2)}}]
+            }
+        }
+    }
+    lassign $axes zeros_1 zeros_2 poles_1 poles_2
+    set best ""
+    foreach z1 $zeros_1 {
+        foreach z2 $zeros_2 {
+            if {$z2 < $z1} continue
+            set rise [lmap y $logs a $shape($z1) b $shape($z2) {expr {$y - $a - $b}}]
+            foreach p1 $poles_1 {
+                foreach p2 $poles_2 {
+                    if {$p2 < $p1} continue
+                    set cost [spread [lmap r $rise a $shape($p1) b $shape($p2) {expr {$r + $a + $b}}]]
+                    if {$best eq "" || $cost < $best} { set best $cost; set corners [list $z1 $z2 $p1 $p2] }
+                }
+            }
+        }
+    }
+    return $corners
+}
+
+# sum of squares about the mean
+proc fit::spread {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set sum 0.0
+    foreach v $values { set sum [expr {$sum + ($v - $mean) ** 2}] }
+    return $sum
+}
+
+# log of the sections' shape at f, corners given as exponents {z1 z2 p1 p2}
+proc fit::section_log {f corners} {
+    lassign $corners z1 z2 p1 p2
+    expr {0.5 * (log(1.0 + ($f / 10 ** $z1) ** 2) + log(1.0 + ($f / 10 ** $z2) ** 2)
+        - log(1.0 + ($f / 10 ** $p1) ** 2) - log(1.0 + ($f / 10 ** $p2) ** 2))}
+}
+
+# squared log error of the sections with their best gain
+proc fit::section_cost {frequencies logs corners} {
+    spread [lmap f $frequencies y $logs {expr {$y - [section_log $f $corners]}}]
+}
+
+# Nelder-Mead minimum of the command prefix cost over a point, from a simplex of the given size,
+# each coordinate held between low and high; 400 evaluations at most
+proc fit::simplex {cost start size low high} {
+    set n [llength $start]
+    set points [list $start]
+    for {set i 0} {$i < $n} {incr i} {
+        set point $start
+        set value [expr {[lindex $start $i] + $size}]
+        lset point $i [expr {$value > $high ? [lindex $start $i] - $size : $value}]
+        lappend points $point
+    }
+    set values [lmap point $points {{*}$cost $point}]
+    set evaluations [llength $points]
+    while {$evaluations < 400} {
+        set order [lsort -real -indices $values]
+        set points [lmap i $order {lindex $points $i}]
+        set values [lmap i $order {lindex $values $i}]
+        if {[lindex $values end] - [lindex $values 0] < 1e-12} break
+        set centroid [lrepeat $n 0.0]
+        foreach point [lrange $points 0 end-1] {
+            set centroid [lmap c $centroid x $point {expr {$c + $x / $n}}]
+        }
+        set worst [lindex $points end]
+        set reflected [clamp [lmap c $centroid w $worst {expr {2.0 * $c - $w}}] $low $high]
+        set reflected_value [{*}$cost $reflected]
+        incr evaluations
+        if {$reflected_value < [lindex $values 0]} {
+            set expanded [clamp [lmap c $centroid w $worst {expr {3.0 * $c - 2.0 * $w}}] $low $high]
+            set expanded_value [{*}$cost $expanded]
+            incr evaluations
+            if {$expanded_value < $reflected_value} {
+                lset points end $expanded
+                lset values end $expanded_value
+            } else {
+                lset points end $reflected
+                lset values end $reflected_value
+            }
+        } elseif {$reflected_value < [lindex $values end-1]} {
+            lset points end $reflected
+            lset values end $reflected_value
+        } else {
+            set contracted [lmap c $centroid w $worst {expr {0.5 * ($c + $w)}}]
+            set contracted_value [{*}$cost $contracted]
+            incr evaluations
+            if {$contracted_value < [lindex $values end]} {
+                lset points end $contracted
+                lset values end $contracted_value
+            } else {
+                set best [lindex $points 0]
+                for {set i 1} {$i <= $n} {incr i} {
+                    lset points $i [lmap b $best x [lindex $points $i] {expr {0.5 * ($b + $x)}}]
+                    lset values $i [{*}$cost [lindex $points $i]]
+                    incr evaluations
+                }
+            }
+        }
+    }
+    lindex $points [lsearch -exact -real $values [tcl::mathfunc::min {*}$values]]
+}
+
+proc fit::clamp {point low high} {
+    lmap x $point {expr {min(max($x, $low), $high)}}
+}
+
 # Every parameter of one mode from the files of the characterisation deck in folder
 proc fit::mode {folder mode vdd temp} {
     variable boltzmann_over_q
@@ -363,33 +523,30 @@ proc fit::mode {folder mode vdd temp} {
         dict set p slew_$side [slew $p $side [tail $p $vin $vout] $vout]
     }
 
-    # supply transconductance, g (1 + s/wz) / (1 + s/wp), up to 2 MHz
-    set table [measure::read_table [file join $folder supply_$mode.dat]]
+    # supply path up to 2 MHz: the transconductance that gives the closed-loop response through the
+    # model's own loop, since the loop's feedback side lags otherwise than its input side
+    set table [measure::read_table [file join $folder closed_$mode.dat]]
     set frequencies {}
-    set magnitudes {}
-    foreach f [column $table frequency] re [column $table g_real] im [column $table g_imag] {
+    set h_real {}
+    set h_imag {}
+    foreach f [column $table frequency] re [column $table h_real] im [column $table h_imag] {
         if {$f > 2.1e6} break
         lappend frequencies $f
-        lappend magnitudes [expr {hypot($re, $im)}]
+        lappend h_real $re
+        lappend h_imag $im
     }
-    set supply_g [expr {[lindex [column $table g_real] 0] >= 0 ? [lindex $magnitudes 0] : -[lindex $magnitudes 0]}]
-    set best ""
-    for {set zero_exponent 2.0} {$zero_exponent <= 7.0} {set zero_exponent [expr {$zero_exponent + 0.05}]} {
-        for {set pole_exponent $zero_exponent} {$pole_exponent <= 8.0} {set pole_exponent [expr {$pole_exponent + 0.05}]} {
-            set fz [expr {pow(10, $zero_exponent)}]
-            set fp [expr {pow(10, $pole_exponent)}]
-            set cost 0.0
-            foreach f $frequencies m $magnitudes {
-                set modelled [expr {abs($supply_g) * hypot(1.0, $f / $fz) / hypot(1.0, $f / $fp)}]
-                set cost [expr {$cost + log($modelled / $m)**2}]
-            }
-            if {$best eq "" || $cost < $best} { set best $cost; set best_zero $fz; set best_pole $fp }
-        }
-    }
-    dict set p supply_g $supply_g
-    dict set p supply_zero $best_zero
-    dict set p supply_pole $best_pole
-    dict set p supply_rms_db [expr {20.0 / log(10) * sqrt($best / [llength $frequencies])}]
+    set rest [expr {$vmid + [grid_value [dict get $p offset] $vmid]}]
+    set step 1e-4
+    set g_model [expr {([current $p $vmid [expr {$rest - $step}]] - [current $p $vmid [expr {$rest + $step}]]) / (2 * $step)}]
+    set supply [loop_supply $frequencies $h_real $h_imag $g_model [dict get $p tau_gate] 200.0 1e-9]
+    set magnitudes {}
+    foreach {re im} $supply { lappend magnitudes [expr {hypot($re, $im)}] }
+    set fitted [sections $frequencies $magnitudes]
+    dict set p supply_g [expr {[lindex $supply 0] >= 0 ? [dict get $fitted g] : -[dict get $fitted g]}]
+    dict set p supply_zero [dict get $fitted zeros]
+    dict set p supply_pole [dict get $fitted poles]
+    dict set p supply_rms_db [dict get $fitted rms_db]
+    dict set p loop_gain_model $g_model
     return $p
 }
 
@@ -404,8 +561,11 @@ proc fit::write {path vdd temp modes} {
             set index 0
             foreach value [dict get $p $name] { puts $channel "$name $mode $index $value"; incr index }
         }
-        foreach name {tau_gate n_cutoff n_width p_cutoff p_width supply_g supply_zero supply_pole} {
+        foreach name {tau_gate n_cutoff n_width p_cutoff p_width supply_g} {
             puts $channel "$name $mode 0 [dict get $p $name]"
+        }
+        foreach name {supply_zero supply_pole} {
+            foreach index {0 1} value [dict get $p $name] { puts $channel "$name $mode $index $value" }
         }
         foreach side {source sink} index {0 1} {
             foreach name {n_input gate_gain knee clip_scale clip_power clip_slope} {

@@ -47,7 +47,7 @@ proc run {} {
     set channel [open metered.spice w]
     puts $channel [fit::meter $netlist {ntail ntail VSS ptail ptail VDD mop gp VDD}]
     close $channel
-    foreach deck {characterise.sp steps.sp} {
+    foreach deck {characterise.sp steps.sp supply.sp} {
         file copy -force [file join $root benches model $deck] $deck
     }
     if {[file tail [need SIGNOFF_HEADER]] ne "header.spice" || [file tail [need SIGNOFF_NETLIST]] ne "cells.spice"} {
@@ -58,6 +58,7 @@ proc run {} {
     # transistors
     spice $folder characterise.sp
     spice $folder steps.sp
+    spice $folder supply.sp
 
     # fit, each mode
     set modes {}
@@ -119,6 +120,10 @@ proc run {} {
         puts [format "%s_n_cutoff_v = %.4f" $name [dict get $p n_cutoff]]
         puts [format "%s_p_cutoff_v = %.4f" $name [dict get $p p_cutoff]]
         puts [format "%s_supply_gain_dc_na_per_v = %.4f" $name [expr {[dict get $p supply_g] * 1e9}]]
+        foreach section {0 1} zero [dict get $p supply_zero] pole [dict get $p supply_pole] {
+            puts [format "%s_supply_zero_%d_khz = %.2f" $name $section [expr {$zero * 1e-3}]]
+            puts [format "%s_supply_pole_%d_khz = %.2f" $name $section [expr {$pole * 1e-3}]]
+        }
         puts [format "%s_supply_fit_rms_db = %.4f" $name [dict get $p supply_rms_db]]
     }
 }

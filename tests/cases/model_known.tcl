@@ -1,5 +1,5 @@
 # Writes the model parameters of known answer that model/vcom_buffer_tb.sv checks against:
-# flat tables, no cut-off, a flat supply transconductance and a fast gate node.
+# flat tables, no cut-off, a supply transconductance with one zero and one pole, and a fast gate node.
 # Usage: tclsh model_known.tcl OUTPUT
 set channel [open [lindex $argv 0] w]
 puts $channel "vdd 0 0 3.3"
@@ -19,8 +19,12 @@ foreach mode {0 1} tail {0.5e-6 1.0e-6} offset {0.002 -0.003} quiescent {2e-6 10
         puts $channel "clip_power $mode $side 1.0"
         puts $channel "clip_slope $mode $side 0.0"
     }
-    foreach {name value} {tau_gate 1e-9 n_cutoff -10 n_width 0.1 p_cutoff 10 p_width 0.1 supply_g 1e-6 supply_zero 1e5 supply_pole 1e5} {
+    foreach {name value} {tau_gate 1e-9 n_cutoff -10 n_width 0.1 p_cutoff 10 p_width 0.1 supply_g 1e-6} {
         puts $channel "$name $mode 0 $value"
+    }
+    foreach {name first second} {supply_zero 2e5 1e5 supply_pole 1e6 1e5} {
+        puts $channel "$name $mode 0 $first"
+        puts $channel "$name $mode 1 $second"
     }
 }
 close $channel
