@@ -197,3 +197,49 @@ copies of them. Three faults were shown and one claim was wrong. The plan carrie
      - Long, narrow input devices limit that current.
      - enable bench, its stretch row enable_stack, which prints the stack current just before the
        trigger switches
+
+Review of the built sleep mode
+------------------------------
+
+The built sleep mode was run whole from a clean clone and its cells and benches were read. Every
+binding row held at the four corners. T1 is repaired. T2 to T4 and O2 are still open and are not
+repaired by the changes so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - model_ripple_lp and model_ripple_fast, met before the sleep mode, read 3.23 dB and 4.51 dB
+       against 3 dB. The fast-mode supply transconductance has a notch between 0.6 and 2.5 MHz.
+     - once-met rows missed
+     - The supply path is fitted to the closed-loop supply response on the electrode load, taken
+       back through the model's own loop, with two first-order sections.
+     - model bench, rows model_ripple_lp and model_ripple_fast at every corner
+   * - T2
+     - ss_3v0_m20c with 100 pF and 200 ohm: the phase margin fell to 56.6 deg low-power and 51.4 deg
+       fast, and a 100 mV step overshoots 12.4% and 13.6% at tt.
+     - margin lost, no row missed
+     - open
+     - stability bench; the step deck of the datasheet records the overshoot
+   * - T3
+     - The sleep bench's leakage runs start their measures at 0, so a failed measure reads as 0 nA.
+     - a check that cannot fail on a failed measure
+     - open
+     - sleep bench
+   * - T4
+     - ``make main`` on a fresh clone stops, because the function bench needs the drawn layout.
+     - the main job fails for a new user
+     - open
+     - ``make main`` on a fresh clone
+   * - O2
+     - The settle bench's low-power step takes 44.6 us at ss_3v0_85c, half again as long as before
+       the sleep mode.
+     - none against the limit
+     - open
+     - settle bench

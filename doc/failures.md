@@ -137,5 +137,14 @@ and the model fits it with one zero and one pole. Two refits were tried at ff_3v
 2. The supply zero and pole fitted to magnitude and phase together: 2.86 dB and 6.73 dB.
 
 The same run with the summing mirrors at their former size also gave 4.11 dB, so the larger mirrors
-are not the cause. Both rows stay on the pending list with their figures until the model is refitted
-with its sleep mode.
+are not the cause.
+
+The third attempt found the cause outside the supply fit. The model adds its supply current outside
+a loop whose feedback acts like the transconductance measured from VIN, but the transistors' feedback
+through VFB lags otherwise, and the supply also moves the offset. An AC run of the closed loop on the
+electrode load at tt gave 0.128 mV and 0.113 mV of output ripple at 1 MHz from 50 mV, as the
+transient did (0.132 mV and 0.113 mV), where the short-circuit transconductances predicted 0.098 mV
+and 0.062 mV. The supply path is now fitted to that closed-loop response, taken back through the
+model's own loop transconductance and gate pole, with two first-order sections stepped in the
+bilinear form. At the four corners model_ripple_lp reads 0.09 to 1.46 dB and model_ripple_fast 0.47
+to 0.89 dB (model bench, `signoff sim signoff/vcom.toml model`).
