@@ -43,7 +43,7 @@ $(NETLIST): $(LEAVES) cells/vcom_buffer.spice
 	{ echo "* vcom_buffer with its blocks, written by make from cells/"; cat $^; } > $@
 
 # function bench at tt
-main: $(NETLIST)
+main: layout $(NETLIST)
 	signoff sim signoff/vcom.toml function --corner tt
 
 # own tests, then the whole sign-off

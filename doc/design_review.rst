@@ -202,8 +202,7 @@ Review of the built sleep mode
 ------------------------------
 
 The built sleep mode was run whole from a clean clone and its cells and benches were read. Every
-binding row held at the four corners. T1 is repaired. T2 to T4 and O2 are still open and are not
-repaired by the changes so far.
+binding row held at the four corners. T1 and T4 are repaired. T2, T3 and O2 are still open.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +234,7 @@ repaired by the changes so far.
    * - T4
      - ``make main`` on a fresh clone stops, because the function bench needs the drawn layout.
      - the main job fails for a new user
-     - open
+     - ``make main`` builds the layout before it runs the function bench.
      - ``make main`` on a fresh clone
    * - O2
      - The settle bench's low-power step takes 44.6 us at ss_3v0_85c, half again as long as before
