@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 NETLIST := build/vcom_buffer.spice
 LEAVES := $(BLOCKS:%=cells/%.spice)
 
-.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling layout lef picture clean
+.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference layout lef picture clean
 all: main
 
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
@@ -58,12 +58,13 @@ crossings: layout $(NETLIST)
 	signoff run crossings/vcom_crossings.toml
 
 # datasheet curves, committed as PNG; needs gnuplot. Each run is one ngspice, so use -j2 at most.
-plots: plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling
+plots: plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference
 plot-curves: doc/adaptive_tails.png
 plot-psrr: doc/psrr.png
 plot-phase-margin: doc/phase_margin.png
 plot-quiescent: doc/quiescent_current.png
 plot-settling: doc/settling.png
+plot-reference: doc/reference.png
 
 # the model bench at tt leaves the transistors' and the model's steps in its run folder
 MODEL_RUN := build/signoff/vcom.sim.model/spec/model/tt
@@ -71,6 +72,26 @@ doc/settling.png: benches/plots/settling.gp benches/model/model.tcl benches/mode
 	signoff sim signoff/vcom.toml model --corner tt
 	cd $(MODEL_RUN) && gnuplot $(CURDIR)/benches/plots/settling.gp
 	cp $(MODEL_RUN)/settling.png $@
+
+# settle and iq benches on the extracted buffer with the reference current swept. The sweep runs
+# past the references at which settle_lp, settle_fast and iq_lp are missed, so signoff sim's exit
+# status is left aside and every corner and reference must have printed its figure instead. The
+# iq bench refuses runs below 0.4 uA, which have not settled by its 150 us.
+REFERENCE := build/plots/reference
+SETTLE_REFERENCES := 0.3u 0.35u 0.4u 0.45u 0.5u 0.55u 0.6u 0.65u 0.7u
+IQ_REFERENCES := 0.4u 0.45u 0.5u 0.55u 0.6u 0.65u 0.7u
+comma := ,
+doc/reference.png: benches/plots/reference.gp benches/settle.sp benches/iq.sp $(LAYOUT_DIR)/vcom_buffer.gds $(NETLIST)
+	-signoff sim signoff/vcom.toml settle --corner tt,ss_3v0_85c,ss_3v0_m20c,ff_3v6_m20c \
+		--at iref=$(subst $(eval) ,$(comma),$(SETTLE_REFERENCES)) -j 2 --out $(REFERENCE)/settle
+	test $$(grep -c "^settle_\(lp\|fast\),.* iref=" $(REFERENCE)/settle/spec/values.csv) -eq $$((2 * 4 * $(words $(SETTLE_REFERENCES))))
+	-signoff sim signoff/vcom.toml iq --samples 0 --corner tt,ss_3v0_85c,ss_3v0_m20c \
+		--at iref=$(subst $(eval) ,$(comma),$(IQ_REFERENCES)) -j 2 --out $(REFERENCE)/iq
+	test $$(grep -c "^iq_\(lp\|fast\),.* iref=" $(REFERENCE)/iq/spec/values.csv) -eq $$((2 * 3 * $(words $(IQ_REFERENCES))))
+	cp $(REFERENCE)/settle/spec/values.csv $(REFERENCE)/settle.csv
+	cp $(REFERENCE)/iq/spec/values.csv $(REFERENCE)/iq.csv
+	cd $(REFERENCE) && gnuplot $(CURDIR)/benches/plots/reference.gp
+	cp $(REFERENCE)/reference.png $@
 
 doc/adaptive_tails.png doc/output_quiescent.png: $(PLOTS)/curves_lp.dat benches/plots/curves.gp
 	cd $(PLOTS) && gnuplot ../../benches/plots/curves.gp
