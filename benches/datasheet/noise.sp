@@ -64,7 +64,7 @@ foreach m 0 1
 end
 
 if $failed = 0
-  echo "noise: small-signal estimate from .noise at the operating point, 10 Hz to 1 MHz at VOUT"
+  echo "note: small-signal estimate from .noise at the operating point, 10 Hz to 1 MHz at VOUT"
   echo "lp_small_signal_noise_uv_rms = $total_0"
   echo "lp_small_signal_density_1k_nv = $at_1k_0"
   echo "lp_small_signal_density_100k_nv = $at_100k_0"

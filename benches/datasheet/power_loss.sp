@@ -66,8 +66,8 @@ foreach m 0 1
   set peak_$m = $&peak
 end
 
-* VOUT's current is the sum of the output devices' junction and channel currents.
 if $failed = 0
+  echo "note: the VOUT current is the sum of the output devices' channel and junction currents"
   echo "lp_electrode_10us_v = $after_10u_0"
   echo "lp_electrode_100us_v = $after_100u_0"
   echo "lp_electrode_charge_nc = $electrode_nc_0"

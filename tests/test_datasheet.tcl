@@ -1,0 +1,249 @@
+# tests of the datasheet benches, on stand-ins with known answers
+namespace eval datasheet_tests {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable boltzmann 1.380649e-23
+}
+
+# printed and near come from the plot tests
+if {[info procs plot_tests::printed] eq ""} {
+    source [file join $datasheet_tests::root tests test_plots.tcl]
+}
+
+# Runs a deck of benches/datasheet on a stand-in of tests/cases in a fresh folder under build/, and
+# returns the folder and the exit status. Each pair of edits is a string of the deck and what replaces
+# it in the copy that is run. An ngspice that cannot be started is an error, never a refusal.
+proc datasheet_tests::run {deck stand_in {edits {}} {label ""}} {
+    variable root
+    set folder [file join $root build tests datasheet ${deck}_$stand_in$label]
+    file delete -force $folder
+    file mkdir $folder
+
+    set channel [open [file join $root benches datasheet $deck.sp] r]
+    set body [read $channel]
+    close $channel
+    foreach {from to} $edits {
+        if {[string first $from $body] < 0} { error "$deck has no '$from'" }
+        set body [string map [list $from $to] $body]
+    }
+
+    # signoff drops the deck's own copy of the cells, so we do the same
+    regsub -all -line {^\.include \$ROOT/cells/.*$} $body "" body
+
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* $deck deck on the stand-in $stand_in"
+    puts $channel ".param vdd=3.3"
+    puts $channel ".option method=gear reltol=1e-4 rshunt=1e12"
+    puts $channel ".include [file join $root tests cases $stand_in.spice]"
+    puts -nonewline $channel $body
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status 0
+    set failed [catch {exec ngspice -b run.sp >& run.log} message options]
+    cd $here
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error "ngspice did not run: $message" }
+        set status [lindex $code 2]
+    }
+    list $folder $status
+}
+
+# every expected figure against the log, then no other figure
+proc datasheet_tests::check {folder expected} {
+    foreach {name want tolerance} $expected {
+        set problem [plot_tests::near $name [plot_tests::printed $folder $name] $want $tolerance]
+        if {$problem ne ""} { return $problem }
+    }
+    set names [lmap {name want tolerance} $expected {set name}]
+    foreach name [datasheet_tests::figures $folder] {
+        if {$name ni $names} { return "unexpected figure $name" }
+    }
+    return ""
+}
+
+# names of the "name = number" lines of a log
+proc datasheet_tests::figures {folder} {
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^([a-z0-9_]+) = \S+$} $text] {
+        lappend names $name
+    }
+    return $names
+}
+
+# refused: no figure, and a non-zero exit or the deck's own failure line
+proc datasheet_tests::refused {deck folder status} {
+    set names [datasheet_tests::figures $folder]
+    if {[llength $names] > 0} { return "$deck printed [lindex $names 0] for [file tail $folder]" }
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    if {$status == 0 && ![regexp -line "^$deck: " $text]} {
+        return "$deck gave neither an error nor its failure line for [file tail $folder]"
+    }
+    return ""
+}
+
+# VIN sits 0.15 V inside the rail opposite the short, so each short carries the stand-in's gm times 3.15 V.
+proc test_datasheet_short_circuit_known {} {
+    lassign [datasheet_tests::run short_circuit datasheet_short] folder status
+    if {$status != 0} { return "deck refused the stand-in, status $status" }
+    datasheet_tests::check $folder {
+        lp_source_ua 315 0.5 lp_sink_ua 472.5 0.5
+        fast_source_ua 945 0.5 fast_sink_ua 630 0.5
+    }
+}
+
+# The slew stand-in's current limits slew 1 nF, the rising edge being slower in low-power mode and
+# the falling in fast mode.
+proc test_datasheet_slew_known {} {
+    lassign [datasheet_tests::run slew datasheet_slew] folder status
+    if {$status != 0} { return "deck refused the stand-in, status $status" }
+    datasheet_tests::check $folder {
+        lp_rise_v_per_us 0.3 0.003 lp_fall_v_per_us 0.45 0.003 lp_v_per_us 0.3 0.003
+        fast_rise_v_per_us 1.0 0.01 fast_fall_v_per_us 0.7 0.007 fast_v_per_us 0.7 0.007
+    }
+}
+
+# thermal noise of the stand-in's resistor and of the deck's 1 kohm on VIN, through one pole
+proc test_datasheet_noise_known {} {
+    lassign [datasheet_tests::run noise datasheet_noise] folder status
+    if {$status != 0} { return "deck refused the stand-in, status $status" }
+    set expected {}
+    foreach {name resistance pole} {lp 4e3 1e4 fast 1e3 5e4} {
+        set density [expr {4 * $datasheet_tests::boltzmann * 300.15 * ($resistance + 1e3)}]
+        set total [expr {sqrt($density * $pole * (atan(1e6 / $pole) - atan(10 / $pole))) * 1e6}]
+        set at_1k [expr {sqrt($density / (1 + (1e3 / $pole) ** 2)) * 1e9}]
+        set at_100k [expr {sqrt($density / (1 + (1e5 / $pole) ** 2)) * 1e9}]
+        lappend expected ${name}_small_signal_noise_uv_rms $total [expr {0.005 * $total}]
+        lappend expected ${name}_small_signal_density_1k_nv $at_1k [expr {0.005 * $at_1k}]
+        lappend expected ${name}_small_signal_density_100k_nv $at_100k [expr {0.005 * $at_100k}]
+    }
+    datasheet_tests::check $folder $expected
+}
+
+# overshoot of a second-order step, in percent
+proc datasheet_tests::overshoot {damping} {
+    expr {100 * exp(-acos(-1) * $damping / sqrt(1 - $damping ** 2))}
+}
+
+# The stand-in's damping is 0.40 in low-power mode and 0.45 in fast mode, moved by the edge, the size
+# of the step and the load, so the worst case is the 100 mV fall in low-power mode and the 10 mV rise
+# in fast mode.
+proc test_datasheet_step_known {} {
+    foreach {cload load} {1n 1 100p -1} {
+        lassign [datasheet_tests::run step datasheet_step [list cload=1n cload=$cload] _$cload] folder status
+        if {$status != 0} { return "deck refused the stand-in at $cload, status $status" }
+        set expected {}
+        foreach {mode base edge size weight} {lp 0.40 0.05 -0.03 -0.02 fast 0.45 -0.05 0.03 0.02} {
+            set worst 0
+            foreach {case direction amplitude} {up_10mv 1 -1 down_10mv -1 -1 up_100mv 1 1 down_100mv -1 1} {
+                set damping [expr {$base + $edge * $direction + $size * $amplitude + $weight * $load}]
+                set want [datasheet_tests::overshoot $damping]
+                lappend expected ${mode}_${case}_pct $want 0.15
+                if {$want > $worst} { set worst $want }
+            }
+            lappend expected ${mode}_overshoot_pct $worst 0.15
+        }
+        set problem [datasheet_tests::check $folder $expected]
+        if {$problem ne ""} { return "$cload: $problem" }
+    }
+    return ""
+}
+
+# The stand-in wakes when EN is high and VDD passes 2.9 V (87.88 us into the 100 us ramp), slews the
+# electrode at its current limit, then settles with C (200 ohm + 1 / gm) onto VIN plus its offset. With
+# EN low the electrode at 1.65 V falls through the junction towards VDD + 0.5 V, which rises at
+# 33 mV/us, until the two meet.
+proc test_datasheet_power_on_known {} {
+    lassign [datasheet_tests::run power_on datasheet_power_on] folder status
+    if {$status != 0} { return "deck refused the stand-in, status $status" }
+    set expected {}
+    set wake [expr {2.9 / 3.3 * 100e-6}]
+    set rate 0.033e6
+    foreach {mode limit gm offset junction quiet} {lp 100e-6 1e-3 3e-3 10e3 330e3 fast 300e-6 3e-3 6e-3 40e3 165e3} {
+        set error [expr {$limit * (200 + 1 / $gm)}]
+        set slewed [expr {$wake + (1.65 + $offset - $error) * 1e-9 / $limit}]
+        set tau [expr {1e-9 * (200 + 1 / $gm)}]
+        set settled [expr {$slewed + $tau * log($error / ($offset + 0.01))}]
+        set supply [expr {3.3 * min(1.0, $slewed / 100e-6)}]
+        lappend expected ${mode}_on_settle_us [expr {($settled - 90e-6) * 1e6}] 0.02
+        lappend expected ${mode}_on_settle_vdd_v [expr {3.3 * min(1.0, $settled / 100e-6)}] 2e-3
+        lappend expected ${mode}_on_overshoot_mv [expr {$offset * 1e3}] 0.01
+        lappend expected ${mode}_on_peak_ua [expr {($limit + $supply / $quiet) * 1e6}] 0.1
+        lappend expected ${mode}_on_reverse_peak_ua 0 0.01
+
+        set drop [expr {1.65 - 0.5}]
+        set tau [expr {1e-9 * ($junction + 200)}]
+        set met [expr {$tau * log(($drop + $rate * $tau) / ($rate * $tau))}]
+        lappend expected ${mode}_off_move_mv [expr {(1.65 - 0.5 - $rate * $met) * 1e3}] 0.2
+        lappend expected ${mode}_off_peak_ua [expr {3.3 / $quiet * 1e6}] 0.01
+        lappend expected ${mode}_off_reverse_peak_ua [expr {$drop / ($junction + 200) * 1e6}] 0.1
+    }
+    datasheet_tests::check $folder $expected
+}
+
+# The stand-in's divider is a Thevenin source that falls from 2.8 V to 0 V in 10 us with the supply,
+# behind a resistance that gives the electrode a time constant of 20 us in low-power mode and 40 us
+# in fast mode.
+proc test_datasheet_power_loss_known {} {
+    lassign [datasheet_tests::run power_loss datasheet_power_loss] folder status
+    if {$status != 0} { return "deck refused the stand-in, status $status" }
+    set expected {}
+    set fall 10e-6
+    foreach {mode tau upper} {lp 20e-6 23.3357e3 fast 40e-6 46.9071e3} {
+        set decay [expr {1 - exp(-$fall / $tau)}]
+        set at_zero [expr {2.8 * $tau / $fall * $decay}]
+        set after_10u [expr {$at_zero * exp(-10e-6 / $tau)}]
+        set after_100u [expr {$at_zero * exp(-100e-6 / $tau)}]
+
+        # VDD pin current through the upper resistor, with VOUT = v(vc) + 200 ohm C dv(vc)/dt
+        set electrode_area [expr {2.8 * ($fall / 2 + $tau - $tau ** 2 / $fall * $decay) \
+            + $at_zero * $tau * (1 - exp(-100e-6 / $tau))}]
+        set vout_area [expr {$electrode_area + 200e-9 * ($after_100u - 2.8)}]
+        set pin_charge [expr {(3.3 * $fall / 2 - $vout_area) / $upper}]
+
+        lappend expected ${mode}_electrode_10us_v $after_10u 1e-3
+        lappend expected ${mode}_electrode_100us_v $after_100u 1e-3
+        lappend expected ${mode}_electrode_charge_nc [expr {(2.8 - $after_100u)}] 2e-3
+        lappend expected ${mode}_vdd_pin_charge_nc [expr {$pin_charge * 1e9}] 2e-3
+        lappend expected ${mode}_vout_peak_ua [expr {2.8e-9 / $fall * $decay * 1e6}] 0.1
+    }
+    datasheet_tests::check $folder $expected
+}
+
+# An output stuck at VSS and a netlist that is not there (tests/cases has no datasheet_missing.spice)
+# are refused by every deck.
+proc test_datasheet_refusals {} {
+    foreach deck {short_circuit slew noise step power_on power_loss} {
+        foreach stand_in {plot_stuck datasheet_missing} {
+            lassign [datasheet_tests::run $deck $stand_in] folder status
+            set problem [datasheet_tests::refused $deck $folder $status]
+            if {$problem ne ""} { return $problem }
+        }
+    }
+    return ""
+}
+
+# Deliberate test bugs: each edit makes one measure of a deck fail on a stand-in that it otherwise
+# passes, by moving its window or level out of the run, and the deck must then print no figure.
+proc test_datasheet_failed_measures {} {
+    set cases {
+        short_circuit datasheet_short {"from=$late to=$end" "from=400u to=500u"}
+        slew datasheet_slew {"when v(vc)=$&high rise=1" "when v(vc)=3.5 rise=1"}
+        noise datasheet_noise {"dec 20 10 1meg" "dec 19 10 1meg"}
+        step datasheet_step {"max v(vc) from=10u to=$t2" "max v(vc) from=300u to=400u"}
+        power_on datasheet_power_on {"v(vdd)=$&supply_90 rise=1" "v(vdd)=$&supply_90 rise=2"}
+        power_loss datasheet_power_loss {"find v(vc) at=150u" "find v(vc) at=400u"}
+    }
+    foreach {deck stand_in edit} $cases {
+        lassign [datasheet_tests::run $deck $stand_in $edit _failed] folder status
+        set problem [datasheet_tests::refused $deck $folder $status]
+        if {$problem ne ""} { return $problem }
+    }
+    return ""
+}
