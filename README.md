@@ -84,6 +84,7 @@ make main       # function bench at tt, printing each hold's error
 make layout     # .mag and GDS of every block and of the buffer, under build/layout
 make test       # layout, netlist, own tests, the whole sign-off run, the pending list
 make crossings  # the crossing corners of doc/crossings.md, outside CI
+make datasheet  # the datasheet's figures that no row judges, at the four corners, into build/datasheet.log
 ```
 
 `make plots` remakes the datasheet's curves and needs gnuplot (Debian's gnuplot-nox). `make rules` runs our own measurement of LU.b, the wide-metal spacing and the guard rings of the MOS on VOUT on the drawn buffer. `make picture` remakes doc/layout.png with KLayout. CI runs `.ci/run`, which installs what is missing and calls `make test`.
