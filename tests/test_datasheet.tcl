@@ -9,45 +9,9 @@ if {[info procs plot_tests::printed] eq ""} {
     source [file join $datasheet_tests::root tests test_plots.tcl]
 }
 
-# Runs a deck of benches/datasheet on a stand-in of tests/cases in a fresh folder under build/, and
-# returns the folder and the exit status. Each pair of edits is a string of the deck and what replaces
-# it in the copy that is run. An ngspice that cannot be started is an error, never a refusal.
+# a deck of benches/datasheet on a stand-in, as the plot tests run theirs
 proc datasheet_tests::run {deck stand_in {edits {}} {label ""}} {
-    variable root
-    set folder [file join $root build tests datasheet ${deck}_$stand_in$label]
-    file delete -force $folder
-    file mkdir $folder
-
-    set channel [open [file join $root benches datasheet $deck.sp] r]
-    set body [read $channel]
-    close $channel
-    foreach {from to} $edits {
-        if {[string first $from $body] < 0} { error "$deck has no '$from'" }
-        set body [string map [list $from $to] $body]
-    }
-
-    # signoff drops the deck's own copy of the cells, so we do the same
-    regsub -all -line {^\.include \$ROOT/cells/.*$} $body "" body
-
-    set channel [open [file join $folder run.sp] w]
-    puts $channel "* $deck deck on the stand-in $stand_in"
-    puts $channel ".param vdd=3.3"
-    puts $channel ".option method=gear reltol=1e-4 rshunt=1e12"
-    puts $channel ".include [file join $root tests cases $stand_in.spice]"
-    puts -nonewline $channel $body
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status 0
-    set failed [catch {exec ngspice -b run.sp >& run.log} message options]
-    cd $here
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} { error "ngspice did not run: $message" }
-        set status [lindex $code 2]
-    }
-    list $folder $status
+    plot_tests::run $deck $stand_in datasheet $edits $label
 }
 
 # every expected figure against the log, then no other figure

@@ -3,18 +3,27 @@ namespace eval plot_tests {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
-# Runs a deck of benches/plots on a stand-in of tests/cases in a fresh folder under build/, and
-# returns the folder and the exit status. An ngspice that cannot be started is an error, never a
-# refusal.
-proc plot_tests::run {deck stand_in} {
+# Runs a deck of benches/KIND (plots or datasheet) on a stand-in of tests/cases in a fresh folder
+# under build/, and returns the folder and the exit status. Each pair of edits is a string of the
+# deck and what replaces it in the copy that is run. An ngspice that cannot be started is an
+# error, never a refusal.
+proc plot_tests::run {deck stand_in {kind plots} {edits {}} {label ""}} {
     variable root
-    set folder [file join $root build tests plots ${deck}_$stand_in]
+    set folder [file join $root build tests $kind ${deck}_$stand_in$label]
     file delete -force $folder
     file mkdir $folder
 
-    set channel [open [file join $root benches plots $deck.sp] r]
+    set channel [open [file join $root benches $kind $deck.sp] r]
     set body [read $channel]
     close $channel
+    foreach {from to} $edits {
+        if {[string first $from $body] < 0} { error "$deck has no '$from'" }
+        set body [string map [list $from $to] $body]
+    }
+
+    # signoff drops a deck's own copy of the cells, so we do the same
+    regsub -all -line {^\.include \$ROOT/cells/.*$} $body "" body
+
     set channel [open [file join $folder run.sp] w]
     puts $channel "* $deck deck on the stand-in $stand_in"
     puts $channel ".param vdd=3.3"
