@@ -3,7 +3,9 @@
 // the present VIN and VOUT. The gate nodes turn that current into the class-AB output current
 // 2 I_Q sinh(x), brought to the slew current that the steered tail allows, and the output drives
 // the electrode's series R and C. Supply ripple adds a current through the measured supply
-// transconductance. Parameters are fitted to the transistors at one corner and read from a file.
+// transconductance. With EN low the output is high impedance and only its leakage moves the
+// electrode. On EN rising the output stays off for the bias start-up, then the loop starts from
+// rest gate nodes. Parameters are fitted to the transistors at one corner and read from a file.
 `timescale 1ns/1ps
 
 module vcom_buffer #(
@@ -14,6 +16,7 @@ module vcom_buffer #(
     input  real  vin,
     input  real  vdd,
     input  logic mode,
+    input  logic en,
     output real  vout,
     output real  electrode
 );
@@ -23,6 +26,8 @@ module vcom_buffer #(
     localparam real BOLTZMANN_OVER_Q = 8.617333e-5;
     localparam int SOURCE = 0;
     localparam int SINK = 1;
+    localparam real LEAKAGE_LOW = 0.2;       // VOUT of the two leakage points, V
+    localparam real LEAKAGE_HIGH = 2.8;
 
     // fitted parameters, [mode] with 0 for low-power and 1 for fast, [side] with 0 where the output
     // sources current (MOP) and 1 where it sinks (MON)
@@ -41,6 +46,8 @@ module vcom_buffer #(
     real p_cutoff [0:1], p_width [0:1];      // P pair stops above this lower gate voltage, V
     real supply_g [0:1];                     // supply transconductance at DC, A/V
     real supply_zero [0:1], supply_pole [0:1];   // its zero and pole, Hz
+    real release_time [0:1];                 // EN rising to the gate clamps' release, s
+    real leakage [0:1][0:1];                 // current sourced by the sleeping output at 0.2 V and 2.8 V, A
     real vdd_nominal;
     real temperature;
 
@@ -51,11 +58,13 @@ module vcom_buffer #(
     real supply_low;                         // supply ripple through the pole, V
     real ut;
     int  m;
-    bit  started;                            // the load starts at rest on the first step
+    bit  started;                            // the load starts at rest, or at 0 V if asleep
+    bit  awake;                              // gate clamps released
+    real since_enable;                       // time since EN rose, s
 
     // Parameter file: lines of "name mode index value". Each name must come as many times as its
     // tables, sides and modes need, so that a short or garbled file stops the run.
-    localparam int NAMES = 20;
+    localparam int NAMES = 22;
     function automatic string name_of(input int slot);
         case (slot)
             0: return "vdd";         1: return "temp";        2: return "tail_n";
@@ -64,7 +73,8 @@ module vcom_buffer #(
             9: return "clip_scale";  10: return "clip_power"; 11: return "tau_gate";
             12: return "n_cutoff";   13: return "n_width";    14: return "p_cutoff";
             15: return "p_width";    16: return "supply_g";   17: return "supply_zero";
-            18: return "supply_pole"; default: return "clip_slope";
+            18: return "supply_pole"; 19: return "clip_slope"; 20: return "release";
+            default: return "leakage";
         endcase
     endfunction
 
@@ -77,7 +87,7 @@ module vcom_buffer #(
     function automatic int index_limit(input int slot);
         if (slot < 2) return 1;
         if (slot < 6) return POINTS;
-        if (slot < 11 || slot == 19) return 2;
+        if (slot < 11 || slot == 19 || slot == 21) return 2;
         return 1;
     endfunction
 
@@ -123,6 +133,8 @@ module vcom_buffer #(
                 17: supply_zero[mode_index] = value;
                 18: supply_pole[mode_index] = value;
                 19: clip_slope[mode_index][index] = value;
+                20: release_time[mode_index] = value;
+                21: leakage[mode_index][index] = value;
             endcase
         end
         $fclose(file);
@@ -134,6 +146,8 @@ module vcom_buffer #(
         i_out = 0.0;
         supply_low = vdd_nominal;
         started = 1'b0;
+        awake = 1'b0;
+        since_enable = 0.0;
     end
 
     // place of VIN on the grid, held at its ends
@@ -158,6 +172,15 @@ module vcom_buffer #(
 
     function automatic real logistic(input real x);
         return 1.0 / (1.0 + $exp(-x));
+    endfunction
+
+    // leakage of the sleeping output, a line through its two points, held beyond them
+    function automatic real leakage_current(input real v_out);
+        real fraction;
+        fraction = (v_out - LEAKAGE_LOW) / (LEAKAGE_HIGH - LEAKAGE_LOW);
+        if (fraction < 0.0) fraction = 0.0;
+        if (fraction > 1.0) fraction = 1.0;
+        return leakage[m][0] + fraction * (leakage[m][1] - leakage[m][0]);
     endfunction
 
     // tail current that the pairs can steer, set by VIN, less the pair that has cut off
@@ -204,8 +227,8 @@ module vcom_buffer #(
     always #(STEP * 1.0e9) begin : step
         real quiescent, shift, tail, low, high, trial, residual, ripple, v_out, error, a;
         int iteration;
-        if (mode !== 1'b0 && mode !== 1'b1) begin
-            // an unknown mode leaves the output unknown
+        if (mode !== 1'b0 && mode !== 1'b1 || en !== 1'b0 && en !== 1'b1) begin
+            // an unknown mode or enable leaves the output unknown
             vout = 0.0 / 0.0;
             electrode = vout;
             disable step;
@@ -215,13 +238,34 @@ module vcom_buffer #(
         quiescent = between(i_q[m][grid_index], i_q[m][grid_index+1]);
         shift = between(offset[m][grid_index], offset[m][grid_index+1]);
         if (!started) begin
-            v_load = vin + shift;
+            v_load = en ? vin + shift : 0.0;
             vout = v_load;
+            awake = en;
             started = 1'b1;
         end
+        supply_low = supply_low + (vdd - supply_low) * (1.0 - $exp(-2.0 * 3.141592653589793 * supply_pole[m] * STEP));
+
+        // asleep or waiting for the bias: only the leakage flows
+        if (!en) begin
+            awake = 1'b0;
+            since_enable = 0.0;
+        end else if (!awake) begin
+            since_enable = since_enable + STEP;
+            if (since_enable >= release_time[m]) begin
+                awake = 1'b1;
+                i_signal = 0.0;
+            end
+        end
+        if (!awake) begin
+            i_out = leakage_current(vout);
+            v_load = v_load + i_out * STEP / C_LOAD;
+            electrode = v_load;
+            vout = v_load + i_out * R_LOAD;
+            disable step;
+        end
+
         tail = available(vin, vout);
         a = STEP / tau_gate[m];
-        supply_low = supply_low + (vdd - supply_low) * (1.0 - $exp(-2.0 * 3.141592653589793 * supply_pole[m] * STEP));
         ripple = supply_current(vdd, supply_low);
         low = -tail;
         high = tail;

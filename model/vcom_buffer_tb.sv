@@ -1,6 +1,7 @@
 // Self-checking testbench of the model on the parameters of known answer written by
 // tests/cases/model_known.tcl: final value, small-signal settling against the hand calculation
-// from those parameters, slew, a mode change, supply ripple at 100 kHz and an unknown mode.
+// from those parameters, slew, a mode change, supply ripple at 100 kHz, sleep and wake-up, and an
+// unknown mode or enable.
 `timescale 1ns/1ps
 
 module vcom_buffer_tb;
@@ -10,14 +11,14 @@ module vcom_buffer_tb;
     localparam real PI = 3.141592653589793;
 
     real vin, vdd, vout, electrode;
-    logic mode;
+    logic mode, en;
     int checks = 0;
     int failures = 0;
     real ripple_amplitude = 0.0;
     real ripple_frequency = 100e3;
 
     vcom_buffer #(.R_LOAD(R_LOAD), .C_LOAD(C_LOAD), .PARAMETERS("model_known.par")) buffer (
-        .vin(vin), .vdd(vdd), .mode(mode), .vout(vout), .electrode(electrode)
+        .vin(vin), .vdd(vdd), .mode(mode), .en(en), .vout(vout), .electrode(electrode)
     );
 
     // small-signal transconductance and load time constant, from the known parameters
@@ -33,6 +34,15 @@ module vcom_buffer_tb;
         return C_LOAD * (1.0 + gain(m) * R_LOAD) / gain(m);
     endfunction
 
+    // known release times, and the sleeping output's leakage in fast mode as a line from 0.2 V to 2.8 V
+    function automatic real release_time(input int m);
+        return m ? 1e-6 : 5e-6;
+    endfunction
+
+    function automatic real fast_leakage(input real v);
+        return 40e-9 + (v - 0.2) / 2.6 * (-60e-9);
+    endfunction
+
     task automatic check(input string what, input real got, input real expected, input real tolerance);
         checks++;
         if (got != got || got > expected + tolerance || got < expected - tolerance) begin
@@ -43,7 +53,17 @@ module vcom_buffer_tb;
         end
     endtask
 
-    // any NaN on the outputs, outside the unknown-mode case, is a failure
+    task automatic unknown(input string what);
+        checks++;
+        if (vout == vout || electrode == electrode) begin
+            failures++;
+            $display("FAIL %0s gave a known output %g, electrode %g", what, vout, electrode);
+        end else begin
+            $display("ok   %0s gives unknown outputs", what);
+        end
+    endtask
+
+    // any NaN on the outputs, outside the unknown-input cases, is a failure
     bit unknown_expected = 0;
     always #10 begin
         if (!unknown_expected && (vout != vout || electrode != electrode)) begin
@@ -75,11 +95,31 @@ module vcom_buffer_tb;
         end
     endtask
 
+    // From EN rising: the first time that the electrode leaves its sleeping value by more than
+    // moved, and the time until it stays within band of target, sampled every 10 ns
+    task automatic wake(input real target, input real band, input real moved, input real window,
+                        output real t_move, output real t_settle);
+        real start, last, held;
+        start = $realtime;
+        last = start;
+        held = electrode;
+        t_move = -1.0;
+        en = 1'b1;
+        while ($realtime - start < window * 1e9) begin
+            #10;
+            if (t_move < 0.0 && (electrode - held > moved || held - electrode > moved)) t_move = ($realtime - start) * 1e-9;
+            if (electrode - target > band || target - electrode > band) last = $realtime;
+        end
+        t_settle = (last - start) * 1e-9;
+    endtask
+
     real t_settle, expected, t0, peak_high, peak_low, z_real, z_imag, loop_real, loop_imag;
+    real held, t_move, t1;
 
     initial begin
         vin = 1.0;
         mode = 1'b0;
+        en = 1'b1;
         #20000;
 
         // final value at rest
@@ -129,17 +169,61 @@ module vcom_buffer_tb;
         check("ripple at 100 kHz, peak to peak (V)", peak_high - peak_low, expected, 0.05 * expected);
         ripple_amplitude = 0.0;
 
-        // an unknown mode leaves the outputs unknown
+        // asleep with no leakage, low-power: the electrode holds while VIN moves, and no current flows
+        vin = 1.0;
+        #150000;
+        held = electrode;
+        en = 1'b0;
+        #1000;
+        vin = 2.5;
+        #200000;
+        check("held asleep with no leakage (V)", electrode, held, 1e-9);
+        check("no load current asleep (V)", vout - electrode, 0.0, 1e-12);
+
+        // fast-mode leakage: dV/dt = I_leak / C_LOAD at the sleeping electrode's voltage
+        mode = 1'b1;
+        held = electrode;
+        #100000;
+        expected = fast_leakage(held) / C_LOAD;
+        check("droop asleep, fast (V/s)", (electrode - held) / 100e-6, expected, 0.03 * expected);
+
+        // small-signal wake-up, low-power: the release delay, then the load time constant
+        mode = 1'b0;
+        vin = electrode;
+        wake(electrode + 0.002, 0.2e-3, 1e-6, 120e-6, t_move, t_settle);
+        check("release, low-power (s)", t_move, release_time(0), 30e-9);
+        expected = release_time(0) + time_constant(0) * $ln(2.0 / 0.2);
+        check("small-signal wake-up, low-power (s)", t_settle, expected, 0.02 * expected);
+
+        // large wake-up, fast: the release delay, then the slew of 400 uA into 1 nF
+        en = 1'b0;
+        mode = 1'b1;
+        vin = 2.0;
+        #10000;
+        fork
+            wake(1.997, 1e-3, 1e-3, 20e-6, t_move, t_settle);
+            begin
+                while (electrode < 1.2) #10;
+                t0 = $realtime;
+                while (electrode < 1.7) #10;
+                t1 = $realtime;
+            end
+        join
+        check("release, fast (s)", t_move, release_time(1), 30e-9);
+        check("slew on wake-up, fast (V/us)", 0.5 / ((t1 - t0) * 1e-3), 0.4, 0.012);
+
+        // an unknown enable or mode leaves the outputs unknown
         unknown_expected = 1;
+        en = 1'bx;
+        #100;
+        unknown("an unknown enable");
+        en = 1'bz;
+        #100;
+        unknown("a floating enable");
+        en = 1'b1;
         mode = 1'bx;
         #100;
-        checks++;
-        if (vout == vout) begin
-            failures++;
-            $display("FAIL an unknown mode gave a known output %g", vout);
-        end else begin
-            $display("ok   unknown mode gives an unknown output");
-        end
+        unknown("an unknown mode");
 
         $display("%0d checks, %0d failed", checks, failures);
         if (failures != 0) $fatal(1, "vcom_buffer_tb failed");

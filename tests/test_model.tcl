@@ -27,7 +27,7 @@ proc test_model_testbench {} {
     exec tclsh [file join $::model_root tests cases model_known.tcl] [file join $folder model_known.par]
     model_compile $folder
     lassign [model_run $folder] failed output
-    if {$failed || ![regexp {(\d+) checks, 0 failed} $output -> checks] || $checks != 8} {
+    if {$failed || ![regexp {(\d+) checks, 0 failed} $output -> checks] || $checks != 17} {
         return "testbench: [join [lrange [split $output \n] end-12 end] \n]"
     }
     return ""
@@ -68,6 +68,27 @@ proc test_model_short_parameters {} {
     expr {$result eq "" ? "" : "a short parameter file $result"}
 }
 
+# a parameter file without the sleep parameters, and one with a leakage point left out
+proc test_model_sleep_parameters {} {
+    foreach {case drop message} {
+        none {^(release|leakage) } "*release given 0 times, expected 2*"
+        one {^leakage 1 1 } "*leakage given 3 times, expected 4*"
+    } {
+        set folder [model_folder sleep_$case]
+        set path [file join $folder model_known.par]
+        exec tclsh [file join $::model_root tests cases model_known.tcl] $path
+        set channel [open $path r]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        set channel [open $path w]
+        puts $channel [join [lsearch -all -inline -not -regexp $lines $drop] \n]
+        close $channel
+        set result [model_refusal $folder $message]
+        if {$result ne ""} { return "a parameter file short of $drop $result" }
+    }
+    return ""
+}
+
 # settling of an exponential of known time constant, rising and falling
 proc model_exponential {from to t_edge tau t_end} {
     set times {}
@@ -88,6 +109,15 @@ proc test_measure_settle {} {
     set fall [measure::settle $times $values 0.2 10e-6 200e-6]
     set expected [expr {5e-6 * log(2.6 / 0.01)}]
     if {abs($fall - $expected) > 0.01 * $expected} { return "fall $fall, expected $expected" }
+
+    # wake-up: EN rises at 20 us and the electrode leaves 0 V 8 us later, timed from EN as the
+    # error against VIN, and as the electrode against 2.8 V
+    lassign [model_exponential 0.0 2.8 28e-6 4e-6 140e-6] times values
+    set expected [expr {8e-6 + 4e-6 * log(2.8 / 0.01)}]
+    set errors [lmap value $values {expr {$value - 2.8}}]
+    foreach wake [list [measure::settle $times $errors 0.0 20e-6 140e-6] [measure::settle $times $values 2.8 20e-6 140e-6]] {
+        if {abs($wake - $expected) > 0.01 * $expected} { return "wake-up $wake, expected $expected" }
+    }
     return ""
 }
 
@@ -108,6 +138,85 @@ proc test_measure_settle_error {} {
         if {abs($value - 5.0) > 1e-9} { return "settle error $first and $second, expected 5 and 5" }
     }
     if {![catch {measure::settle_error {0 0} {1e-6 1e-6}}]} { return "a zero transistor time passed" }
+
+    # a wake-up is one edge, either side of the transistors
+    foreach model {30e-6 50e-6} {
+        set value [measure::settle_error {40e-6} [list $model]]
+        if {abs($value - 25.0) > 1e-9} { return "wake-up error $value for $model against 40 us, expected 25" }
+    }
+    if {![catch {measure::settle_error {40e-6} {30e-6 50e-6}}]} { return "one edge against two passed" }
+    if {![catch {measure::settle_error {} {}}]} { return "no edges passed" }
+    return ""
+}
+
+# HOLD falling through 1.5 V: a rise and an earlier fall are not taken, and a line that never
+# falls after the edge gives no time
+proc test_measure_falling {} {
+    set times {0 10e-6 20e-6 21e-6 30e-6 32e-6 40e-6}
+    set values {3.3 0.0 3.3 3.3 3.3 0.3 0.3}
+    set fall [measure::falling $times $values 1.5 20e-6]
+    set expected [expr {30e-6 + 1.8 / 3.0 * 2e-6}]
+    if {abs($fall - $expected) > 1e-12} { return "fall at $fall, expected $expected" }
+    set fall [measure::falling $times $values 1.5 0]
+    set expected [expr {1.8 / 3.3 * 10e-6}]
+    if {abs($fall - $expected) > 1e-12} { return "fall from 0 at $fall, expected $expected" }
+    if {![catch {measure::falling $times $values 1.5 35e-6}]} { return "a low line after the edge gave a time" }
+    if {![catch {measure::falling {0 1 2} {0.0 1.0 3.3} 1.5 0}]} { return "a rising line gave a fall" }
+    return ""
+}
+
+# a ramp's mean is its value at the window's middle; a window with one sample gives no mean
+proc test_measure_mean {} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 300} {incr i} {
+        lappend times [expr {$i * 1e-6}]
+        lappend values [expr {-2e-12 + 1e-14 * $i}]
+    }
+    set mean [measure::mean $times $values 250e-6 300e-6]
+    if {abs($mean - 0.75e-12) > 1e-18} { return "mean $mean, expected 0.75e-12" }
+    set mean [measure::mean $times $values 0 100e-6]
+    if {abs($mean + 1.5e-12) > 1e-18} { return "mean $mean, expected -1.5e-12" }
+    if {![catch {measure::mean $times $values 100.5e-6 100.9e-6}]} { return "a window with no samples gave a mean" }
+    if {![catch {measure::mean $times $values 100e-6 100.5e-6}]} { return "a window with one sample gave a mean" }
+    return ""
+}
+
+# Sleep parameters from a wake deck's files: release after EN, leakage sourced into the electrode
+# at each end (the meter reads the current into VOUT), and a moving or awake leakage refused
+proc model_sleep_files {folder low high drift hold} {
+    set channel [open [file join $folder wake_0.dat] w]
+    puts $channel "time v(vc) v(vin) v(vout) v(xdut.hold)"
+    foreach t {0 20e-6 25e-6 26e-6 40e-6} line {3.3 3.3 3.3 0.0 0.0} {
+        puts $channel "$t 0 2.8 0 $line"
+    }
+    close $channel
+    foreach level {0.2 2.8} current [list $low $high] {
+        set channel [open [file join $folder leakage_0_$level.dat] w]
+        puts $channel "time vheld#branch v(xdut.hold)"
+        for {set i 0} {$i <= 300} {incr i} {
+            set t [expr {$i * 1e-6}]
+            puts $channel "$t [expr {-$current - ($t > 250e-6 ? $drift : 0.0)}] $hold"
+        }
+        close $channel
+    }
+}
+
+proc test_fit_sleep {} {
+    set folder [model_folder sleep_fit]
+    model_sleep_files $folder 40e-12 -200e-12 0.0 3.3
+    set p [fit::sleep $folder 0 20e-6]
+    set release [expr {25e-6 + 1.8 / 3.3 * 1e-6 - 20e-6}]
+    if {abs([dict get $p release] - $release) > 1e-12} { return "release [dict get $p release], expected $release" }
+    if {abs([dict get $p leakage_low] - 40e-12) > 1e-16 || abs([dict get $p leakage_high] + 200e-12) > 1e-16} {
+        return "leakage [dict get $p leakage_low] and [dict get $p leakage_high], expected 40e-12 and -200e-12"
+    }
+    model_sleep_files $folder 40e-12 -200e-12 100e-12 3.3
+    if {![catch {fit::sleep $folder 0 20e-6}]} { return "a moving leakage passed" }
+    model_sleep_files $folder 40e-12 -200e-12 0.0 0.2
+    if {![catch {fit::sleep $folder 0 20e-6}]} { return "a leakage awake passed" }
+    file delete [file join $folder leakage_0_2.8.dat]
+    if {![catch {fit::sleep $folder 0 20e-6}]} { return "a missing leakage file passed" }
     return ""
 }
 

@@ -393,6 +393,31 @@ proc fit::mode {folder mode vdd temp} {
     return $p
 }
 
+# Sleep parameters of one mode from the files of the wake deck in folder: the release of the gate
+# clamps after EN rises at t_enable, and the current that the sleeping output sources into the
+# electrode at 0.2 V and 2.8 V
+proc fit::sleep {folder mode t_enable} {
+    set table [measure::read_table [file join $folder wake_$mode.dat]]
+    set release [measure::falling [column $table time] [column $table v(xdut.hold)] 1.5 $t_enable]
+    dict set p release [expr {$release - $t_enable}]
+
+    # the two windows must agree to 10% or 50 pA, as in the sleep bench
+    foreach level {0.2 2.8} name {leakage_low leakage_high} {
+        set table [measure::read_table [file join $folder leakage_${mode}_$level.dat]]
+        set times [column $table time]
+        set hold [column $table v(xdut.hold)]
+        if {[lindex $hold end] < 1.5} { error "mode $mode, output at $level V: not asleep" }
+        set sourced [lmap current [column $table vheld#branch] {expr {-$current}}]
+        set late [measure::mean $times $sourced 250e-6 300e-6]
+        set early [measure::mean $times $sourced 200e-6 250e-6]
+        if {abs($late - $early) > max(50e-12, 0.1 * abs($late))} {
+            error "mode $mode, output at $level V: leakage still moving"
+        }
+        dict set p $name $late
+    }
+    return $p
+}
+
 # The parameter file that model/vcom_buffer.sv reads: lines of "name mode index value"
 proc fit::write {path vdd temp modes} {
     set channel [open $path w]
@@ -404,9 +429,11 @@ proc fit::write {path vdd temp modes} {
             set index 0
             foreach value [dict get $p $name] { puts $channel "$name $mode $index $value"; incr index }
         }
-        foreach name {tau_gate n_cutoff n_width p_cutoff p_width supply_g supply_zero supply_pole} {
+        foreach name {tau_gate n_cutoff n_width p_cutoff p_width supply_g supply_zero supply_pole release} {
             puts $channel "$name $mode 0 [dict get $p $name]"
         }
+        puts $channel "leakage $mode 0 [dict get $p leakage_low]"
+        puts $channel "leakage $mode 1 [dict get $p leakage_high]"
         foreach side {source sink} index {0 1} {
             foreach name {n_input gate_gain knee clip_scale clip_power clip_slope} {
                 puts $channel "$name $mode $index [dict get $p ${name}_$side]"

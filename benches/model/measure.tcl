@@ -60,6 +60,41 @@ proc measure::settle {times values target t_edge t_end {band 0.01}} {
     return [expr {$last - $t_edge}]
 }
 
+# First time after t_from that a waveform falls through level, interpolated between samples as
+# ngspice's 'meas ... fall=1 from=t_from' does
+proc measure::falling {times values level t_from} {
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $t_from && $previous_value > $level && $value <= $level} {
+            set start [expr {max($previous_time, $t_from)}]
+            set fraction [expr {($previous_value - $level) / ($previous_value - $value)}]
+            set crossing [expr {$previous_time + $fraction * ($time - $previous_time)}]
+            if {$crossing >= $start} { return $crossing }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "never falls through $level after $t_from"
+}
+
+# Time average of a waveform between two times, by the trapezoid rule over the samples inside
+proc measure::mean {times values t_from t_to} {
+    set area 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time < $t_from || $time > $t_to} continue
+        if {$previous_time ne ""} {
+            set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        } else {
+            set first $time
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$previous_time eq "" || $previous_time == $first} { error "fewer than two samples between $t_from and $t_to" }
+    expr {$area / ($previous_time - $first)}
+}
+
 # Peak-to-peak of a waveform between two times
 proc measure::peak_to_peak {times values t_from t_to} {
     set low ""
@@ -73,10 +108,12 @@ proc measure::peak_to_peak {times values t_from t_to} {
     return [expr {$high - $low}]
 }
 
-# Settling error of the model in percent, each side taken as the later of its two edges as the
-# settle bench does: |max(model) - max(transistors)| / max(transistors)
+# Settling error of the model in percent, each side taken as the latest of its edges as the
+# settle bench does: |max(model) - max(transistors)| / max(transistors). A wake-up is one edge.
 proc measure::settle_error {transistors model} {
-    if {[llength $transistors] != 2 || [llength $model] != 2} { error "two edges each expected" }
+    if {[llength $transistors] < 1 || [llength $transistors] != [llength $model]} {
+        error "as many edges expected on each side, got [llength $transistors] and [llength $model]"
+    }
     set reference [tcl::mathfunc::max {*}$transistors]
     if {$reference <= 0} { error "transistor settling time $reference is not positive" }
     expr {100.0 * abs([tcl::mathfunc::max {*}$model] - $reference) / $reference}

@@ -47,7 +47,7 @@ proc run {} {
     set channel [open metered.spice w]
     puts $channel [fit::meter $netlist {ntail ntail VSS ptail ptail VDD mop gp VDD}]
     close $channel
-    foreach deck {characterise.sp steps.sp} {
+    foreach deck {characterise.sp steps.sp wake.sp} {
         file copy -force [file join $root benches model $deck] $deck
     }
     if {[file tail [need SIGNOFF_HEADER]] ne "header.spice" || [file tail [need SIGNOFF_NETLIST]] ne "cells.spice"} {
@@ -58,16 +58,21 @@ proc run {} {
     # transistors
     spice $folder characterise.sp
     spice $folder steps.sp
+    spice $folder wake.sp
 
     # fit, each mode
+    set t_enable 20e-6
     set modes {}
-    foreach mode {0 1} { lappend modes [fit::mode $folder $mode $vdd $temp] }
+    foreach mode {0 1} {
+        lappend modes [dict merge [fit::mode $folder $mode $vdd $temp] [fit::sleep $folder $mode $t_enable]]
+    }
     fit::write vcom_buffer.par $vdd $temp $modes
 
     # the model on the same stimuli
     exec iverilog -g2012 -o model.vvp [file join $root model vcom_buffer_run.sv] [file join $root model vcom_buffer.sv]
     # each mode with its name and the times of its falling edge and end, each step with its top
     set modes_timing {0 lp 160e-6 310e-6 1 fast 60e-6 110e-6}
+    set wake_ends {0 140e-6 1 60e-6}
     set step_tops {full 2.8 mid 1.65}
     set mid [expr {$vdd / 2.0}]
     foreach {mode name t2 t_end} $modes_timing {
@@ -76,6 +81,7 @@ proc run {} {
             lappend runs ${step}_$mode "+mode=$mode +low=0.2 +high=$high +t2=$t2 +end=$t_end"
         }
         lappend runs ripple_$mode "+mode=$mode +low=$mid +ripple=0.05 +frequency=1e6 +end=30e-6"
+        lappend runs wake_$mode "+mode=$mode +low=2.8 +wake=$t_enable +end=[dict get $wake_ends $mode]"
         foreach {run arguments} $runs {
             set output [exec vvp -n model.vvp {*}$arguments +vdd=$vdd +out=model_$run.dat 2>@1]
             if {[regexp -line {^(ERROR|FATAL|Error).*} $output line]} { error "model run $run: $line" }
@@ -104,6 +110,22 @@ proc run {} {
         puts [format "ripple_%s_transistors_mv = %.4f" $name [expr {$transistors * 1e3}]]
         puts [format "ripple_%s_model_mv = %.4f" $name [expr {$model * 1e3}]]
 
+        # wake-up by the wake bench's definition: EN rising to the last crossing of 10 mV of error
+        # at the capacitor node, which must still be discharged when EN rises
+        set table [measure::read_table wake_$mode.dat]
+        set times [dict get $table time]
+        if {[fit::interpolate $times [dict get $table v(vc)] $t_enable] > 0.01} {
+            error "mode $mode: the electrode was not discharged when EN rose"
+        }
+        set errors [lmap vc [dict get $table v(vc)] vin [dict get $table v(vin)] {expr {$vc - $vin}}]
+        set transistors [measure::settle $times $errors 0.0 $t_enable [lindex $times end]]
+        set table [measure::read_table model_wake_$mode.dat]
+        set times [dict get $table time]
+        set model [measure::settle $times [dict get $table electrode] 2.8 $t_enable [lindex $times end]]
+        puts [format "wake_%s_error_pct = %.3f" $name [measure::settle_error [list $transistors] [list $model]]]
+        puts [format "wake_%s_transistors_us = %.3f" $name [expr {$transistors * 1e6}]]
+        puts [format "wake_%s_model_us = %.3f" $name [expr {$model * 1e6}]]
+
         # what the model took from the transistors
         set p [lindex $modes $mode]
         foreach table {tail_n tail_p i_q} {
@@ -120,6 +142,9 @@ proc run {} {
         puts [format "%s_p_cutoff_v = %.4f" $name [dict get $p p_cutoff]]
         puts [format "%s_supply_gain_dc_na_per_v = %.4f" $name [expr {[dict get $p supply_g] * 1e9}]]
         puts [format "%s_supply_fit_rms_db = %.4f" $name [dict get $p supply_rms_db]]
+        puts [format "%s_release_us = %.3f" $name [expr {[dict get $p release] * 1e6}]]
+        puts [format "%s_leakage_0v2_pa = %.3f" $name [expr {[dict get $p leakage_low] * 1e12}]]
+        puts [format "%s_leakage_2v8_pa = %.3f" $name [expr {[dict get $p leakage_high] * 1e12}]]
     }
 }
 
