@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 NETLIST := build/vcom_buffer.spice
 LEAVES := $(BLOCKS:%=cells/%.spice)
 
-.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling layout picture clean
+.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-wake layout picture clean
 all: main
 
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
@@ -50,12 +50,13 @@ crossings: layout $(NETLIST)
 	signoff run crossings/vcom_crossings.toml
 
 # datasheet curves, committed as PNG; needs gnuplot. Each run is one ngspice, so use -j2 at most.
-plots: plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling
+plots: plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-wake
 plot-curves: doc/adaptive_tails.png
 plot-psrr: doc/psrr.png
 plot-phase-margin: doc/phase_margin.png
 plot-quiescent: doc/quiescent_current.png
 plot-settling: doc/settling.png
+plot-wake: doc/wake.png
 
 # the model bench at tt leaves the transistors' and the model's steps in its run folder
 MODEL_RUN := build/signoff/vcom.sim.model/spec/model/tt
@@ -63,6 +64,15 @@ doc/settling.png: benches/plots/settling.gp benches/model/model.tcl benches/mode
 	signoff sim signoff/vcom.toml model --corner tt
 	cd $(MODEL_RUN) && gnuplot $(CURDIR)/benches/plots/settling.gp
 	cp $(MODEL_RUN)/settling.png $@
+
+# The model bench's wake-up runs, in a run folder of their own. signoff sim exits 1 whenever a model
+# row misses at tt, pending or not, so the plot asks only that the bench printed its last wake figure.
+WAKE_RUN := build/sim/plot-wake/spec/model/tt
+doc/wake.png: benches/model/wake.gp benches/model/wake.sp benches/model/model.tcl benches/model/fit.tcl model/vcom_buffer.sv model/vcom_buffer_run.sv $(LAYOUT_DIR)/vcom_buffer.gds $(NETLIST)
+	signoff sim signoff/vcom.toml model --corner tt -j 1 --out build/sim/plot-wake \
+		|| grep -q "^wake_fast_error_pct = " $(WAKE_RUN)/command.log
+	cd $(WAKE_RUN) && gnuplot $(CURDIR)/benches/model/wake.gp
+	cp $(WAKE_RUN)/wake.png $@
 
 doc/adaptive_tails.png doc/output_quiescent.png: $(PLOTS)/curves_lp.dat benches/plots/curves.gp
 	cd $(PLOTS) && gnuplot ../../benches/plots/curves.gp
