@@ -186,9 +186,9 @@ proc test_measure_mean {} {
 # at each end (the meter reads the current into VOUT), and a moving or awake leakage refused
 proc model_sleep_files {folder low high drift hold} {
     set channel [open [file join $folder wake_0.dat] w]
-    puts $channel "time v(vc) v(vin) v(vout) v(xdut.hold)"
+    puts $channel "time v(vc) v(vin) v(xdut.hold)"
     foreach t {0 20e-6 25e-6 26e-6 40e-6} line {3.3 3.3 3.3 0.0 0.0} {
-        puts $channel "$t 0 2.8 0 $line"
+        puts $channel "$t 0 2.8 $line"
     }
     close $channel
     foreach level {0.2 2.8} current [list $low $high] {

@@ -32,16 +32,17 @@ set wr_vecnames
 option numdgt=8
 
 * wake-up, each mode
-save v(vc) v(vin) v(vout) v(xdut.hold)
+save v(vc) v(vin) v(xdut.hold)
 tran 20n 140u 0 100n
-wrdata wake_0.dat v(vc) v(vin) v(vout) v(xdut.hold)
+wrdata wake_0.dat v(vc) v(vin) v(xdut.hold)
 alterparam mode=1
 reset
 tran 10n 60u 0 50n
-wrdata wake_1.dat v(vc) v(vin) v(vout) v(xdut.hold)
+wrdata wake_1.dat v(vc) v(vin) v(xdut.hold)
 
 * output held at each end of the range asleep, each mode
 destroy all
+delete all
 save vheld#branch v(xdut.hold)
 alterparam sleeping=1
 alterparam rforce=1
