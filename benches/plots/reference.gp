@@ -17,6 +17,7 @@ set title "settling, 0.2 V to 2.8 V and back, 1 nF with 200 ohm"
 set ylabel "settling time (us)"
 set logscale y
 set yrange [4:200]
+set ytics (5, 10, 15, 20, 25, 40, 60, 100, 150)
 plot for [i = 1:words(corners)] "settle.csv" using (pick("settle_lp", word(corners, i))):3 smooth unique \
          with linespoints lw 2 lc i title "low-power, ".word(corners, i), \
      for [i = 1:words(corners)] "settle.csv" using (pick("settle_fast", word(corners, i))):3 smooth unique \
@@ -24,8 +25,10 @@ plot for [i = 1:words(corners)] "settle.csv" using (pick("settle_lp", word(corne
      100 with lines lc "black" dt 2 notitle, 25 with lines lc "black" dt 2 notitle
 set title "quiescent current, VIN = 1.65 V"
 set ylabel "supply current (uA)"
+set key center right
 set logscale y
-set yrange [2:60]
+set yrange [3:60]
+set ytics (3, 4, 5, 6, 8, 10, 15, 20, 30, 40, 60)
 plot for [i = 1:3] "iq.csv" using (pick("iq_lp", word(corners, i))):3 smooth unique \
          with linespoints lw 2 lc i title "low-power, ".word(corners, i), \
      for [i = 1:3] "iq.csv" using (pick("iq_fast", word(corners, i))):3 smooth unique \
