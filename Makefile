@@ -124,10 +124,10 @@ doc/reference.png: benches/plots/reference.gp benches/settle.sp benches/iq.sp $(
 # The model bench's wake-up runs, in a run folder of their own. signoff sim exits 1 whenever a model
 # row misses at tt, pending or not, so the plot asks only that the bench printed its last wake figure.
 WAKE_RUN := build/sim/plot-wake/spec/model/tt
-doc/wake.png: benches/model/wake.gp benches/model/wake.sp benches/model/model.tcl benches/model/fit.tcl model/vcom_buffer.sv model/vcom_buffer_run.sv $(LAYOUT_DIR)/vcom_buffer.gds $(NETLIST)
+doc/wake.png: benches/plots/wake.gp benches/model/wake.sp benches/model/model.tcl benches/model/fit.tcl model/vcom_buffer.sv model/vcom_buffer_run.sv $(LAYOUT_DIR)/vcom_buffer.gds $(NETLIST)
 	signoff sim signoff/vcom.toml model --corner tt -j 1 --out build/sim/plot-wake \
 		|| grep -q "^wake_fast_error_pct = " $(WAKE_RUN)/command.log
-	cd $(WAKE_RUN) && gnuplot $(CURDIR)/benches/model/wake.gp
+	cd $(WAKE_RUN) && gnuplot $(CURDIR)/benches/plots/wake.gp
 	cp $(WAKE_RUN)/wake.png $@
 
 doc/adaptive_tails.png doc/output_quiescent.png: $(PLOTS)/curves_lp.dat benches/plots/curves.gp
