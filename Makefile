@@ -58,31 +58,10 @@ crossings: layout $(NETLIST)
 	signoff run crossings/vcom_crossings.toml
 
 # Datasheet figures that no row judges, outside CI: each bench of datasheet/vcom_datasheet.toml at each
-# corner, one run at a time, with every printed figure gathered in one log. The step bench runs at both
-# loads. A run whose deck prints its failure line or no figure fails the target at the end.
+# corner, with every printed figure gathered in build/datasheet.log
 .PHONY: datasheet
-DATASHEET_BENCHES := short_circuit slew noise step power_on power_loss
-DATASHEET_LOG := build/datasheet.log
 datasheet: layout $(NETLIST)
-	mkdir -p build/sim/datasheet
-	@rm -f $(DATASHEET_LOG); failed=0; \
-	for bench in $(DATASHEET_BENCHES); do \
-	  at=; if [ $$bench = step ]; then at="--at cload=100p,1n"; fi; \
-	  for corner in $(PLOT_CORNERS); do \
-	    out=build/sim/datasheet/$${bench}_$$corner; \
-	    command="signoff sim datasheet/vcom_datasheet.toml $$bench --corner $$corner -j 1 $$at --out $$out"; \
-	    echo "# $$command" | tee -a $(DATASHEET_LOG); \
-	    $$command > $$out.log 2>&1 || { echo "$$bench $$corner: signoff sim failed, see $$out.log" | tee -a $(DATASHEET_LOG); failed=1; }; \
-	    for log in $$out/spec/$$bench/*/run.log; do \
-	      run=$$(basename $$(dirname $$log)); \
-	      if [ ! -f $$log ] || grep -q "^$$bench: " $$log || ! grep -Eq '^[a-z][a-z0-9_]* = [^ ]+$$' $$log; then \
-	        echo "$$bench $$run: no figures, see $$log" | tee -a $(DATASHEET_LOG); failed=1; \
-	      fi; \
-	      sed -nE "s/^([a-z][a-z0-9_]*) = ([^ ]+)$$/$$bench $$run \1 = \2/p; s/^note: /$$bench $$run note: /p" $$log >> $(DATASHEET_LOG); \
-	    done; \
-	  done; \
-	done; \
-	echo "figures in $(DATASHEET_LOG)"; exit $$failed
+	tclsh scripts/datasheet.tcl
 
 # datasheet curves, committed as PNG; needs gnuplot. Each run is one ngspice, so use -j2 at most.
 plots: plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference plot-wake

@@ -218,7 +218,7 @@ module vcom_buffer #(
 
     // Supply transconductance g (1 + s/wz1)(1 + s/wz2) / ((1 + s/wp1)(1 + s/wp2)), two first-order
     // sections stepped in the bilinear form s = (2/T)(1 - 1/z)/(1 + 1/z). That form keeps the
-    // response at 2 MHz within 0.2% at T = 10 ns wherever a corner lies, where a pole stepped as an
+    // response at 2 MHz within 0.3% at T = 10 ns wherever a corner lies, where a pole stepped as an
     // exponential is wrong by tens of percent above some 10 MHz.
     function automatic real supply_current(input real v_supply);
         real x, y, k, wz, wp;

@@ -55,15 +55,17 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `ma
 | thd (stretch) | at most 1% | 0.344% | tt | extracted | thd bench, signoff run signoff/vcom.toml |
 | model_midrange_lp (own) | at most 15% | 2.37% | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
 | model_midrange_fast (own) | at most 15% | 3.64% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_ripple_lp (own), pending | at most 3 dB | 3.23 dB, unmet | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_ripple_fast (own), pending | at most 3 dB | 4.51 dB, unmet | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_lp (own) | at most 3 dB | 1.46 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_fast (own) | at most 3 dB | 0.89 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_wake_lp (own), wake-up time, model against transistors | at most 15% | 3.32% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_wake_fast (own) | at most 15% | 3.72% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
 | iq_lp_3sigma (own), mean plus three sigma of 50 samples | at most 8 uA | 6.81 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
 | sleep_current (own), VDD pin asleep, IBIAS on and off | at most 100 nA | 3.29 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
 | sleep_leakage (own), output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
 | hold (own), electrode through entry, sleep, wake-up and mode changes | at most 10 mV | 3.88 mV | ss_3v0_85c | extracted | hold bench, signoff run signoff/vcom.toml |
 | enable_stack (own, stretch), trigger input stack on a 1 ms ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench, signoff run signoff/vcom.toml |
 
-The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 65,500 um2. The phase margins are lower than before the sleep mode was added, because the summing mirrors were given four times their area for a tighter quiescent current and the fast-mode gate resistance was raised for wake-up and settling time. Open MODE and EN pins fall to low-power and to sleep through weak pull-downs (the iq bench's MODE-open run). The sleep current is a few nA at the VDD pin, and the electrode droops by less than 0.1 nA at the four corners. The two model ripple rows miss their own 3 dB limit since the repairs and stand in signoff/pending, which CI prints. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
+The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 65,500 um2. The phase margins are lower than before the sleep mode was added, because the summing mirrors were given four times their area for a tighter quiescent current and the fast-mode gate resistance was raised for wake-up and settling time. Open MODE and EN pins fall to low-power and to sleep through weak pull-downs (the iq bench's MODE-open run). The sleep current is a few nA at the VDD pin, and the electrode droops by less than 0.1 nA at the four corners. The model's supply path is fitted to the closed-loop supply response, and the two model ripple rows hold again. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
 
 The real-number model, model/vcom_buffer.sv, is fitted to the extracted buffer at each corner by the model bench and compared with it there. The datasheet, doc/datasheet.md, describes the design, the model and its parameters, and gives every figure with its corner, its source and the run that made it, with the plots.
 
@@ -74,6 +76,16 @@ The step of the settle bench on the extracted transistors and on the model fitte
 ## Layout
 
 Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. MON, which drives the pad, has a substrate-tie ring of its own, and its top side and a tie row under the output stage's N-well make the double ring between the output NMOS and PMOS. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins. The mode and enable trunks (FAST, FAST_B, HOLD, HOLD_B, MODE, EN) run beyond the VDD trunk, so that their edges do not couple into the bias trunks VBP and VBN.
+
+## Views for integration
+
+| View | File | Made by |
+|---|---|---|
+| LEF abstract | build/layout/vcom_buffer.lef | `make lef`, Magic from the drawn top cell (layout/vcom_buffer_lef.tcl) |
+| xschem symbol | cells/vcom_buffer.sym | hand-written |
+| real-number model | model/vcom_buffer.sv | hand-written, with a parameter file for each corner from the model bench |
+
+The LEF abstract is 251.69 um by 260.42 um. Its pins lie on TopMetal1 in the subcircuit's order, with VDD as power, VSS as ground, VOUT as an analog output, VIN, VFB and IBIAS as analog inputs and MODE and EN as signal inputs, and every other shape is an obstruction. `signoff run signoff/vcom_layout.toml` checks it against the layout. The symbol's pins are in the order of the `.subckt` line, and an own test netlists a small schematic that instantiates it and compares the two.
 
 ## Using it
 
@@ -94,12 +106,13 @@ make datasheet  # the datasheet's figures that no row judges, at the four corner
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block, and vcom_buffer.spice above them |
+| cells | one hand-written SPICE subcircuit a block, vcom_buffer.spice above them, and the buffer's xschem symbol |
 | layout | one Magic Tcl script a block, the top script, and the placement and wiring steps they share |
-| benches | ngspice decks named as the rows' benches, model/ for the model bench, and plots/ for the datasheet curves |
+| benches | ngspice decks named as the rows' benches, model/ for the model bench, datasheet/ for the datasheet's other figures, and plots/ for the datasheet curves |
 | signoff | the configurations (every row, and the drawn buffer alone), the locked limits and the pending list |
 | crossings | the configuration of the crossing corners, kept out of CI |
+| datasheet | the configuration of the datasheet's benches, kept out of CI |
 | model | the real-number model, the driver that the model bench runs it with, and its self-checking testbench |
-| scripts | the netlist rules that tests/ holds every cell to, and the measurement of LU.b, the wide-metal spacing and the VOUT guard rings |
+| scripts | the netlist rules that tests/ holds every cell to, the measurement of LU.b, the wide-metal spacing and the VOUT guard rings, and the runner of the datasheet benches |
 | tests | own tests, their inputs in cases/, and planted faults in faults/ |
 | doc | datasheet, design review, design failures, crossings, the plots and the layout picture |

@@ -64,19 +64,136 @@ Every row of the specification is judged at the four corners by the full sign-of
 | thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.344% | tt | extracted | thd bench |
 | model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 2.37% | ss_3v0_85c | model against extracted | model bench |
 | model_midrange_fast | at most 15% | 3.64% | tt | model against extracted | model bench |
-| model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 3.23 dB, unmet | ss_3v0_85c | model against extracted | model bench |
-| model_ripple_fast | at most 3 dB | 4.51 dB, unmet | ff_3v6_m20c | model against extracted | model bench |
+| model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 1.46 dB | ss_3v0_85c | model against extracted | model bench |
+| model_ripple_fast | at most 3 dB | 0.89 dB | ss_3v0_85c | model against extracted | model bench |
+| model_wake_lp, wake-up time of the model against the transistors, the wake bench's case | at most 15% | 3.32% | tt | model against extracted | model bench |
+| model_wake_fast | at most 15% | 3.72% | tt | model against extracted | model bench |
 | iq_lp_3sigma, mean plus three sigma of 50 mismatch samples | at most 8 uA | 6.81 uA | tt | extracted | iq bench |
 | sleep_current, VDD pin asleep, each mode, IBIAS on and off | at most 100 nA | 3.29 nA | ss_3v0_85c | extracted | sleep bench |
 | sleep_leakage, output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench |
 | hold, electrode through entry, 100 us and 1 us of sleep, wake-up and mode changes | at most 10 mV | 3.88 mV | ss_3v0_85c | extracted | hold bench |
 | enable_stack, stretch, trigger input stack on a 1 ms EN ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench |
 
-The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
+The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction and checks the LEF abstract that Magic writes from the drawn top cell (`make lef`, build/layout/vcom_buffer.lef). The abstract is 251.69 um by 260.42 um, with the eight pins on TopMetal1 in the subcircuit's order and every other shape under an obstruction. cells/vcom_buffer.sym is the buffer's xschem symbol, with its pins in the same order. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
 
-Three planted faults show that the rows can fail. The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 29.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 17.6% and 23.9% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS.
+Three planted faults show that the rows can fail. The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 29.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 17.6% and 23.9% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS. The own tests also apply a deliberate test bug to a copy of the xschem symbol, which swaps its VIN and VFB pins, and check that the comparison of the symbol's pin order with the subcircuit fails on it.
 
-The two model ripple rows miss their own 3 dB limit since the sleep mode and the repairs of the drawn buffer were built, and stand in the pending list. The curves, the model parameters and the model table below were made on the buffer before those changes and have not been remade since, so they show its earlier figures.
+## Sleep mode
+
+With EN low the buffer draws only leakage from its VDD pin, and the output is high impedance, so the electrode keeps its charge and droops only by what the sleeping output leaks. The chip may keep IBIAS on or turn it off. With IBIAS on, the reference's 0.5 uA flows on through the reference diode into VSS, and the chip's reference generator draws it from the supply, so the chip should turn IBIAS off for the lowest sleep current. The figures below come from the sleep and wake benches on the extracted buffer, `signoff sim signoff/vcom.toml sleep wake` at the four corners and `signoff sim crossings/vcom_crossings.toml sleep wake` at the crossings. The VDD pin and the IBIAS pin are each read through a 0 V source in series with the pin, 250 to 300 us after EN falls, and the current is the larger of the two modes (they agree to 0.01 nA). With IBIAS off the IBIAS pin carries only what the bench's 10 Gohm from VDD puts into it.
+
+| Corner | VDD pin, IBIAS on (nA) | IBIAS pin, IBIAS on (nA) | VDD pin, IBIAS off (nA) | IBIAS pin, IBIAS off (nA) |
+|---|---|---|---|---|
+| tt | 3.02 | 500.2 | 3.01 | 0.26 |
+| ss_3v0_85c | 3.29 | 500.2 | 3.29 | 0.25 |
+| ss_3v0_m20c | 2.60 | 500.2 | 2.60 | 0.20 |
+| ff_3v6_m20c | 3.07 | 500.2 | 3.07 | 0.28 |
+| ff_3v0_85c (crossing) | 4.27 | 500.2 | 4.27 | 0.27 |
+| ff_3v6_85c (crossing) | 5.05 | 500.3 | 5.04 | 0.33 |
+| ff_3v6_m20c_wcs (crossing) | 3.07 | 500.2 | 3.07 | 0.28 |
+| ss_3v0_m20c_bcs (crossing) | 2.60 | 500.2 | 2.60 | 0.20 |
+| tt_3v0_wcs (crossing) | 2.82 | 500.2 | 2.82 | 0.23 |
+
+The output leakage is the current that the sleeping output draws from a source that holds it at 0.2 V or at 2.8 V, in low-power mode with IBIAS on. A positive current flows into VOUT and lets the electrode fall, and a negative one flows out of VOUT and lifts it. MOP dominates near VSS, with its gate clamped to VDD and nearly the whole supply across it. The hold time is how long 1 nF stays within 10 mV, 10 pC over the larger of the two currents. At 27 C the leakage is so small that the simulator's 1 Tohm shunt on every node (about 2.8 pA on VOUT and as much on the electrode node at 2.8 V) is a quarter of the figure, so the hold time at tt and at the cold corners is longer in silicon than stated.
+
+| Corner | Leakage at 0.2 V (nA) | Leakage at 2.8 V (nA) | Hold time on 1 nF (ms) |
+|---|---|---|---|
+| tt | -0.004 | 0.023 | 442 |
+| ss_3v0_85c | -0.094 | -0.035 | 106 |
+| ss_3v0_m20c | 0.003 | 0.025 | 408 |
+| ff_3v6_m20c | -0.045 | 0.025 | 224 |
+| ff_3v0_85c (crossing) | -0.799 | -0.518 | 12.5 |
+| ff_3v6_85c (crossing) | -0.987 | -0.562 | 10.1 |
+| ff_3v6_m20c_wcs (crossing) | -0.045 | 0.025 | 224 |
+| ss_3v0_m20c_bcs (crossing) | 0.003 | 0.025 | 408 |
+| tt_3v0_wcs (crossing) | -0.002 | 0.022 | 457 |
+
+The hot, fast crossings hold for about 10 ms, so a chip that sleeps longer at high temperature should expect a settling event on wake-up. A longer sleep is not a fault, because the wake-up ends in the same settling as an input step.
+
+The wake-up time runs from EN rising to the last time that the electrode's capacitor node is 10 mV from VIN, with the electrode discharged to 0 V and VIN at 2.8 V (wake bench). It contains the bias start-up, from EN rising to the bias-ready detector releasing the output gates, and then the settling of a nearly full-swing step. The wake-up limits are the settling limits, so the buffer wakes within its settling time.
+
+| Corner | Wake-up, low-power (us) | Bias start-up, low-power (us) | Wake-up, fast (us) | Bias start-up, fast (us) |
+|---|---|---|---|---|
+| tt | 38.5 | 10.5 | 9.06 | 2.19 |
+| ss_3v0_85c | 42.6 | 10.0 | 10.5 | 2.22 |
+| ss_3v0_m20c | 31.2 | 11.4 | 8.40 | 2.36 |
+| ff_3v6_m20c | 56.7 | 10.7 | 12.9 | 2.12 |
+| ff_3v0_85c (crossing) | 43.3 | 9.00 | 10.6 | 2.00 |
+| ff_3v6_85c (crossing) | 75.2 | 9.25 | 15.3 | 1.99 |
+| ff_3v6_m20c_wcs (crossing) | 42.8 | 10.7 | 10.2 | 2.12 |
+| ss_3v0_m20c_bcs (crossing) | 39.7 | 11.4 | 10.2 | 2.36 |
+| tt_3v0_wcs (crossing) | 33.8 | 10.4 | 8.87 | 2.20 |
+
+The wake-up at tt on the extracted transistors and on the model fitted at the same corner, in each mode (`make plot-wake`, which runs the model bench at tt and plots its run folder):
+
+![wake-up](wake.png)
+
+## Drive, small steps and noise
+
+These figures come from the benches in benches/datasheet on the extracted buffer at the four corners, run by `make datasheet` (`signoff sim datasheet/vcom_datasheet.toml BENCH --corner CORNER`), which gathers every printed figure in build/datasheet.log. No row of the specification judges them.
+
+The short-circuit current is what the closed loop drives into an output held at a rail by a 0 V source, with VIN 0.15 V from the other rail. The slew rate is taken at the electrode's capacitor node between 10% and 90% of the settle bench's step (0.2 V to 2.8 V and back into 1 nF with 200 ohm). The falling edge is the slower one except at ff_3v6_m20c.
+
+| Corner | Short circuit, sourcing, low-power / fast (uA) | Short circuit, sinking, low-power / fast (uA) | Slew, rising, low-power / fast (V/us) | Slew, falling, low-power / fast (V/us) |
+|---|---|---|---|---|
+| tt | 158 / 627 | 121 / 459 | 0.120 / 0.564 | 0.096 / 0.367 |
+| ss_3v0_85c | 137 / 591 | 105 / 409 | 0.123 / 0.507 | 0.088 / 0.340 |
+| ss_3v0_m20c | 216 / 803 | 158 / 578 | 0.179 / 0.640 | 0.120 / 0.443 |
+| ff_3v6_m20c | 176 / 653 | 135 / 502 | 0.065 / 0.293 | 0.101 / 0.387 |
+
+A small step at VIN = 1.65 V shows the loop's damping (step bench, steps of 10 mV and 100 mV up and down, each load with 200 ohm). The overshoot is taken at the capacitor node, in percent of the step, and the table gives the larger of the rising and the falling step of each size. The 1 nF electrode never overshoots. At 100 pF, the smallest load for which the loop is specified stable, the overshoot reaches 21% in low-power mode and 17% in fast mode at ss_3v0_m20c, where the phase margin is lowest, and the 100 mV step rings more than the 10 mV step in low-power mode because the class-AB output current, and the crossover with it, rises with the error. The buffer is stable there (the pm rows hold), but a panel of 100 pF sees a ringing edge on every step.
+
+| Corner | 100 pF, low-power, 10 / 100 mV (%) | 100 pF, fast, 10 / 100 mV (%) | 1 nF, both modes (%) |
+|---|---|---|---|
+| tt | 7.5 / 12.5 | 14.1 / 13.4 | 0 |
+| ss_3v0_85c | 3.6 / 8.5 | 12.4 / 12.7 | 0 |
+| ss_3v0_m20c | 14.5 / 21.1 | 16.7 / 17.0 | 0 |
+| ff_3v6_m20c | 12.3 / 16.2 | 14.4 / 13.0 | 0 |
+
+The output noise is a small-signal estimate from `.noise` at VOUT with the electrode load and VIN at VDD/2, integrated from 10 Hz to 1 MHz (noise bench). The density falls from 131 to 226 nV/rtHz at 1 kHz to about 30 nV/rtHz at 100 kHz. The kit's rppd resistors do make thermal noise in `.noise`: a separate run of one 5.2 kohm rppd at 27 C gave 9.29 nV/rtHz, which is sqrt(4kTR). ngspice's devices are silent in a transient, so no transient run shows this noise.
+
+| Corner | Low-power, 10 Hz to 1 MHz (uV rms) | Low-power at 1 kHz / 100 kHz (nV/rtHz) | Fast, 10 Hz to 1 MHz (uV rms) | Fast at 1 kHz / 100 kHz (nV/rtHz) |
+|---|---|---|---|---|
+| tt | 26.3 | 190 / 32.8 | 24.0 | 154 / 32.8 |
+| ss_3v0_85c | 29.0 | 226 / 31.2 | 27.1 | 181 / 38.0 |
+| ss_3v0_m20c | 25.2 | 171 / 35.0 | 22.5 | 141 / 29.5 |
+| ff_3v6_m20c | 23.9 | 159 / 33.6 | 21.2 | 131 / 28.1 |
+
+## Power-on and loss of supply
+
+At power-on the supply ramps from 0 V to its corner value in 100 us, with VIN at half the final supply through 1 kohm and the reference on from the start (power_on bench). With EN tied to the ramping supply through 1 kohm, the buffer pulls a discharged electrode up to VIN before the supply is complete. It is within 10 mV of VIN once the supply passes 1.96 to 2.14 V in low-power mode and 1.65 to 1.89 V in fast mode, 22 to 37 us before the supply reaches 90% of its value, and it overshoots VIN by at most 0.5 mV. The VDD pin's current peaks at 131 to 205 uA in low-power mode and 550 to 1106 uA in fast mode while the electrode is charged. With EN held low, the buffer stays asleep through the ramp and the VDD pin draws at most 3.5 uA. An electrode that was left charged (1.65 V in the bench) while the supply was at 0 V does not keep its charge. It discharges through the drain junction of MOP into the unpowered VDD rail, with a peak of 3.4 to 3.7 mA out of the VDD pin that only the 200 ohm limits, and ends 1.23 to 1.32 V lower. Any CMOS output does the same, so a chip that must hold the electrode keeps VDD up.
+
+When the supply is lost, it falls from its corner value to 0 V in 10 us while the buffer holds the electrode at 2.8 V, and VIN, MODE, EN and the reference fall with it (power_loss bench). Once the supply falls below the electrode, the charge leaves through MOP's drain junction into the VDD rail. Of the electrode's 2.8 nC, 2.33 to 2.59 nC leaves through VOUT, and 2.18 to 2.41 nC in low-power mode and 1.71 to 1.97 nC in fast mode flows back out of the VDD pin. The rest, about 0.1 nC in low-power mode and 0.6 to 0.9 nC in fast mode, is sunk to VSS by MON while the buffer still follows VIN down. The current out of VOUT peaks at 295 to 356 uA in low-power mode and 441 to 577 uA in fast mode. The output devices' own junction currents cannot be read apart in the extracted netlist, because the kit's MOS model keeps its junctions inside the device, so the VOUT current is their sum with the channel currents. The electrode is left at 0.27 to 0.54 V 10 us after the supply reaches 0 V, and at 0.21 to 0.47 V after 100 us, below the junction's turn-on.
+
+| Corner | Electrode 10 us / 100 us after, low-power (V) | Out of the electrode / out of the VDD pin, low-power (nC) | Peak out of VOUT, low-power / fast (uA) |
+|---|---|---|---|
+| tt | 0.421 / 0.328 | 2.47 / 2.36 | 326 / 577 |
+| ss_3v0_85c | 0.379 / 0.280 | 2.52 / 2.41 | 297 / 464 |
+| ss_3v0_m20c | 0.542 / 0.469 | 2.33 / 2.18 | 295 / 549 |
+| ff_3v6_m20c | 0.418 / 0.338 | 2.46 / 2.37 | 356 / 441 |
+
+## Sensitivity to the reference current
+
+The chip supplies IBIAS untrimmed, and every current in the buffer is a fixed multiple of it. The quiescent current follows the reference in proportion, while the settling time rises steeply as the reference falls, because the slew current rises steeply with the tail current. A reference 20% low lengthens settling by 44% to 59% at tt and the slow corners. The figures come from the settle and iq benches on the extracted buffer with the reference current swept (`make plot-reference`, which runs `signoff sim signoff/vcom.toml settle iq --at iref=...` at each corner and plots the values that it leaves).
+
+| Reference (uA) | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 |
+|---|---|---|---|---|---|
+| Settling, low-power, tt (us) | 61.6 | 48.4 | 39.0 | 32.1 | 26.9 |
+| Settling, low-power, ss_3v0_85c (us) | 70.4 | 55.3 | 44.6 | 36.8 | 30.8 |
+| Settling, low-power, ss_3v0_m20c (us) | 47.4 | 37.1 | 29.8 | 24.4 | 20.4 |
+| Settling, fast, tt (us) | 15.2 | 12.4 | 10.4 | 8.92 | 7.77 |
+| Settling, fast, ss_3v0_85c (us) | 16.9 | 13.9 | 11.7 | 10.0 | 8.73 |
+| Settling, fast, ss_3v0_m20c (us) | 12.3 | 10.1 | 8.47 | 7.25 | 6.33 |
+| Quiescent current, low-power, tt (uA) | 4.90 | 5.52 | 6.14 | 6.76 | 7.39 |
+| Quiescent current, low-power, ss_3v0_85c (uA) | 4.78 | 5.38 | 5.99 | 6.59 | 7.20 |
+| Quiescent current, low-power, ss_3v0_m20c (uA) | 4.91 | 5.53 | 6.16 | 6.78 | 7.40 |
+| Quiescent current, fast, tt (uA) | 23.7 | 26.7 | 29.6 | 32.6 | 35.6 |
+| Quiescent current, fast, ss_3v0_85c (uA) | 23.0 | 25.9 | 28.8 | 31.7 | 34.6 |
+| Quiescent current, fast, ss_3v0_m20c (uA) | 23.7 | 26.6 | 29.6 | 32.5 | 35.5 |
+
+The sweep ran from 0.3 to 0.7 uA, and at ff_3v6_m20c too for settling. Every settling row holds at every corner for a reference from 0.35 uA upward (settle_lp 96.5 us at ff_3v6_m20c and settle_fast 21.3 us at ss_3v0_85c at 0.35 uA), and fails at 0.30 uA (137 us and 27.7 us). On the other side, the low-power quiescent current at tt reaches its 8 uA near 0.649 uA (8.01 uA at 0.65 uA, interpolated). The reference must therefore stay within about 30% of 0.5 uA either way, from 0.35 to 0.649 uA, over the bias generator's own process and temperature spread.
+
+![reference current](reference.png)
 
 ## Curves
 
@@ -104,45 +221,54 @@ Quiescent current at the four corners in both modes, and its spread over 20 mism
 
 ## Real-number model
 
-model/vcom_buffer.sv is a real-number SystemVerilog model of the whole buffer for full-chip simulation, run in Icarus (`iverilog -g2012`). It takes VIN and VDD as reals, VDD with any ripple on it, and MODE as a logic level, and it drives the electrode's series R and C itself (parameters R_LOAD and C_LOAD, 200 ohm and 1 nF by default). It gives VOUT and the electrode voltage. It steps at a fixed 10 ns, fifty steps in a period at 2 MHz, the highest switching frequency of the boost converter.
+model/vcom_buffer.sv is a real-number SystemVerilog model of the whole buffer for full-chip simulation, run in Icarus (`iverilog -g2012`). It takes VIN and VDD as reals, VDD with any ripple on it, and MODE and EN as logic levels, and it drives the electrode's series R and C itself (parameters R_LOAD and C_LOAD, 200 ohm and 1 nF by default). It gives VOUT and the electrode voltage. It steps at a fixed 10 ns, fifty steps in a period at 2 MHz, the highest switching frequency of the boost converter.
 
 The model follows the circuit's own chain of cause and effect. The tail current that the input pairs can steer is set by VIN and reduced by the pair that has cut off,
 
     I_T = I_N(VIN) S((max(VIN, VOUT) - V_N) / w_N) + I_P(VIN) S((V_P - min(VIN, VOUT)) / w_P),
 
-where S is the logistic function, because the NMOS pair's sources follow the higher of its two gates and the PMOS pair's the lower. That is what makes a step from 0.2 V to 1.65 V slower per volt than the full-swing step, as row R7 of the design review describes. The error e = VIN + V_os(VIN) - VOUT makes a signal current I_T tanh(e / (2 n UT)), which reaches the gate nodes through their pole, tau ds/dt = I_T tanh(...) - s. The output current is the class-AB law A(s) = 2 I_Q sinh(g s), with g = R_T / (n UT) of the gate nodes, brought to the slew current I_slew when the whole tail is steered. The slew current is K (I_T / 1 uA)^p exp(lambda V_DS), where V_DS is the drain voltage of the output device that is on. Where A(I_T) passes I_slew the current is clipped softly, 1/I^k = 1/A(s)^k + 1/I_slew^k - 1/A(I_T)^k, and where it falls short it is raised as A(s) (1 + (I_slew/A(I_T) - 1)(s/I_T)^k). Both edges have their own g, n and k. Supply ripple adds g_s (1 + s/w_z) / (1 + s/w_p) (VDD - VDD_0) to the output current. The output current then charges the load, and VOUT is the electrode voltage plus the drop on the 200 ohm. Each step is solved by backward Euler, with the signal current found by bisection, because the series resistor closes a stiff loop from the output current back to the error.
+where S is the logistic function, because the NMOS pair's sources follow the higher of its two gates and the PMOS pair's the lower. That is what makes a step from 0.2 V to 1.65 V slower per volt than the full-swing step, as row R7 of the design review describes. The error e = VIN + V_os(VIN) - VOUT makes a signal current I_T tanh(e / (2 n UT)), which reaches the gate nodes through their pole, tau ds/dt = I_T tanh(...) - s. The output current is the class-AB law A(s) = 2 I_Q sinh(g s), with g = R_T / (n UT) of the gate nodes, brought to the slew current I_slew when the whole tail is steered. The slew current is K (I_T / 1 uA)^p exp(lambda V_DS), where V_DS is the drain voltage of the output device that is on. Where A(I_T) passes I_slew the current is clipped softly, 1/I^k = 1/A(s)^k + 1/I_slew^k - 1/A(I_T)^k, and where it falls short it is raised as A(s) (1 + (I_slew/A(I_T) - 1)(s/I_T)^k). Both edges have their own g, n and k. Supply ripple adds g_s (1 + s/w_z1)(1 + s/w_z2) / ((1 + s/w_p1)(1 + s/w_p2)) (VDD - VDD_0) to the output current, as two first-order sections stepped in the bilinear form, which keeps the response at 2 MHz within 0.3% wherever a corner lies. The output current then charges the load, and VOUT is the electrode voltage plus the drop on the 200 ohm. Each step is solved by backward Euler, with the signal current found by bisection, because the series resistor closes a stiff loop from the output current back to the error.
 
-Its parameters come from the extracted buffer at each corner, through the command bench benches/model/model.tcl (bench model). The bench meters the tails and the output PMOS in the extracted netlist with 0 V sources. It runs benches/model/characterise.sp, which sweeps the tails against VIN, the rest point and quiescent current against VIN, the output current against VOUT with VIN at 0.2 V, VDD/2 and 2.8 V, and against the error around those three points, and also measures the short-circuit transconductance from VIN and from VDD against frequency. Then benches/model/fit.tcl fits the parameters, and the bench writes them to vcom_buffer.par in its run folder. Finally it runs benches/model/steps.sp (the settle bench's step, the mid-range step and 50 mV of 1 MHz ripple on VDD) on the transistors and model/vcom_buffer_run.sv on the model, and measures both with one Tcl procedure. A full-chip simulation takes the parameter file of its corner from build/signoff/vcom/spec/model/CORNER/ after `make test`.
+With EN low the output current is only the leakage I_L(VOUT), a straight line between its values at 0.2 V and 2.8 V and held beyond them, so the electrode droops by I_L / C_LOAD. When EN rises the output stays at its leakage for the release time t_r, the bias start-up of the transistors, and the loop then starts with s = 0. A run that begins with EN low starts with the electrode at 0 V.
+
+Its parameters come from the extracted buffer at each corner, through the command bench benches/model/model.tcl (bench model). The bench meters the tails and the output PMOS in the extracted netlist with 0 V sources. It runs benches/model/characterise.sp, which sweeps the tails against VIN, the rest point and quiescent current against VIN, the output current against VOUT with VIN at 0.2 V, VDD/2 and 2.8 V, and against the error around those three points, and measures the short-circuit transconductance from VIN against frequency. benches/model/supply.sp measures the closed-loop response from VDD to VOUT on the electrode load, and benches/model/wake.sp runs the wake bench's case and holds the sleeping output at 0.2 V and 2.8 V. Then benches/model/fit.tcl fits the parameters, and the bench writes them to vcom_buffer.par in its run folder. The supply path is fitted to the closed-loop response taken back through the model's own loop, g_s = H (1 + G Z) / Z with G the model's transconductance and gate pole and Z the load, because the transistors' feedback through VFB lags otherwise than their transconductance from VIN, and the supply also moves the offset. Finally the bench runs benches/model/steps.sp (the settle bench's step, the mid-range step and 50 mV of 1 MHz ripple on VDD) and the wake case on the transistors and model/vcom_buffer_run.sv on the model, and measures both with one Tcl procedure. A full-chip simulation takes the parameter file of its corner from build/signoff/vcom/spec/model/CORNER/ after `make test`.
+
+The parameters at tt, from `signoff sim signoff/vcom.toml model --corner tt` on the extracted buffer:
 
 | Parameter | From | tt, low-power | tt, fast |
 |---|---|---|---|
-| N pair tail at VDD/2 | tail meter, VIN swept with VOUT held high | 0.597 uA | 2.92 uA |
-| P pair tail at VDD/2 | tail meter, VIN swept with VOUT held low | 0.663 uA | 3.18 uA |
-| Output quiescent current I_Q at VDD/2 | MOP meter at the rest point | 2.19 uA | 10.4 uA |
-| Short-circuit transconductance G0 at VDD/2 | VIN to output current, 1 kHz | 371 uS | 1208 uS |
-| A1 / n = G0 UT / (2 I_Q) | from the two above | 2.19 | 1.50 |
-| Gate-node pole | -3 dB of the short-circuit transconductance | 2.08 MHz | 6.84 MHz |
-| Slew current, sourcing (VIN 2.8 V, VOUT 0.2 V) | fit of the output sweeps | 186 uA | 393 uA |
-| Slew current, sinking (VIN 0.2 V, VOUT 2.8 V) | fit of the output sweeps | 185 uA | 319 uA |
-| N pair cut-off V_N | tail meter, VOUT swept with VIN at 0.2 V | 0.552 V | 0.629 V |
-| P pair cut-off V_P | tail meter, VOUT swept with VIN at 2.8 V | 2.72 V | 2.62 V |
-| Supply transconductance at DC | VDD to output current | 266 nA/V | 998 nA/V |
-| rms error of the static fit, sourcing and sinking | error sweeps, weighted by settling time | 2.0% and 2.2% | 1.1% and 1.6% |
-| rms error of the supply fit, 10 Hz to 2 MHz | log magnitude | 0.17 dB | 0.13 dB |
+| N pair tail at VDD/2 | tail meter, VIN swept with VOUT held high | 0.563 uA | 2.81 uA |
+| P pair tail at VDD/2 | tail meter, VIN swept with VOUT held low | 0.481 uA | 2.59 uA |
+| Output quiescent current I_Q at VDD/2 | MOP meter at the rest point | 1.80 uA | 9.21 uA |
+| Short-circuit transconductance G0 at VDD/2 | VIN to output current, 1 kHz | 278 uS | 1368 uS |
+| A1 / n = G0 UT / (2 I_Q) | from the two above | 2.00 | 1.92 |
+| Gate-node pole | -3 dB of the short-circuit transconductance | 1.06 MHz | 3.04 MHz |
+| Slew current, sourcing (VIN 2.8 V, VOUT 0.2 V) | fit of the output sweeps | 129 uA | 599 uA |
+| Slew current, sinking (VIN 0.2 V, VOUT 2.8 V) | fit of the output sweeps | 116 uA | 448 uA |
+| N pair cut-off V_N | tail meter, VOUT swept with VIN at 0.2 V | 0.550 V | 0.627 V |
+| P pair cut-off V_P | tail meter, VOUT swept with VIN at 2.8 V | 2.74 V | 2.64 V |
+| Supply transconductance g_s at DC | closed-loop supply response | 224 nA/V | 734 nA/V |
+| Its zeros | closed-loop supply response | 17.9 kHz, 675 kHz | 65.6 kHz, 2.15 MHz |
+| Its poles | closed-loop supply response | 227 kHz, 9.23 MHz | 497 kHz, beyond 100 MHz |
+| Release time t_r | wake case, EN rising to HOLD falling | 10.5 us | 2.19 us |
+| Leakage sourced into the electrode at 0.2 V and 2.8 V | sleeping output held by a source | 3.9 pA, -19.8 pA | 4.0 pA, -19.8 pA |
+| rms error of the static fit, sourcing and sinking | error sweeps, weighted by settling time | 2.0% and 2.0% | 1.4% and 1.3% |
+| rms error of the supply fit, 10 Hz to 2 MHz | log magnitude | 0.10 dB | 0.29 dB |
 
-The model's agreement with the extracted buffer at each corner, each fitted at its own corner, from the full sign-off run (model bench):
+The leakage at tt is so small that the simulator's 1 Tohm shunts on VOUT and on the electrode node are part of it.
 
-| Corner | model_lp | model_fast | model_midrange_lp | model_midrange_fast | model_ripple_lp | model_ripple_fast |
-|---|---|---|---|---|---|---|
-| tt | 2.74% | 3.03% | 3.44% | 4.64% | 0.01 dB | 1.02 dB |
-| ss_3v0_85c | 2.41% | 2.69% | 3.14% | 4.13% | 0.01 dB | 0.82 dB |
-| ss_3v0_m20c | 2.56% | 2.52% | 3.29% | 4.04% | 0.27 dB | 1.15 dB |
-| ff_3v6_m20c | 1.80% | 1.95% | 3.61% | 4.31% | 0.02 dB | 1.18 dB |
+The model's agreement with the extracted buffer at each corner, each fitted at its own corner (`signoff sim signoff/vcom.toml model` at the four corners, the same bench as in the full sign-off run):
 
-At tt the settle bench's step takes 24.41 us on the transistors and 23.74 us on the model in low-power mode, and 13.68 us and 13.27 us in fast mode. The mid-range step takes 18.79 us and 19.44 us in low-power mode, and the output ripple at 1 MHz is 0.162 mV peak to peak on both in low-power mode.
+| Corner | model_lp | model_fast | model_midrange_lp | model_midrange_fast | model_ripple_lp | model_ripple_fast | model_wake_lp | model_wake_fast |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.76% | 2.28% | 2.28% | 3.64% | 0.34 dB | 0.69 dB | 3.32% | 3.72% |
+| ss_3v0_85c | 1.46% | 1.76% | 2.37% | 2.96% | 1.46 dB | 0.89 dB | 2.14% | 1.03% |
+| ss_3v0_m20c | 0.82% | 1.30% | 1.67% | 2.52% | 0.09 dB | 0.80 dB | 1.39% | 0.80% |
+| ff_3v6_m20c | 2.02% | 2.35% | 0.66% | 3.17% | 0.28 dB | 0.47 dB | 1.06% | 1.53% |
 
-The model does not represent the first half microsecond of a large step, where the transistors' output current rises to about 230 uA for some 0.3 us at tt in low-power mode, above the slew current of the DC sweeps. We have not traced where that current comes from. It also does not represent a mode change, which it takes as instant, or start-up, and it has no noise. An X or Z on MODE makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g A |Z / (1 + G0 Z)|, and the NaN outputs on an unknown mode.
+At tt the settle bench's step takes 38.98 us on the transistors and 37.90 us on the model in low-power mode (the later edge of each), and 10.42 us and 10.18 us in fast mode. The wake-up takes 38.53 us and 39.81 us in low-power mode, and 9.06 us and 9.39 us in fast mode. The output ripple at 1 MHz is 0.132 mV and 0.127 mV peak to peak in low-power mode, and 0.113 mV and 0.122 mV in fast mode.
 
+The model does not represent the first half microsecond of a large step, where the transistors' output current rises above the slew current of the DC sweeps for some 0.3 us. It takes a mode change as instant, it does not represent power-up or a supply below its corner value, and it has no noise. An X or Z on MODE or EN makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g_s |1 + jf/f_z| / |1 + jf/f_p| |Z / (1 + G0 Z)| with one zero and one pole, the held electrode asleep with no leakage and no load current, the droop at I_L / C_LOAD, the release time in each mode, the small-signal wake-up at t_r plus the settling time, the slew on a fast wake-up, and the NaN outputs on an unknown MODE or EN.
 
 ## Layout
 

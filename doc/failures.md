@@ -148,3 +148,41 @@ and 0.062 mV. The supply path is now fitted to that closed-loop response, taken 
 model's own loop transconductance and gate pole, with two first-order sections stepped in the
 bilinear form. At the four corners model_ripple_lp reads 0.09 to 1.46 dB and model_ripple_fast 0.47
 to 0.89 dB (model bench, `signoff sim signoff/vcom.toml model`).
+
+## Model's sleep mode
+
+- `release` is a reserved word of Verilog, so Icarus refused the model's array of release times. The
+  array is named release_time, and the parameter file keeps the name release.
+- The sleep bench reads the output leakage at its holding source, which also counts the simulator's
+  shunt on that source's own node (2.8 pA at 2.8 V). The model bench reads the leakage through a 0 V
+  source between the holding resistor and VOUT instead, so the model takes what the electrode sees.
+- The first wake-up plot target stopped before gnuplot, because `signoff sim` exits 1 whenever a
+  model row misses at its corner, and the ripple rows still missed then. The target now accepts
+  that exit only when the bench has printed its last wake-up figure.
+
+## Datasheet benches
+
+- A restricted `save` left `.noise` with no data, which the noise deck's guard caught. The deck
+  saves everything, and reads the density at the grid points for 1 kHz and 100 kHz, because
+  ngspice's `meas` refuses noise plots.
+- A vector made with `let` after one analysis cannot be read after the next. The guard vectors are
+  now made before the first analysis.
+- Setting VOUT with `.ic` at t = 0 while VDD is at 0 V drove a false 25 mA spike through the output
+  junctions at power-on. Only the electrode is set now, and VOUT starts where the unpowered buffer
+  puts it.
+- In the stand-ins, braces inside a behavioural source's expression silently became that value
+  alone, so the stand-ins take their values from `.param` lines.
+- The reference-current sweep runs past the references at which settle_lp, settle_fast and iq_lp
+  are missed, so `signoff sim` exits 1 there. The plot target leaves that exit aside and instead
+  requires a figure from every corner and reference. The iq bench refuses references below 0.4 uA,
+  because the buffer has not settled within its 150 us.
+
+## Overshoot into 100 pF
+
+The step bench of the datasheet gives 7.5% to 21.1% of overshoot in low-power mode and 12.4% to
+17.0% in fast mode at 100 pF with 200 ohm, worst at ss_3v0_m20c, and none at 1 nF. The cause is
+the phase margin that the sleep work took (56.6 and 51.4 deg at ss_3v0_m20c), from the gate-node
+mirrors at four times their area and the fast-mode gate resistance at three tenths of RG, and the
+class-AB output current that rises with a 100 mV error and lifts the crossover with it. No row
+limits the overshoot yet. The fix is the loop-margin work, which gives the mirrors back part of
+their area and is not built yet.
