@@ -201,21 +201,21 @@ The step of the settle bench on the transistors and on the model, at tt. The tra
 
 ![settling](settling.png)
 
-Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both modes, with VIN at VDD/2 and the electrode load. It comes from the schematic (`make plot-psrr`, benches/plots/psrr.sp). At 10 kHz it reads 62.9 dB from VDD in low-power mode and 61.4 dB from VSS in fast mode.
+Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both modes, with VIN at VDD/2 and the electrode load. It comes from the schematic (`make plot-psrr`, benches/plots/psrr.sp). At 10 kHz it reads 61.1 dB from VDD in low-power mode and 63.3 dB from VDD in fast mode, where VDD is the worse rail in both modes.
 
 ![supply rejection](psrr.png)
 
-Phase margin against the load capacitance from 100 pF to 1 nF, with the 200 ohm kept, at tt and at ss_3v0_m20c, for VIN of 0.2 V, VDD/2 and VDD - 0.2 V. It comes from the schematic with the loop-break method of the stability bench (`make plot-phase-margin`, benches/plots/phase_margin.sp). The lowest is 74.8 deg, at ss_3v0_m20c with 100 pF in low-power mode. The extracted buffer gives 67.6 deg there, because of the wiring on the gate nodes (see the table above).
+Phase margin against the load capacitance from 100 pF to 1 nF, with the 200 ohm kept, at tt and at ss_3v0_m20c, for VIN of 0.2 V, VDD/2 and VDD - 0.2 V. It comes from the schematic with the loop-break method of the stability bench (`make plot-phase-margin`, benches/plots/phase_margin.sp). The lowest is 60.4 deg, at ss_3v0_m20c with 100 pF in fast mode and VIN at VDD/2, and the lowest in low-power mode is 64.7 deg at the same point. The extracted buffer gives 51.4 deg and 56.6 deg at ss_3v0_m20c with 100 pF, because of the wiring on the gate nodes (see the table above).
 
 ![phase margin](phase_margin.png)
 
-The tail currents against VIN show the adaptive biasing at work, and the output devices' quiescent current rises by about 11% from VIN of 0.2 V to VDD - 0.2 V. Both come from the schematic at tt (`make plot-curves`, benches/plots/curves.sp).
+The tail currents against VIN show the adaptive biasing at work, and the output devices' quiescent current rises by about 12% from VIN of 0.2 V to VDD - 0.2 V. Both come from the schematic at tt (`make plot-curves`, benches/plots/curves.sp).
 
 ![tail currents](adaptive_tails.png)
 
 ![output quiescent current](output_quiescent.png)
 
-Quiescent current at the four corners in both modes, and its spread over 20 mismatch samples at tt, from the schematic (`make plot-quiescent`, benches/plots/quiescent.sp). At tt the 20 samples run from 6.70 to 7.93 uA in low-power mode (sigma 0.31 uA) and from 31.5 to 35.4 uA in fast mode (sigma 1.19 uA). The nominal tt figure, 7.31 uA, is the one that the specification limits, and the extracted buffer gives 7.29 uA.
+Quiescent current at the four corners in both modes, and its spread over 20 mismatch samples at tt, from the schematic (`make plot-quiescent`, benches/plots/quiescent.sp). At tt the 20 samples run from 5.76 to 6.36 uA in low-power mode (sigma 0.16 uA) and from 28.3 to 30.6 uA in fast mode (sigma 0.60 uA). The nominal tt figure, 6.14 uA, is the one that the specification limits, and the extracted buffer gives 6.14 uA too.
 
 ![quiescent current](quiescent_current.png)
 
