@@ -89,9 +89,9 @@ SETTLE_REFERENCES := 0.3u 0.35u 0.4u 0.45u 0.5u 0.55u 0.6u 0.65u 0.7u
 IQ_REFERENCES := 0.4u 0.45u 0.5u 0.55u 0.6u 0.65u 0.7u
 comma := ,
 doc/reference.png: benches/plots/reference.gp benches/settle.sp benches/iq.sp $(LAYOUT_DIR)/vcom_buffer.gds $(NETLIST)
-	-signoff sim signoff/vcom.toml settle --corner tt,ss_3v0_85c,ss_3v0_m20c,ff_3v6_m20c \
+	-signoff sim signoff/vcom.toml settle --corner $(subst $(eval) ,$(comma),$(PLOT_CORNERS)) \
 		--at iref=$(subst $(eval) ,$(comma),$(SETTLE_REFERENCES)) -j 2 --out $(REFERENCE)/settle
-	test $$(grep -c "^settle_\(lp\|fast\),.* iref=" $(REFERENCE)/settle/spec/values.csv) -eq $$((2 * 4 * $(words $(SETTLE_REFERENCES))))
+	test $$(grep -c "^settle_\(lp\|fast\),.* iref=" $(REFERENCE)/settle/spec/values.csv) -eq $$((2 * $(words $(PLOT_CORNERS)) * $(words $(SETTLE_REFERENCES))))
 	-signoff sim signoff/vcom.toml iq --samples 0 --corner tt,ss_3v0_85c,ss_3v0_m20c \
 		--at iref=$(subst $(eval) ,$(comma),$(IQ_REFERENCES)) -j 2 --out $(REFERENCE)/iq
 	test $$(grep -c "^iq_\(lp\|fast\),.* iref=" $(REFERENCE)/iq/spec/values.csv) -eq $$((2 * 3 * $(words $(IQ_REFERENCES))))

@@ -1,10 +1,10 @@
 * VCOM buffer, DC and AC characterisation for the real-number model
 .include header.spice
 .include metered.spice
-.param mode=0 vx_set=1.65 vin_set=1.65 ain=0 asup=0
+.param mode=0 vx_set=1.65 vin_set=1.65 ain=0
 .csparam vtop={vdd-0.15}
 .csparam vmid={vdd/2}
-vdd vdd 0 dc {vdd} ac {asup}
+vdd vdd 0 {vdd}
 vmode mode 0 {mode*vdd}
 ib vdd ibias 0.5u
 rib vdd ibias 10g
@@ -61,7 +61,7 @@ foreach m 0 1
     wrdata error_{$m}_{$v}.dat i(vx) i(v.xdut.vmeter_ntail) i(v.xdut.vmeter_ptail) i(v.xdut.vmeter_mop)
   end
 
-* short-circuit transconductance from VIN and from VDD, mid-range
+* short-circuit transconductance from VIN, mid-range
   alterparam vx_set=$&vmid
   alterparam vin_set=$&vmid
   alterparam ain=1
@@ -71,13 +71,6 @@ foreach m 0 1
   let g_imag = imag(i(vx))
   wrdata gain_{$m}.dat g_real g_imag
   alterparam ain=0
-  alterparam asup=1
-  reset
-  ac dec 10 10 20meg
-  let g_real = real(i(vx))
-  let g_imag = imag(i(vx))
-  wrdata supply_{$m}.dat g_real g_imag
-  alterparam asup=0
 end
 .endc
 .end
