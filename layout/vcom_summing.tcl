@@ -125,7 +125,7 @@ set y_tie_bottom -2.5
 set top [lay_row bias nmos [expr {$y_tie_bottom + 1.0}] {cf VCP VCN nb} {
     {xcfd 0.8 4 1 cf cf VSS}
     {xcs0 0.8 4 1 VCP cf VSS}
-    {xcnb 1.6 8 2 nb nb VSS}
+    {xcnb 0.8 4 2 nb nb VSS}
     {xcnt 0.8 1 2 VCN VCN nb}
 }]
 
@@ -136,13 +136,13 @@ set top [lay_row p1_load nmos $top {P1 fpc FP VCN VCP} [concat \
 }]]
 
 set top [lay_row fn_fold nmos $top {GP - FN gpc VCN - GN} [concat \
-    [mirror_row nmos 1.6 8 FN xFGHHFGGHFx {F {xfnd FN} G {xgpc gpc} H {xgnc GN}}] {
+    [mirror_row nmos 0.8 4 FN xFGHHFGGHFx {F {xfnd FN} G {xgpc gpc} H {xgnc GN}}] {
     {xgpcc 0.8 1 3 GP VCN gpc}
 }]]
 
 set top [lay_row p2_load nmos $top {P2 gpd VCN VCP - GP - GN} [concat \
-    [mirror_row nmos 1.6 8 P2 xADBDADBDBDAx {D {xdp2 P2} A {xgpd gpd} B {xgnd GN}}] {
-    {xcs2 0.8 8 1 VCP P2 VSS}
+    [mirror_row nmos 0.8 4 P2 xADBDADBDBDAx {D {xdp2 P2} A {xgpd gpd} B {xgnd GN}}] {
+    {xcs2 0.4 4 1 VCP P2 VSS}
     {xgpdc 0.8 1 3 GP VCN gpd}
 }]]
 set y_tie_top [expr {$top + 1.0}]
@@ -150,13 +150,13 @@ set y_tie_top [expr {$top + 1.0}]
 # PMOS rows in one N-well
 set y_well_bottom [expr {$y_tie_top + 2.5}]
 set top [lay_row n2_load pmos [expr {$y_well_bottom + 1.0}] {N2 gna cf VCP - GP - GN} [concat \
-    [mirror_row pmos 3.2 4 N2 xADBDADBDBDAx {D {xdn2 N2} A {xgpa GP} B {xgna gna}}] {
-    {xcf2 1.6 4 1 cf N2 VDD}
+    [mirror_row pmos 1.6 2 N2 xADBDADBDBDAx {D {xdn2 N2} A {xgpa GP} B {xgna gna}}] {
+    {xcf2 0.8 2 1 cf N2 VDD}
     {xgnac 1.6 1 3 GN VCP gna}
 }]]
 
 set top [lay_row fp_fold pmos $top {FP gnb VCP pb VCN - GP - GN} [concat \
-    [mirror_row pmos 3.2 4 FP xFGHHFGGHFx {F {xfpd FP} G {xgpb GP} H {xgnb gnb}}] {
+    [mirror_row pmos 1.6 2 FP xFGHHFGGHFx {F {xfpd FP} G {xgpb GP} H {xgnb gnb}}] {
     {xgnbc 1.6 1 3 GN VCP gnb}
     {xcpt 1.6 1 2 VCP VCP pb}
     {xcpb 1.6 2 2 pb pb VDD}
