@@ -34,6 +34,10 @@ set failed = 0
 let worst_idd = 0
 let worst_leak = 0
 
+* Averages come from the running charge read at the window's edges. An avg measure over a window
+* outside the run returns 0 instead of failing, and 0 nA would pass.
+let window = 50u
+
 * VDD pin current asleep, each mode, IBIAS on and off
 foreach m 0 1
   foreach off 0 1
@@ -41,20 +45,28 @@ foreach m 0 1
     alterparam ibias_off=$off
     reset
     tran 100n 300u 0 1u
-    let idd = vpin#branch * 1e9
-    let iref = vref#branch * 1e9
-    let run_na = -1
-    let run_early_na = -1
+    let charge = integ(vpin#branch * 1e9)
+    let charge_ref = integ(vref#branch * 1e9)
+    let q_early = 1e9
+    let q_late = 1e9
+    let q_end = 1e9
+    let qref_late = 1e9
+    let qref_end = 1e9
     let hold_v = -1
-    let ibias_na = -1e6
-    meas tran run_na avg idd from=250u to=300u
-    meas tran ibias_na avg iref from=250u to=300u
-    meas tran run_early_na avg idd from=200u to=250u
+    meas tran q_early find charge at=200u
+    meas tran q_late find charge at=250u
+    meas tran q_end find charge at=300u
+    meas tran qref_late find charge_ref at=250u
+    meas tran qref_end find charge_ref at=300u
     meas tran hold_v find v(xdut.hold) at=300u
-    if run_na < 0 | run_early_na < 0 | hold_v < 1.5 | ibias_na < -1e5
+    if q_early > 1e8 | q_late > 1e8 | q_end > 1e8 | qref_late > 1e8 | qref_end > 1e8 | hold_v < 1.5
       echo "sleep: mode $m, IBIAS off $off: not asleep or not measured"
       set failed = 1
     end
+    let run_na = (q_end - q_late) / window
+    let run_early_na = (q_late - q_early) / window
+    let ibias_na = (qref_end - qref_late) / window
+
     * settled means that the two windows agree to 10% or 0.5 nA
     if abs(run_na - run_early_na) > max(0.5, 0.1 * run_na)
       echo "sleep: mode $m, IBIAS off $off: VDD pin current still moving"
@@ -73,11 +85,19 @@ foreach level 0.2 2.8
   alterparam vin=$level
   reset
   tran 100n 300u 0 1u
-  let leak = -vforce#branch * 1e9
-  let run_na = 0
-  let run_early_na = 0
-  meas tran run_na avg leak from=250u to=300u
-  meas tran run_early_na avg leak from=200u to=250u
+  let charge = integ(-vforce#branch * 1e9)
+  let q_early = 1e9
+  let q_late = 1e9
+  let q_end = 1e9
+  meas tran q_early find charge at=200u
+  meas tran q_late find charge at=250u
+  meas tran q_end find charge at=300u
+  if q_early > 1e8 | q_late > 1e8 | q_end > 1e8
+    echo "sleep: output at $level V: leakage not measured"
+    set failed = 1
+  end
+  let run_na = (q_end - q_late) / window
+  let run_early_na = (q_late - q_early) / window
   if abs(run_na - run_early_na) > max(0.05, 0.1 * abs(run_na))
     echo "sleep: output at $level V: leakage still moving"
     set failed = 1

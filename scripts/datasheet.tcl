@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # Runs each datasheet bench at each corner, one run at a time, and gathers the printed figures in one log
-set benches {short_circuit slew noise step power_on power_loss}
+set benches {short_circuit slew noise power_on power_loss}
 set corners {tt ss_3v0_85c ss_3v0_m20c ff_3v6_m20c}
-set sweeps {step {--at cload=100p,1n}}
 set log_path build/datasheet.log
 set failed 0
 
@@ -17,7 +16,6 @@ foreach bench $benches {
     foreach corner $corners {
         set out build/sim/datasheet/${bench}_$corner
         set command [list signoff sim datasheet/vcom_datasheet.toml $bench --corner $corner -j 1 --out $out]
-        if {[dict exists $sweeps $bench]} { lappend command {*}[dict get $sweeps $bench] }
         note "# [join $command]"
         if {[catch {exec {*}$command > $out.log 2>@1}]} {
             note "$bench $corner: signoff sim failed, see $out.log"

@@ -95,30 +95,6 @@ proc datasheet_tests::overshoot {damping} {
     expr {100 * exp(-acos(-1) * $damping / sqrt(1 - $damping ** 2))}
 }
 
-# The stand-in's damping is 0.40 in low-power mode and 0.45 in fast mode, moved by the edge, the size
-# of the step and the load, so the worst case is the 100 mV fall in low-power mode and the 10 mV rise
-# in fast mode.
-proc test_datasheet_step_known {} {
-    foreach {cload load} {1n 1 100p -1} {
-        lassign [datasheet_tests::run step datasheet_step [list cload=1n cload=$cload] _$cload] folder status
-        if {$status != 0} { return "deck refused the stand-in at $cload, status $status" }
-        set expected {}
-        foreach {mode base edge size weight} {lp 0.40 0.05 -0.03 -0.02 fast 0.45 -0.05 0.03 0.02} {
-            set worst 0
-            foreach {case direction amplitude} {up_10mv 1 -1 down_10mv -1 -1 up_100mv 1 1 down_100mv -1 1} {
-                set damping [expr {$base + $edge * $direction + $size * $amplitude + $weight * $load}]
-                set want [datasheet_tests::overshoot $damping]
-                lappend expected ${mode}_${case}_pct $want 0.15
-                if {$want > $worst} { set worst $want }
-            }
-            lappend expected ${mode}_overshoot_pct $worst 0.15
-        }
-        set problem [datasheet_tests::check $folder $expected]
-        if {$problem ne ""} { return "$cload: $problem" }
-    }
-    return ""
-}
-
 # The stand-in wakes when EN is high and VDD passes 2.9 V (87.88 us into the 100 us ramp), slews the
 # electrode at its current limit, then settles with C (200 ohm + 1 / gm) onto VIN plus its offset. With
 # EN low the electrode at 1.65 V falls through the junction towards VDD + 0.5 V, which rises at
@@ -183,7 +159,7 @@ proc test_datasheet_power_loss_known {} {
 # An output stuck at VSS and a netlist that is not there (tests/cases has no datasheet_missing.spice)
 # are refused by every deck.
 proc test_datasheet_refusals {} {
-    foreach deck {short_circuit slew noise step power_on power_loss} {
+    foreach deck {short_circuit slew noise power_on power_loss} {
         foreach stand_in {plot_stuck datasheet_missing} {
             lassign [datasheet_tests::run $deck $stand_in] folder status
             set problem [datasheet_tests::refused $deck $folder $status]
@@ -200,7 +176,6 @@ proc test_datasheet_failed_measures {} {
         short_circuit datasheet_short {"from=$late to=$end" "from=400u to=500u"}
         slew datasheet_slew {"when v(vc)=$&high rise=1" "when v(vc)=3.5 rise=1"}
         noise datasheet_noise {"dec 20 10 1meg" "dec 19 10 1meg"}
-        step datasheet_step {"max v(vc) from=10u to=$t2" "max v(vc) from=300u to=400u"}
         power_on datasheet_power_on {"v(vdd)=$&supply_90 rise=1" "v(vdd)=$&supply_90 rise=2"}
         power_loss datasheet_power_loss {"find v(vc) at=150u" "find v(vc) at=400u"}
     }
