@@ -27,15 +27,20 @@ foreach block $blocks {
 
 open_cell vcom_buffer
 
-# stack the blocks with their left edges at x = 0
-set y 0.0
+# Stack the blocks with their right edges in line. The pads sit on each block's right edge, so the
+# Metal5 stubs to the trunks stay short, which keeps wiring capacitance off the gate nodes and mirrors.
 set right 0.0
 foreach block $blocks {
     lassign $bbox($block) x1 y1 x2 y2
-    set origin($block) [list [expr {-$x1}] [expr {$y - $y1}]]
-    box 0 0 0 0
-    getcell $block child 0 0 parent [format %.3fum [expr {-$x1}]] [format %.3fum [expr {$y - $y1}]]
     set right [expr {max($right, $x2 - $x1)}]
+}
+set y 0.0
+foreach block $blocks {
+    lassign $bbox($block) x1 y1 x2 y2
+    set dx [expr {$right - $x2}]
+    set origin($block) [list $dx [expr {$y - $y1}]]
+    box 0 0 0 0
+    getcell $block child 0 0 parent [format %.3fum $dx] [format %.3fum [expr {$y - $y1}]]
     set y [expr {$y + $y2 - $y1 + $gap}]
 }
 
