@@ -136,7 +136,7 @@ set top [lay_row p1_load nmos $top {P1 fpc FP VCN VCP} [concat \
 }]]
 
 set top [lay_row fn_fold nmos $top {GP - FN gpc VCN - GN} [concat \
-    [mirror_row nmos 0.8 4 FN xFGHHFGGHFx {F {xfnd FN} G {xgpc gpc} H {xgnc GN}}] {
+    [mirror_row nmos 0.4 2 FN xFGHHFGGHFx {F {xfnd FN} G {xgpc gpc} H {xgnc GN}}] {
     {xgpcc 0.8 1 3 GP VCN gpc}
 }]]
 
@@ -156,7 +156,7 @@ set top [lay_row n2_load pmos [expr {$y_well_bottom + 1.0}] {N2 gna cf VCP - GP 
 }]]
 
 set top [lay_row fp_fold pmos $top {FP gnb VCP pb VCN - GP - GN} [concat \
-    [mirror_row pmos 1.6 2 FP xFGHHFGGHFx {F {xfpd FP} G {xgpb GP} H {xgnb gnb}}] {
+    [mirror_row pmos 0.8 1 FP xFGHHFGGHFx {F {xfpd FP} G {xgpb GP} H {xgnb gnb}}] {
     {xgnbc 1.6 1 3 GN VCP gnb}
     {xcpt 1.6 1 2 VCP VCP pb}
     {xcpb 1.6 2 2 pb pb VDD}
