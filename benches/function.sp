@@ -41,6 +41,8 @@ vsrc src 0 pwl(0 1.0
 + {t_fast_high} 0.3 {t_fast_high + edge} {vdd - 0.3}
 + {t_back} {vdd - 0.3} {t_back + edge} 1.0)
 rsrc src vin 1k
+* the source's own 10 pF, which also keeps the time step from stalling while VDD ramps up under VIN
+csrc vin 0 10p
 
 vmsrc msrc 0 pwl(0 0 {t_fast} 0 {t_fast + edge} {vdd} {t_slow} {vdd} {t_slow + edge} 0)
 rmode msrc mode 1k

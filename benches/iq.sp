@@ -4,6 +4,8 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vsrc src 0 {point == 0 ? 0.2 : (point == 1 ? 1.65 : vdd - 0.2)}
 rsrc src vin 1k
+* the source's own 10 pF, which also keeps the time step from stalling while VDD ramps up under VIN
+csrc vin 0 10p
 vmsrc msrc 0 pwl(0 0 10u {open ? vdd/2 : mode*vdd})
 rmode msrc mdrv 1k
 

@@ -127,9 +127,9 @@ set line_right [expr {[lindex [terminal xleg4_4 G] 0] + 3.98}]
 rect m1 $line_left [expr {$row_a_gate - 0.08}] $line_right [expr {$row_a_gate + 0.08}]
 gate_riser xmref_3 $over_a(ref)
 
-# Row B: NMOS master diode, detector sink, switches and clamp, gates below
+# Row B: NMOS master diode as two units in series, detector sink, switches and clamp, gates below
 set x 2.0
-foreach {name width length gap} {xmbn 8 8 0.42 xdetn 4 4 0.42 xcvn 1 0.5 1.52 xsleep 2 0.5 1.52 xsw4 2 0.5 0} {
+foreach {name width length gap} {xmbn 8 4 0.42 xmbn2 8 4 0.42 xdetn 4 4 0.42 xcvn 1 0.5 1.52 xsleep 2 0.5 1.52 xsw4 2 0.5 0} {
     lassign [device $name $nmos $x [expr {$row_b_top - $width - 0.55}] w $width l $length {*}$gate_low] - - right
     set x [expr {$right + $gap}]
 }
@@ -137,11 +137,14 @@ foreach {name width length gap} {xmbn 8 8 0.42 xdetn 4 4 0.42 xcvn 1 0.5 1.52 xs
 foreach {name drain} {xmbn VBN xdetn DET xcvn VBN xsleep VBP} {
     riser_strip $name D $band1($drain)
 }
-foreach name {xmbn xdetn} {
+foreach name {xmbn xmbn2 xdetn} {
     gate_riser $name $band1(VBN)
+}
+foreach name {xmbn2 xdetn} {
     lassign [terminal $name S] strip_x strip_y
     drop $strip_x [expr {$strip_y + 1.9}] $tie_low
 }
+bridge {xmbn S} {xmbn2 D}
 tie_strip xcvn S $tie_low
 land [lindex [terminal xsleep S] 0] $over_b(legs)
 land [lindex [terminal xsw4 D] 0] $over_b(legs)
