@@ -179,10 +179,52 @@ to 0.89 dB (model bench, `signoff sim signoff/vcom.toml model`).
 
 ## Overshoot into 100 pF
 
-The step bench of the datasheet gives 7.5% to 21.1% of overshoot in low-power mode and 12.4% to
-17.0% in fast mode at 100 pF with 200 ohm, worst at ss_3v0_m20c, and none at 1 nF. The cause is
-the phase margin that the sleep work took (56.6 and 51.4 deg at ss_3v0_m20c), from the gate-node
-mirrors at four times their area and the fast-mode gate resistance at three tenths of RG, and the
-class-AB output current that rises with a 100 mV error and lifts the crossover with it. No row
-limits the overshoot yet. The fix is the loop-margin work, which gives the mirrors back part of
-their area and is not built yet.
+The step deck gave 7.5% to 21.1% of overshoot in low-power mode and 12.4% to 17.0% in fast mode at
+100 pF with 200 ohm, worst at ss_3v0_m20c, and none at 1 nF. The cause was the phase margin that the
+sleep work took (56.6 and 51.4 deg at ss_3v0_m20c), from the gate-node mirrors at four times their
+area and the fast-mode gate resistance at three tenths of RG, and the class-AB output current that
+rises with a 100 mV error and lifts the crossover with it. The step deck is now a sign-off bench with
+its own rows, and the loop-margin work below brought the overshoot under 10% at every corner.
+
+## Loop margin after the sleep mode
+
+- The gate-node mirrors of the summing stage and their diodes went back to the area of the other
+  mirrors there. On the extracted buffer at ss_3v0_m20c with 100 pF the margin rose from 56.6 to
+  70.4 deg in low-power mode and from 51.4 to 71.7 deg in fast mode, and the mean plus three sigma
+  of the low-power quiescent current moved only from 6.81 to 6.79 uA.
+- The 100 mV step at ss_3v0_m20c into 100 pF still overshot 7.7% on the extracted buffer, against
+  0.1% on the schematic. The pole budget at that step's peak output current showed the folds FP and
+  FN at 2.5 times the crossover on the side whose pair loses current, and the gate nodes carry about
+  50 fF of wiring in the extracted netlist on top of some 150 fF of device capacitance. The fold
+  diodes and their gate-node copies are now half as long and half as wide, which put FP and FN at
+  five times the crossover there and the overshoot at 4.4%. Their mismatch is larger, so the worst
+  dc error of 20 samples rose from 8.1 to 12.4 mV, against 20 mV.
+- The top cell now stacks the blocks with their right edges in line, so the pad stubs are short.
+  That took only 5 fF off each gate node, because most of their wiring is inside the summing block
+  and on the trunks.
+- The fast-mode gate resistance back at one fifth of RG would have lifted the gate-node pole at the
+  step's peak from 1.6 to 3.8 times the crossover. On the schematic it also slowed wake_fast at
+  ff_3v6_m20c from 12.9 to 20.6 us and settle_fast at ss_3v0_85c from 11.8 to 19.0 us, because the
+  slew current in fast mode scales with the gate resistance. It was not taken.
+
+## Slower low-power settling after the sleep mode
+
+settle_lp rose from 29.8 to 44.8 us at ss_3v0_85c with the sleep work. The bias chain had been given
+four times its area, and the NMOS master xmbn became one 8u/8u device, while every copy of VBN stayed
+4 um long. At the same current the 8 um device needs about 11 mV less gate voltage, so the PMOS input
+tail, the N sense source and the MOP replica ran 10 to 17% below their ratios at every corner. On the
+schematic this cost 9.7 us of the 15 us, and the exact 0.5 uA reference and the cascoded reference leg
+the other 5.4 us. The gate clamps, the HOLD logic and the larger capacitance on VBP and VBN cost
+nothing. xmbn is now two 8u/4u units in series, which keeps its area and gives it the copies' length.
+The low-power quiescent current returns towards its value before the sleep work with it.
+
+## Benches
+
+- An `avg` measure over a window that lies outside the run returns 0 instead of failing, so the
+  sleep bench's leakage runs would have read a garbled window as 0 nA even with a failing start
+  value. The sleep bench now integrates each current and reads the running charge with `find` at
+  the window's edges, which fails outside the run.
+- One mismatch sample of the iq bench stopped with "timestep too small" at VIN while VDD ramped up
+  under it, and the enable bench did the same at ff_3v6_m20c on one intermediate layout. VIN only
+  had its 1 kohm and the input gates. The iq and function benches now give the source its own
+  10 pF, as the enable bench already did.
