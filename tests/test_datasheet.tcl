@@ -62,15 +62,59 @@ proc test_datasheet_short_circuit_known {} {
     }
 }
 
-# The slew stand-in's current limits slew 1 nF, the rising edge being slower in low-power mode and
-# the falling in fast mode.
+# current of the slew stand-in on a limit of level + slope * VOUT, with the electrode at v and VOUT
+# at v + drop * current (drop 200 ohm sourcing, -200 ohm sinking)
+proc datasheet_tests::limited {level slope drop v} {
+    expr {($level + $slope * $v) / (1 - $slope * $drop)}
+}
+
+# Known answers of the slew deck on its stand-in. On a limit the current is linear in the electrode
+# voltage, so the edge is exponential. The rising edge is slower in low-power mode and the falling in
+# fast mode. The current rises over the window on the low-power rising edge and falls on the other
+# edges, and the peak of an edge lies at its start or where the limit meets the 0.1 S line near its
+# end.
+proc datasheet_tests::slew_expected {} {
+    set low [expr {0.2 + 0.1 * 2.6}]
+    set high [expr {0.2 + 0.9 * 2.6}]
+    set expected {}
+    foreach {mode limits} {
+        lp {rise 250e-6 50e-6 1 0.2 2.8 fall 350e-6 60e-6 -1 2.8 0.2}
+        fast {rise 1200e-6 -150e-6 1 0.2 2.8 fall 600e-6 80e-6 -1 2.8 0.2}
+    } {
+        set rates {}
+        foreach {edge level slope direction start target} $limits {
+            set drop [expr {200 * $direction}]
+            set time [expr {1e-9 * (1 - $slope * $drop) / $slope \
+                * log(($level + $slope * $high) / ($level + $slope * $low))}]
+            set rate [expr {($high - $low) / $time / 1e6}]
+            lappend rates $rate
+            lappend expected ${mode}_${edge}_v_per_us $rate [expr {0.01 * $rate}]
+
+            # gate nodes move by 1 kohm times the current
+            set mid [datasheet_tests::limited $level $slope $drop 1.5]
+            lappend expected ${mode}_${edge}_gate_v [expr {1e3 * $mid}] 0.003
+
+            set ends [list [datasheet_tests::limited $level $slope $drop $low] \
+                [datasheet_tests::limited $level $slope $drop $high]]
+            set least [expr {[tcl::mathfunc::min {*}$ends] * 1e6}]
+            set most [expr {[tcl::mathfunc::max {*}$ends] * 1e6}]
+            set corner [expr {(0.1 * $target - $direction * $level) / (0.1 + $direction * $slope)}]
+            set peak [expr {1e6 * max([datasheet_tests::limited $level $slope $drop $start], \
+                $level + $slope * $corner)}]
+            lappend expected ${mode}_${edge}_current_min_ua $least [expr {0.01 * $least}]
+            lappend expected ${mode}_${edge}_current_max_ua $most [expr {0.01 * $most}]
+            lappend expected ${mode}_${edge}_current_peak_ua $peak [expr {0.01 * $peak}]
+        }
+        set slower [tcl::mathfunc::min {*}$rates]
+        lappend expected ${mode}_v_per_us $slower [expr {0.01 * $slower}]
+    }
+    return $expected
+}
+
 proc test_datasheet_slew_known {} {
     lassign [datasheet_tests::run slew datasheet_slew] folder status
     if {$status != 0} { return "deck refused the stand-in, status $status" }
-    datasheet_tests::check $folder {
-        lp_rise_v_per_us 0.3 0.003 lp_fall_v_per_us 0.45 0.003 lp_v_per_us 0.3 0.003
-        fast_rise_v_per_us 1.0 0.01 fast_fall_v_per_us 0.7 0.007 fast_v_per_us 0.7 0.007
-    }
+    datasheet_tests::check $folder [datasheet_tests::slew_expected]
 }
 
 # thermal noise of the stand-in's resistor and of the deck's 1 kohm on VIN, through one pole
@@ -175,14 +219,38 @@ proc test_datasheet_failed_measures {} {
     set cases {
         short_circuit datasheet_short {"from=$late to=$end" "from=400u to=500u"}
         slew datasheet_slew {"when v(vc)=$&high rise=1" "when v(vc)=3.5 rise=1"}
+        slew datasheet_slew {"find v(xdut.gn) at=$&fall_mid" "find v(xdut.gn) at=400u"}
+        slew datasheet_slew {"max drive from=$t2" "max drive from=400u"}
         noise datasheet_noise {"dec 20 10 1meg" "dec 19 10 1meg"}
         power_on datasheet_power_on {"v(vdd)=$&supply_90 rise=1" "v(vdd)=$&supply_90 rise=2"}
         power_loss datasheet_power_loss {"find v(vc) at=150u" "find v(vc) at=400u"}
     }
+    set case 0
     foreach {deck stand_in edit} $cases {
-        lassign [datasheet_tests::run $deck $stand_in $edit _failed] folder status
+        lassign [datasheet_tests::run $deck $stand_in $edit _failed[incr case]] folder status
         set problem [datasheet_tests::refused $deck $folder $status]
         if {$problem ne ""} { return $problem }
+    }
+    return ""
+}
+
+# Deliberate test bugs: each edit mixes up a sign, an edge, a window or an extreme of the slew deck's
+# gate and current measures, and the known answers must then fail.
+proc test_datasheet_slew_mixups {} {
+    set edits {
+        {"let rise_move = rise_rest - rise_gate" "let rise_move = rise_gate - rise_rest"}
+        {"v(xdut.gp) at=" "v(xdut.gn) at="}
+        {"fall_least min drive" "fall_least max drive"}
+        {"rise_most max drive from=$&rise_low to=$&rise_high" "rise_most max drive from=$&fall_high to=$&fall_low"}
+        {"max drive from=10u to=$t2" "max drive from=$&rise_low to=$&rise_high"}
+    }
+    set case 0
+    foreach edit $edits {
+        lassign [datasheet_tests::run slew datasheet_slew $edit _mixup[incr case]] folder status
+        if {$status != 0} { return "deck refused the stand-in with '[lindex $edit 1]', status $status" }
+        if {[datasheet_tests::check $folder [datasheet_tests::slew_expected]] eq ""} {
+            return "known answers passed with '[lindex $edit 1]'"
+        }
     }
     return ""
 }
