@@ -42,6 +42,7 @@ foreach m 0 1
     tran 10n 110u 0 50n
   end
 
+  * output current magnitude, uA
   let drive = abs(vload#branch) * 1e6
 
   * edge times at 10%, 50% and 90%
