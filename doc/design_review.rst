@@ -202,7 +202,7 @@ Review of the built sleep mode
 ------------------------------
 
 The built sleep mode was run whole from a clean clone and its cells and benches were read. Every
-binding row held at the four corners. T1 and T4 are repaired. T2, T3 and O2 are still open.
+binding row held at the four corners. All five findings are repaired.
 
 .. list-table::
    :header-rows: 1
@@ -224,13 +224,18 @@ binding row held at the four corners. T1 and T4 are repaired. T2, T3 and O2 are 
      - ss_3v0_m20c with 100 pF and 200 ohm: the phase margin fell to 56.6 deg low-power and 51.4 deg
        fast, and a 100 mV step overshoots 12.4% and 13.6% at tt.
      - margin lost, no row missed
-     - open
-     - stability bench; the step deck of the datasheet records the overshoot
+     - The gate-node mirrors of the summing stage back at the area of its other mirrors, and the fold
+       diodes with their gate-node copies at half their length (see M1 and M2 below).
+     - stability bench, own rows pm_lp_margin and pm_fast_margin (60 deg); step bench, own rows
+       overshoot_lp and overshoot_fast (10%); the crossings
    * - T3
      - The sleep bench's leakage runs start their measures at 0, so a failed measure reads as 0 nA.
+       An ``avg`` over a window outside the run also reads 0 instead of failing.
      - a check that cannot fail on a failed measure
-     - open
-     - sleep bench
+     - Every average of the sleep bench comes from the running charge, read with ``find`` at the
+       window's edges from a start value that fails, and is tested before use.
+     - sleep bench; own tests test_bench_sleep_known and test_bench_failed_measures, which move each
+       window out of the run on a stand-in and require the deck to print no figure
    * - T4
      - ``make main`` on a fresh clone stops, because the function bench needs the drawn layout.
      - the main job fails for a new user
@@ -240,5 +245,37 @@ binding row held at the four corners. T1 and T4 are repaired. T2, T3 and O2 are 
      - The settle bench's low-power step takes 44.6 us at ss_3v0_85c, half again as long as before
        the sleep mode.
      - none against the limit
-     - open
-     - settle bench
+     - The NMOS bias master xmbn was one 8u/8u device while its copies are 4 um long, so every copy
+       of VBN ran 10 to 17% short. It is now two 8u/4u units in series.
+     - settle bench, rows settle_lp and settle_fast; the cause is recorded in failures.md
+
+Review of the margin plan
+-------------------------
+
+The plan for the loop margin was read with the built cells, and its cases were run on copies of the
+schematic. Two faults were shown, and both are fixed in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ss_3v0_m20c with 100 pF. The plan budgeted the poles at VIN = VDD - 0.2 V, but the lowest
+       margin was mid-range, 64.7 deg low-power and 60.4 deg fast at VDD/2 on the schematic.
+     - a design sized to the plan's case can miss the 60 deg rows
+     - Every internal pole is budgeted at all three stability inputs, in both modes.
+     - stability bench at 0.2 V, VDD/2 and VDD - 0.2 V, own rows pm_lp_margin and pm_fast_margin;
+       the pole budget in the datasheet (``make pole-budget``)
+   * - M2
+     - ss_3v0_m20c, low-power, 100 mV step at 1.65 V into 100 pF. The margin held, but the step
+       overshot 13.0% on the schematic, because the class-AB output current and the crossover rise
+       with 100 mV of error.
+     - the overshoot row is missed while the margin row holds
+     - The 100 mV step is a sizing case. The poles are budgeted at its peak output current as well,
+       which moved the folds FP and FN to half their length.
+     - step bench, own rows overshoot_lp and overshoot_fast; the pole budget at the step's peak

@@ -92,7 +92,7 @@ The LEF abstract is 251.69 um by 260.42 um. Its pins lie on TopMetal1 in the sub
 The project needs ngspice 45, Magic, Netgen, KLayout, xschem and Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl and `signoff`, the sign-off command of this project's environment. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make main       # function bench at tt, printing each hold's error
+make main       # draws the layout, then runs the function bench at tt on its extraction and prints each hold's error; about 25 s
 make layout     # .mag and GDS of every block and of the buffer, under build/layout
 make lef        # LEF abstract of the buffer, build/layout/vcom_buffer.lef
 make test       # layout, netlist, own tests, the whole sign-off run, the pending list
