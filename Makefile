@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 NETLIST := build/vcom_buffer.spice
 LEAVES := $(BLOCKS:%=cells/%.spice)
 
-.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference plot-wake layout lef picture clean
+.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference plot-wake pole-budget layout lef picture clean
 all: main
 
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
@@ -141,7 +141,7 @@ endef
 run_corner = $(firstword $(subst _sample_, ,$(1)))
 run_seed = $(word 2,$(subst _sample_, ,$(1)))
 
-.PRECIOUS: $(PLOTS)/%/.spiceinit $(PLOTS)/%/header.sp $(PLOTS)/%/psrr.dat $(PLOTS)/%/phase_margin.dat $(PLOTS)/%/quiescent.dat
+.PRECIOUS: $(PLOTS)/%/.spiceinit $(PLOTS)/%/header.sp $(PLOTS)/%/psrr.dat $(PLOTS)/%/phase_margin.dat $(PLOTS)/%/quiescent.dat $(PLOTS)/%/pole_budget.dat
 
 $(PLOTS)/%/.spiceinit:
 	mkdir -p $(@D)
@@ -170,6 +170,9 @@ $(PLOTS)/%/phase_margin.dat: benches/plots/phase_margin.sp $(PLOTS)/%/header.sp
 $(PLOTS)/%/quiescent.dat: benches/plots/quiescent.sp $(PLOTS)/%/header.sp
 	$(plot_run)
 
+$(PLOTS)/%/pole_budget.dat: benches/plots/pole_budget.sp $(PLOTS)/%/header.sp
+	$(plot_run)
+
 doc/psrr.png: $(PLOTS)/tt/psrr.dat benches/plots/psrr.gp
 	cd $(PLOTS) && gnuplot ../../benches/plots/psrr.gp
 
@@ -186,6 +189,15 @@ $(PLOTS)/quiescent_current.dat $(PLOTS)/quiescent_samples.dat:
 
 doc/quiescent_current.png: $(PLOTS)/quiescent_current.dat $(PLOTS)/quiescent_samples.dat benches/plots/quiescent.gp
 	cd $(PLOTS) && gnuplot ../../benches/plots/quiescent.gp
+
+# Internal poles against the loop crossover, outside CI, at the corner with the highest crossover at
+# 100 pF. The table is printed on every call.
+pole-budget: build/pole_budget.txt
+	@cat $<
+
+build/pole_budget.txt: $(PLOTS)/ss_3v0_m20c/pole_budget.dat scripts/pole_budget.tcl
+	tclsh scripts/pole_budget.tcl $< > $@.tmp
+	mv $@.tmp $@
 
 # layout picture for the documents
 picture: doc/layout.png
