@@ -70,8 +70,7 @@ let peak_input = vector(2)
 shell rm -f pole_budget.dat pole_budget.part
 
 * three stability inputs from the header's supply
-let inputs[0] = -1
-let inputs[2] = -1
+let inputs = vector(3) * 0 - 1
 op
 let inputs[0] = 0.2
 let inputs[1] = v(vdd) / 2
