@@ -45,16 +45,18 @@ ips 0 xdut.xin.ps dc 0 ac 0
 set num_threads=1
 set names = ( gp gn xp xn n1 n2 p1 p2 fp fn fpc fnc gpc gpd gna gnb ns ps )
 set nodes = ( xdut.gp xdut.gn xdut.xout.xp xdut.xout.xn xdut.n1 xdut.n2 xdut.p1 xdut.p2 xdut.xsum.fp xdut.xsum.fn xdut.xsum.fpc xdut.xsum.fnc xdut.xsum.gpc xdut.xsum.gpd xdut.xsum.gna xdut.xsum.gnb xdut.xin.ns xdut.xin.ps )
-set states = ( low mid high up down )
+set states = ( mid low high up down )
 let node_count = 18
 save v(vin) v(vout) v(vfb) v(vc) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xout.xp) v(xdut.xout.xn) v(xdut.n1) v(xdut.n2) v(xdut.p1) v(xdut.p2) v(xdut.xsum.fp) v(xdut.xsum.fn) v(xdut.xsum.fpc) v(xdut.xsum.fnc) v(xdut.xsum.gpc) v(xdut.xsum.gpd) v(xdut.xsum.gna) v(xdut.xsum.gnb) v(xdut.xin.ns) v(xdut.xin.ps)
 
 * groups whose lowest pole is reported: 1 cascode sources, 2 pair sources
 compose groups values 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 2 2
 
-* A node is off when its test current reaches VOUT with a gain below one: a pair side that is cut
-* off, or the gate and replica nodes of an output device that is off at a step's peak.
-let reach_off = 1
+* A node is off when its test current reaches VOUT with less than a thirtieth of the gain that it has
+* at VDD/2, where every device conducts. That is a pair side that is cut off, or the gate and replica
+* nodes of an output device that is off at a step's peak. The pair sources reach VOUT only through the
+* pairs' mismatch of the moment, so a fixed gain cannot tell them apart.
+let reach_off = 1/30
 
 * The node sweeps start at 1 Hz with 40 points a decade, so index 40 is 10 Hz and the last is 1 GHz.
 let sweep_top = 1g
@@ -67,13 +69,14 @@ let lowest = vector(3)
 let inputs = vector(3)
 let peak_current = vector(2)
 let peak_input = vector(2)
+let mid_reach = vector(18)
 shell rm -f pole_budget.dat pole_budget.part
 
-* three stability inputs from the header's supply
+* three stability inputs from the header's supply, VDD/2 first
 let inputs = vector(3) * 0 - 1
 op
-let inputs[0] = 0.2
-let inputs[1] = v(vdd) / 2
+let inputs[0] = v(vdd) / 2
+let inputs[1] = 0.2
 let inputs[2] = v(vdd) - 0.2
 if inputs[2] < 1
   echo "pole_budget: no supply in the operating point"
@@ -141,7 +144,7 @@ foreach name lp fast
   end
   destroy all
 
-  * three stability inputs at rest, then the two peaks held by a load current
+  * three stability inputs at rest, VDD/2 first, then the two peaks held by a load current
   let state = 0
   while state < 5
     let index = state + 1
@@ -218,15 +221,19 @@ foreach name lp fast
       let pole = -1
       meas ac pole when relative=-3.0103 fall=1
 
+      if state = 0
+        let mid_reach[k - 1] = reach
+      end
+
       set kind = pole
       let usable = 1
-      if resistance <= 0 | reach < 0
+      if resistance <= 0 | reach < 0 | mid_reach[k - 1] <= 0
         echo "pole_budget: no response at $node_name, $name mode, $state_name"
         let failed = 1
         let usable = 0
         set kind = failed
       else
-        if reach < reach_off
+        if reach < reach_off * mid_reach[k - 1]
           set kind = off
           let usable = 0
         else

@@ -10,13 +10,14 @@ c1 x vss 159.155p
 gout vss vout x vss 10
 rout vout vss 0.1
 
-* gate nodes at 4 and 5 MHz in low-power mode, 7.5 and 15 MHz in fast mode, GN off with the peak up
+* Gate nodes at 4 and 5 MHz in low-power mode, 7.5 and 15 MHz in fast mode. GN reaches VOUT with a
+* hundredth of its gain with the peak up, so it is off.
 rgp gp vss 100k
 cgp gp vss {1.59155p / (mode ? 7.5 : 4)}
 ggp vss vout gp vss 100
 rgn gn vss 100k
 cgn gn vss {1.59155p / (mode ? 15 : 5)}
-ggn vss vout gn vss {iforce > 0 ? 0 : 100}
+ggn vss vout gn vss {iforce > 0 ? 1 : 100}
 
 * N1 at 10 MHz, off at 0.2 V, and P2 at 10 MHz falling below the sweep at VDD - 0.2 V
 rn1 n1 vss 100k
@@ -37,14 +38,14 @@ xsum vss vout stand_summing
 xin vss vout stand_input
 .ends
 
-* XP above the 1 GHz sweep, XN at 20 MHz
+* XP above the 1 GHz sweep. XN at 20 MHz, still on with a fifth of its gain with the peak down.
 .subckt stand_output vss vout
 rxp xp vss 1k
 cxp xp vss 1f
 gxp vss vout xp vss 100
 rxn xn vss 100k
 cxn xn vss {1.59155p / 20}
-gxn vss vout xn vss 100
+gxn vss vout xn vss {iforce < 0 ? 20 : 100}
 .ends
 
 * Folds at 8 MHz. Lowest cascode source FPC at 50 MHz in low-power mode, GNB at 60 MHz in fast mode.
@@ -75,12 +76,13 @@ cgnb gnb vss {1.59155p / (mode ? 60 : 250)}
 ggnb vss vout gnb vss 100
 .ends
 
-* pair sources, NS lower at 30 MHz in low-power mode, PS lower at 40 MHz in fast mode
+* Pair sources, NS lower at 30 MHz in low-power mode, PS lower at 40 MHz in fast mode. Both reach VOUT
+* with a gain of only 0.05, which is their gain at VDD/2 too, so they are on.
 .subckt stand_input vss vout
 rns ns vss 100k
 cns ns vss {1.59155p / (mode ? 90 : 30)}
-gns vss vout ns vss 100
+gns vss vout ns vss 0.5
 rps ps vss 100k
 cps ps vss {1.59155p / (mode ? 40 : 70)}
-gps vss vout ps vss 100
+gps vss vout ps vss 0.5
 .ends
