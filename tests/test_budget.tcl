@@ -78,7 +78,8 @@ proc test_budget_known {} {
 
     set kinds {
         {node lp mid gp} pole {node lp up gn} off {node fast up gn} off {node lp low n1} off
-        {node lp mid n1} pole {node lp down xn} pole {node fast down xn} pole {node lp mid xp} above {node fast up xp} above {node lp high p2} below
+        {node lp mid n1} pole {node lp down xn} pole {node fast down xn} pole
+        {node lp mid xp} above {node fast up xp} above {node lp high p2} below
         {lowest lp mid cascodes} {fpc pole} {lowest fast mid cascodes} {gnb pole}
         {lowest lp mid pairs} {ns pole} {lowest fast mid pairs} {ps pole}
     }
