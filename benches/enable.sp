@@ -11,8 +11,9 @@ vdd vdd 0 {vdd}
 vpin vdd vdd_pin 0
 vsrc src 0 1.65
 rsrc src vin 1k
-* the source's own 10 pF, which also keeps the snap of the trigger from stalling the time step
-csrc vin 0 10p
+* The source's own 100 pF also keeps the snap of the trigger from stalling the time step at VIN, which
+* 10 pF did not at ff_3v6_m20c.
+csrc vin 0 100p
 vmsrc msrc 0 0
 rmode msrc mode 1k
 ven ensrc 0 pwl(0 0 {t1} 0 {t1 + 1m} {vdd} {t2} {vdd} {t2 + 1m} 0)

@@ -225,6 +225,8 @@ The low-power quiescent current returns towards its value before the sleep work 
   value. The sleep bench now integrates each current and reads the running charge with `find` at
   the window's edges, which fails outside the run.
 - One mismatch sample of the iq bench stopped with "timestep too small" at VIN while VDD ramped up
-  under it, and the enable bench did the same at ff_3v6_m20c on one intermediate layout. VIN only
-  had its 1 kohm and the input gates. The iq and function benches now give the source its own
-  10 pF, as the enable bench already did.
+  under it. VIN only had its 1 kohm and the input gates. The iq and function benches now give the
+  source its own 10 pF, as the enable bench already did. The enable bench itself stalled the same
+  way at ff_3v6_m20c when EN fell through the trigger's lower threshold, with its 10 pF, on the
+  final netlist. Its source now has 100 pF, and the enable figures at the other three corners came
+  out the same to four digits.

@@ -58,3 +58,5 @@ The extracted buffer adds the wiring capacitance, and its margins are some 7 to 
 | ss_3v0_85c, 100 pF | 77.6 deg | 78.5 deg |
 | ss_3v0_m20c, 100 pF | 71.8 deg | 76.2 deg |
 | ff_3v6_m20c, 100 pF | 73.5 deg | 79.0 deg |
+
+The budget at the peak is not met for GP, GN and N2. We kept it that way because the lever that would close it costs more than it buys. The fast-mode gate resistance back at a fifth of RG lifts GP at the peak of the fast step to 3.8 times the crossover, but on the schematic it also slows settle_fast at ss_3v0_85c from 11.8 to 19.0 us and wake_fast at ff_3v6_m20c from 12.9 to 20.6 us, against 25 us, because the slew current in fast mode scales with that resistance. A lower low-power gate resistance slows the low-power slew in the same way. The peak lasts only while the error is large, and the step bench measures what it does: the 100 mV step into 100 pF overshoots at most 6.3% in low-power mode and 1.9% in fast mode at ss_3v0_m20c on the extracted buffer (own rows overshoot_lp and overshoot_fast, at most 10%).
