@@ -6,13 +6,13 @@ The VCOM buffer holds the common electrode of a display panel at the voltage on 
 
 The signal passes through three stages, and every current in them is a fixed multiple of a unit current Iu. The bias block takes the 0.5 uA reference on IBIAS and sets Iu to 0.1 uA in low-power mode and 0.5 uA in fast mode.
 
-The input stage is a complementary pair, an NMOS pair for the upper part of the range and a PMOS pair for the lower part. Both pairs run in weak inversion, so their transconductance is set by their tail currents. An adaptive bias block keeps the sum of the two tails nearly constant. It senses each pair with a small replica driven from VIN, and when one pair runs out of headroom near a rail its spare current goes to the other pair's tail. In the middle of the range each tail carries about 0.6 uA in low-power mode, and near a rail the pair that still works carries about 1.2 uA.
+The input stage is a complementary pair, an NMOS pair for the upper part of the range and a PMOS pair for the lower part. Both pairs run in weak inversion, so their transconductance is set by their tail currents. An adaptive bias block keeps the sum of the two tails nearly constant. It senses each pair with a small replica driven from VIN, and when one pair runs out of headroom near a rail its spare current goes to the other pair's tail. In the middle of the range each tail carries about 0.5 uA in low-power mode, and near a rail the pair that still works carries about 1.1 uA.
 
-Two summing stages fold the drain currents of both pairs onto the gate nodes GP and GN of the output devices. Each gate node returns through a gate resistor to a diode-connected replica of its output device, so with no signal the output device copies the replica and the quiescent current is set by that translinear loop. A signal current through the gate resistor moves the gate by up to about 0.45 V, which raises the output current by about three decades. That is how the buffer slews its 1 nF without a slew-boost circuit. The load capacitor is the dominant pole, so there is no Miller capacitor, and the gate resistors are cut to one fifth in fast mode so that the gate-node pole stays well above the loop crossover in both modes.
+Two summing stages fold the drain currents of both pairs onto the gate nodes GP and GN of the output devices. Each gate node returns through a gate resistor to a diode-connected replica of its output device, so with no signal the output device copies the replica and the quiescent current is set by that translinear loop. A signal current through the gate resistor moves the gate away from its replica, and the output current follows the gate. That is how the buffer slews its 1 nF without a slew-boost circuit. The load capacitor is the dominant pole, so there is no Miller capacitor, and the gate resistors are cut from 256 kohm to 77 kohm in fast mode so that the gate-node pole stays above the loop crossover in both modes. The internal poles are budgeted in pole_budget.md.
 
-A step of the input is followed in three phases. First the output current sits near the slew current that the steered tail current allows. Then, within some 50 mV of the target, the output current falls as 2 I_Q sinh of the gate swing, and finally the loop settles linearly with the load's time constant. The settle bench's step of 0.2 V to 2.8 V takes 39.0 us in low-power mode and 10.4 us in fast mode at tt on the extracted buffer, inside the limits of 100 us and 25 us.
+A step of the input is followed in three phases. First the tail current of the working pair is steered to one side of the summing stages, the driving gate (GP on a rising edge, GN on a falling one) moves away from its resting value, and the output current sits near the slew current. Then, within some 50 mV of the target, the output current falls as 2 I_Q sinh of the gate swing, and finally the loop settles linearly with the load's time constant. The settle bench's step of 0.2 V to 2.8 V takes 30.6 us in low-power mode and 9.46 us in fast mode at tt on the extracted buffer, inside the limits of 100 us and 25 us, and the falling edge is the later one except at ff_3v6_m20c. The slewing itself is measured in the section on drive below.
 
-With EN low the buffer sleeps. A Schmitt trigger on EN opens the unit legs of the bias block, clamps VBP to VDD and VBN to VSS, and clamps the gate nodes GP to VDD and GN to VSS, so every current stops and the output is high impedance. The electrode keeps its charge, and the VDD pin draws a few nA. On wake-up the bias lines come up first, and a bias-ready detector, an NMOS copy of VBN against a PMOS copy of VBP at half weight, releases the gate nodes only once VBN is up. From an electrode at 0 V with VIN at 2.8 V the buffer wakes to within 10 mV in at most 56.7 us in low-power mode and 12.9 us in fast mode, inside the settling limits. The chip may keep IBIAS on or turn it off while the buffer sleeps.
+With EN low the buffer sleeps. A Schmitt trigger on EN opens the unit legs of the bias block, clamps VBP to VDD and VBN to VSS, and clamps the gate nodes GP to VDD and GN to VSS, so every current stops and the output is high impedance. The electrode keeps its charge, and the VDD pin draws a few nA. On wake-up the bias lines come up first, and a bias-ready detector, an NMOS copy of VBN against a PMOS copy of VBP at half weight, releases the gate nodes only once VBN is up. From an electrode at 0 V with VIN at 2.8 V the buffer wakes to within 10 mV in at most 46.9 us in low-power mode and 12.0 us in fast mode, inside the settling limits. The chip may keep IBIAS on or turn it off while the buffer sleeps.
 
 ## Ports
 
@@ -45,36 +45,40 @@ Every row of the specification is judged at the four corners by the full sign-of
 
 | Row | Limit | Figure | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| settle_lp, 0.2 V to 2.8 V and back to within 10 mV | at most 100 us | 44.6 us | ss_3v0_85c | extracted | settle bench |
-| settle_fast | at most 25 us | 11.7 us | ss_3v0_85c | extracted | settle bench |
-| iq_lp, supply current with IBIAS, VIN = 1.65 V | at most 8 uA | 6.14 uA | tt | extracted | iq bench |
-| iq_fast | at most 40 uA | 29.6 uA | tt | extracted | iq bench |
-| dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 9.85 mV | ss_3v0_85c, sample 11 | extracted | dc bench |
-| dc_error_fast | at most 20 mV | 9.21 mV | ff_3v6_m20c, sample 18 | extracted | dc bench |
-| psrr_lp, worse of VDD and VSS at 10 kHz | at least 40 dB | 59.9 dB | ss_3v0_85c | extracted | psrr bench |
-| psrr_fast | at least 40 dB | 62.8 dB | ss_3v0_85c | extracted | psrr bench |
-| pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 56.6 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| pm_fast | at least 45 deg | 51.4 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| function_tt, whole buffer from supply ramp through steps, a sleep and a mode change | at most 20 mV | 3.55 mV | tt | extracted | function bench |
-| function, the same at every corner | at most 20 mV | 3.72 mV | ss_3v0_85c | extracted | function bench |
+| settle_lp, 0.2 V to 2.8 V and back to within 10 mV | at most 100 us | 36.0 us | ss_3v0_85c | extracted | settle bench |
+| settle_fast | at most 25 us | 10.7 us | ss_3v0_85c | extracted | settle bench |
+| iq_lp, supply current with IBIAS, VIN = 1.65 V | at most 8 uA | 6.69 uA | tt | extracted | iq bench |
+| iq_fast | at most 40 uA | 31.3 uA | tt | extracted | iq bench |
+| dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 8.63 mV | ss_3v0_85c, sample 14 | extracted | dc bench |
+| dc_error_fast | at most 20 mV | 7.89 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
+| psrr_lp, worse of VDD and VSS at 10 kHz | at least 40 dB | 61.0 dB | ss_3v0_85c | extracted | psrr bench |
+| psrr_fast | at least 40 dB | 62.6 dB | ss_3v0_85c | extracted | psrr bench |
+| pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 71.8 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| pm_fast | at least 45 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| function_tt, whole buffer from supply ramp through steps, a sleep and a mode change | at most 20 mV | 2.96 mV | tt | extracted | function bench |
+| function, the same at every corner | at most 20 mV | 3.01 mV | ff_3v6_m20c | extracted | function bench |
 | model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.76% | tt | model against extracted | model bench |
 | model_fast | at most 15% | 2.35% | ff_3v6_m20c | model against extracted | model bench |
-| wake_lp, EN rising, electrode from 0 V to within 10 mV of 2.8 V | at most 100 us | 56.7 us | ff_3v6_m20c | extracted | wake bench |
-| wake_fast | at most 25 us | 12.9 us | ff_3v6_m20c | extracted | wake bench |
-| thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.344% | tt | extracted | thd bench |
+| wake_lp, EN rising, electrode from 0 V to within 10 mV of 2.8 V | at most 100 us | 46.9 us | ff_3v6_m20c | extracted | wake bench |
+| wake_fast | at most 25 us | 12.0 us | ff_3v6_m20c | extracted | wake bench |
+| thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.305% | tt | extracted | thd bench |
 | model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 2.37% | ss_3v0_85c | model against extracted | model bench |
 | model_midrange_fast | at most 15% | 3.64% | tt | model against extracted | model bench |
 | model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 1.46 dB | ss_3v0_85c | model against extracted | model bench |
 | model_ripple_fast | at most 3 dB | 0.89 dB | ss_3v0_85c | model against extracted | model bench |
 | model_wake_lp, wake-up time of the model against the transistors, the wake bench's case | at most 15% | 3.32% | tt | model against extracted | model bench |
 | model_wake_fast | at most 15% | 3.72% | tt | model against extracted | model bench |
-| iq_lp_3sigma, mean plus three sigma of 50 mismatch samples | at most 8 uA | 6.81 uA | tt | extracted | iq bench |
-| sleep_current, VDD pin asleep, each mode, IBIAS on and off | at most 100 nA | 3.29 nA | ss_3v0_85c | extracted | sleep bench |
+| iq_lp_3sigma, mean plus three sigma of 50 mismatch samples | at most 8 uA | 7.67 uA | tt | extracted | iq bench |
+| sleep_current, VDD pin asleep, each mode, IBIAS on and off | at most 100 nA | 3.06 nA | ss_3v0_85c | extracted | sleep bench |
 | sleep_leakage, output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench |
-| hold, electrode through entry, 100 us and 1 us of sleep, wake-up and mode changes | at most 10 mV | 3.88 mV | ss_3v0_85c | extracted | hold bench |
+| hold, electrode through entry, 100 us and 1 us of sleep, wake-up and mode changes | at most 10 mV | 1.53 mV | ss_3v0_85c | extracted | hold bench |
 | enable_stack, stretch, trigger input stack on a 1 ms EN ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench |
+| pm_lp_margin, as pm_lp | at least 60 deg | 71.8 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| pm_fast_margin | at least 60 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| overshoot_lp, steps of 10 mV and 100 mV up and down at 1.65 V, 100 pF and 1 nF with 200 ohm | at most 10% | 6.26% | ss_3v0_m20c, 100 pF | extracted | step bench |
+| overshoot_fast | at most 10% | 1.88% | ss_3v0_m20c, 100 pF | extracted | step bench |
 
-The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction and checks the LEF abstract that Magic writes from the drawn top cell (`make lef`, build/layout/vcom_buffer.lef). The abstract is 251.69 um by 260.42 um, with the eight pins on TopMetal1 in the subcircuit's order and every other shape under an obstruction. cells/vcom_buffer.sym is the buffer's xschem symbol, with its pins in the same order. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
+The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction and checks the LEF abstract that Magic writes from the drawn top cell (`make lef`, build/layout/vcom_buffer.lef). The abstract is 218.21 um by 254.82 um, with the eight pins on TopMetal1 in the subcircuit's order and every other shape under an obstruction. cells/vcom_buffer.sym is the buffer's xschem symbol, with its pins in the same order. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
 
 Three planted faults show that the rows can fail. The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 29.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 17.6% and 23.9% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS. The own tests also apply a deliberate test bug to a copy of the xschem symbol, which swaps its VIN and VFB pins, and check that the comparison of the symbol's pin order with the subcircuit fails on it.
 
@@ -136,41 +140,54 @@ The short-circuit current is what the closed loop drives into an output held at 
 
 | Corner | Short circuit, sourcing, low-power / fast (uA) | Short circuit, sinking, low-power / fast (uA) | Slew, rising, low-power / fast (V/us) | Slew, falling, low-power / fast (V/us) |
 |---|---|---|---|---|
-| tt | 158 / 627 | 121 / 459 | 0.120 / 0.564 | 0.096 / 0.367 |
-| ss_3v0_85c | 137 / 591 | 105 / 409 | 0.123 / 0.507 | 0.088 / 0.340 |
-| ss_3v0_m20c | 216 / 803 | 158 / 578 | 0.179 / 0.640 | 0.120 / 0.443 |
-| ff_3v6_m20c | 176 / 653 | 135 / 502 | 0.065 / 0.293 | 0.101 / 0.387 |
+| tt | 180 / 663 | 153 / 513 | 0.140 / 0.597 | 0.123 / 0.413 |
+| ss_3v0_85c | 156 / 623 | 131 / 456 | 0.138 / 0.523 | 0.111 / 0.380 |
+| ss_3v0_m20c | 245 / 843 | 199 / 639 | 0.196 / 0.654 | 0.154 / 0.493 |
+| ff_3v6_m20c | 203 / 693 | 172 / 562 | 0.082 / 0.324 | 0.132 / 0.437 |
 
-A small step at VIN = 1.65 V shows the loop's damping (step bench, steps of 10 mV and 100 mV up and down, each load with 200 ohm). The overshoot is taken at the capacitor node, in percent of the step, and the table gives the larger of the rising and the falling step of each size. The 1 nF electrode never overshoots. At 100 pF, the smallest load for which the loop is specified stable, the overshoot reaches 21% in low-power mode and 17% in fast mode at ss_3v0_m20c, where the phase margin is lowest, and the 100 mV step rings more than the 10 mV step in low-power mode because the class-AB output current, and the crossover with it, rises with the error. The buffer is stable there (the pm rows hold), but a panel of 100 pF sees a ringing edge on every step.
+The same deck saves the driving gate and the current out of VOUT. The gate move is taken from the gate's resting value, just before the edge, to the instant that the electrode passes 1.5 V, and the output current is given over the part of the edge where the electrode is between 10% and 90% of the step, with its peak over the whole edge. In low-power mode the driving gate moves 0.20 to 0.34 V, and the output slews at 56 to 231 uA with peaks up to 323 uA, against an output quiescent current of 1.7 to 2.0 uA (model bench, MOP meter at VDD/2). That is a rise of 1.5 to 2.1 decades. The current is highest in the first microseconds of an edge and falls as the electrode approaches the target, because the drain voltage of the output device falls with it. At ff_3v6_m20c the rising edge is the slow one, and its gate moves only 0.20 V.
+
+| Corner | Mode | Gate move at 1.5 V, rising / falling (V) | Output current, rising, 10% to 90% (uA) | Output current, falling, 10% to 90% (uA) | Peak, rising / falling (uA) |
+|---|---|---|---|---|---|
+| tt | low-power | 0.29 / 0.30 | 133 to 144 | 57 to 139 | 234 / 183 |
+| ss_3v0_85c | low-power | 0.34 / 0.33 | 68 to 148 | 56 to 123 | 203 / 149 |
+| ss_3v0_m20c | low-power | 0.33 / 0.32 | 91 to 231 | 69 to 186 | 323 / 251 |
+| ff_3v6_m20c | low-power | 0.20 / 0.27 | 78 to 86 | 60 to 151 | 246 / 154 |
+| tt | fast | 0.46 / 0.45 | 446 to 615 | 205 to 483 | 815 / 503 |
+| ss_3v0_85c | fast | 0.52 / 0.50 | 264 to 599 | 191 to 437 | 758 / 545 |
+| ss_3v0_m20c | fast | 0.50 / 0.48 | 352 to 818 | 251 to 612 | 1044 / 783 |
+| ff_3v6_m20c | fast | 0.30 / 0.41 | 312 to 332 | 215 to 511 | 852 / 512 |
+
+A small step at VIN = 1.65 V shows the loop's damping (step bench, benches/step.sp, steps of 10 mV and 100 mV up and down, each load with 200 ohm). The overshoot is taken at the capacitor node, in percent of the step, and the table gives the larger of the rising and the falling step of each size. The figures come from the sign-off rows overshoot_lp and overshoot_fast (`signoff sim signoff/vcom.toml step --corner CORNER`), which allow 10%. The 1 nF electrode never overshoots. At 100 pF, the smallest load for which the loop is specified stable, the overshoot reaches 6.3% in low-power mode and 1.9% in fast mode at ss_3v0_m20c, where the phase margin is lowest. The 100 mV step rings more than the 10 mV step in low-power mode, because the class-AB output current, and the crossover with it, rises with the error.
 
 | Corner | 100 pF, low-power, 10 / 100 mV (%) | 100 pF, fast, 10 / 100 mV (%) | 1 nF, both modes (%) |
 |---|---|---|---|
-| tt | 7.5 / 12.5 | 14.1 / 13.4 | 0 |
-| ss_3v0_85c | 3.6 / 8.5 | 12.4 / 12.7 | 0 |
-| ss_3v0_m20c | 14.5 / 21.1 | 16.7 / 17.0 | 0 |
-| ff_3v6_m20c | 12.3 / 16.2 | 14.4 / 13.0 | 0 |
+| tt | 0 / 1.3 | 0.82 / 0.07 | 0 |
+| ss_3v0_85c | 0 / 0 | 0.36 / 0.04 | 0 |
+| ss_3v0_m20c | 2.4 / 6.3 | 1.9 / 0.19 | 0 |
+| ff_3v6_m20c | 1.3 / 3.2 | 0.96 / 0.10 | 0 |
 
-The output noise is a small-signal estimate from `.noise` at VOUT with the electrode load and VIN at VDD/2, integrated from 10 Hz to 1 MHz (noise bench). The density falls from 131 to 226 nV/rtHz at 1 kHz to about 30 nV/rtHz at 100 kHz. The kit's rppd resistors do make thermal noise in `.noise`: a separate run of one 5.2 kohm rppd at 27 C gave 9.29 nV/rtHz, which is sqrt(4kTR). ngspice's devices are silent in a transient, so no transient run shows this noise.
+The output noise is a small-signal estimate from `.noise` at VOUT with the electrode load and VIN at VDD/2, integrated from 10 Hz to 1 MHz (noise bench). The density falls from 200 to 343 nV/rtHz at 1 kHz to 31 to 41 nV/rtHz at 100 kHz. Halving the fold diodes of the summing stage and their gate-node copies, for the loop's margin, raised the density at 1 kHz by about a third, from 215 to 291 nV/rtHz in low-power mode at tt (the noise deck on the schematic with and without that change), because their flicker noise grows as their area falls. The kit's rppd resistors do make thermal noise in `.noise`: a separate run of one 5.2 kohm rppd at 27 C gave 9.29 nV/rtHz, which is sqrt(4kTR). ngspice's devices are silent in a transient, so no transient run shows this noise.
 
 | Corner | Low-power, 10 Hz to 1 MHz (uV rms) | Low-power at 1 kHz / 100 kHz (nV/rtHz) | Fast, 10 Hz to 1 MHz (uV rms) | Fast at 1 kHz / 100 kHz (nV/rtHz) |
 |---|---|---|---|---|
-| tt | 26.3 | 190 / 32.8 | 24.0 | 154 / 32.8 |
-| ss_3v0_85c | 29.0 | 226 / 31.2 | 27.1 | 181 / 38.0 |
-| ss_3v0_m20c | 25.2 | 171 / 35.0 | 22.5 | 141 / 29.5 |
-| ff_3v6_m20c | 23.9 | 159 / 33.6 | 21.2 | 131 / 28.1 |
+| tt | 33.8 | 291 / 35.7 | 29.6 | 232 / 35.6 |
+| ss_3v0_85c | 37.9 | 343 / 33.9 | 33.6 | 271 / 40.8 |
+| ss_3v0_m20c | 32.3 | 268 / 38.0 | 27.9 | 216 / 32.7 |
+| ff_3v6_m20c | 30.3 | 247 / 36.4 | 26.1 | 200 / 30.9 |
 
 ## Power-on and loss of supply
 
-At power-on the supply ramps from 0 V to its corner value in 100 us, with VIN at half the final supply through 1 kohm and the reference on from the start (power_on bench). With EN tied to the ramping supply through 1 kohm, the buffer pulls a discharged electrode up to VIN before the supply is complete. It is within 10 mV of VIN once the supply passes 1.96 to 2.14 V in low-power mode and 1.65 to 1.89 V in fast mode, 22 to 37 us before the supply reaches 90% of its value, and it overshoots VIN by at most 0.5 mV. The VDD pin's current peaks at 131 to 205 uA in low-power mode and 550 to 1106 uA in fast mode while the electrode is charged. With EN held low, the buffer stays asleep through the ramp and the VDD pin draws at most 3.5 uA. An electrode that was left charged (1.65 V in the bench) while the supply was at 0 V does not keep its charge. It discharges through the drain junction of MOP into the unpowered VDD rail, with a peak of 3.4 to 3.7 mA out of the VDD pin that only the 200 ohm limits, and ends 1.23 to 1.32 V lower. Any CMOS output does the same, so a chip that must hold the electrode keeps VDD up.
+At power-on the supply ramps from 0 V to its corner value in 100 us, with VIN at half the final supply through 1 kohm and the reference on from the start (power_on bench). With EN tied to the ramping supply through 1 kohm, the buffer pulls a discharged electrode up to VIN before the supply is complete. It is within 10 mV of VIN once the supply passes 1.96 to 2.14 V in low-power mode and 1.66 to 1.90 V in fast mode, 22 to 37 us before the supply reaches 90% of its value, and it overshoots VIN by at most 0.4 mV. The VDD pin's current peaks at 136 to 215 uA in low-power mode and 518 to 1125 uA in fast mode while the electrode is charged. With EN held low, the buffer stays asleep through the ramp and the VDD pin draws at most 3.9 uA. An electrode that was left charged (1.65 V in the bench) while the supply was at 0 V does not keep its charge. It discharges through the drain junction of MOP into the unpowered VDD rail, with a peak of 3.4 to 3.7 mA out of the VDD pin that only the 200 ohm limits, and ends 1.24 to 1.33 V lower. Any CMOS output does the same, so a chip that must hold the electrode keeps VDD up.
 
-When the supply is lost, it falls from its corner value to 0 V in 10 us while the buffer holds the electrode at 2.8 V, and VIN, MODE, EN and the reference fall with it (power_loss bench). Once the supply falls below the electrode, the charge leaves through MOP's drain junction into the VDD rail. Of the electrode's 2.8 nC, 2.33 to 2.59 nC leaves through VOUT, and 2.18 to 2.41 nC in low-power mode and 1.71 to 1.97 nC in fast mode flows back out of the VDD pin. The rest, about 0.1 nC in low-power mode and 0.6 to 0.9 nC in fast mode, is sunk to VSS by MON while the buffer still follows VIN down. The current out of VOUT peaks at 295 to 356 uA in low-power mode and 441 to 577 uA in fast mode. The output devices' own junction currents cannot be read apart in the extracted netlist, because the kit's MOS model keeps its junctions inside the device, so the VOUT current is their sum with the channel currents. The electrode is left at 0.27 to 0.54 V 10 us after the supply reaches 0 V, and at 0.21 to 0.47 V after 100 us, below the junction's turn-on.
+When the supply is lost, it falls from its corner value to 0 V in 10 us while the buffer holds the electrode at 2.8 V, and VIN, MODE, EN and the reference fall with it (power_loss bench). Once the supply falls below the electrode, the charge leaves through MOP's drain junction into the VDD rail. Of the electrode's 2.8 nC, 2.34 to 2.59 nC leaves through VOUT, and 2.17 to 2.43 nC in low-power mode and 1.67 to 1.94 nC in fast mode flows back out of the VDD pin. The rest, 0.12 to 0.17 nC in low-power mode and 0.65 to 0.90 nC in fast mode, is sunk to VSS by MON while the buffer still follows VIN down. The current out of VOUT peaks at 297 to 355 uA in low-power mode and 450 to 553 uA in fast mode. The output devices' own junction currents cannot be read apart in the extracted netlist, because the kit's MOS model keeps its junctions inside the device, so the VOUT current is their sum with the channel currents. The electrode is left at 0.26 to 0.53 V 10 us after the supply reaches 0 V, and at 0.21 to 0.46 V after 100 us, below the junction's turn-on.
 
 | Corner | Electrode 10 us / 100 us after, low-power (V) | Out of the electrode / out of the VDD pin, low-power (nC) | Peak out of VOUT, low-power / fast (uA) |
 |---|---|---|---|
-| tt | 0.421 / 0.328 | 2.47 / 2.36 | 326 / 577 |
-| ss_3v0_85c | 0.379 / 0.280 | 2.52 / 2.41 | 297 / 464 |
-| ss_3v0_m20c | 0.542 / 0.469 | 2.33 / 2.18 | 295 / 549 |
-| ff_3v6_m20c | 0.418 / 0.338 | 2.46 / 2.37 | 356 / 441 |
+| tt | 0.420 / 0.336 | 2.46 / 2.34 | 326 / 553 |
+| ss_3v0_85c | 0.339 / 0.248 | 2.55 / 2.43 | 312 / 450 |
+| ss_3v0_m20c | 0.529 / 0.458 | 2.34 / 2.17 | 297 / 494 |
+| ff_3v6_m20c | 0.448 / 0.376 | 2.42 / 2.30 | 355 / 523 |
 
 ## Sensitivity to the reference current
 
@@ -201,11 +218,11 @@ The step of the settle bench on the transistors and on the model, at tt. The tra
 
 ![settling](settling.png)
 
-Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both modes, with VIN at VDD/2 and the electrode load. It comes from the schematic (`make plot-psrr`, benches/plots/psrr.sp). At 10 kHz it reads 61.1 dB from VDD in low-power mode and 63.3 dB from VDD in fast mode, where VDD is the worse rail in both modes.
+Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both modes, with VIN at VDD/2 and the electrode load. It comes from the schematic (`make plot-psrr`, benches/plots/psrr.sp). At 10 kHz it reads 61.9 dB from VDD in low-power mode and 63.4 dB from VDD in fast mode, where VDD is the worse rail in both modes.
 
 ![supply rejection](psrr.png)
 
-Phase margin against the load capacitance from 100 pF to 1 nF, with the 200 ohm kept, at tt and at ss_3v0_m20c, for VIN of 0.2 V, VDD/2 and VDD - 0.2 V. It comes from the schematic with the loop-break method of the stability bench (`make plot-phase-margin`, benches/plots/phase_margin.sp). The lowest is 60.4 deg, at ss_3v0_m20c with 100 pF in fast mode and VIN at VDD/2, and the lowest in low-power mode is 64.7 deg at the same point. The extracted buffer gives 51.4 deg and 56.6 deg at ss_3v0_m20c with 100 pF, because of the wiring on the gate nodes (see the table above).
+Phase margin against the load capacitance from 100 pF to 1 nF, with the 200 ohm kept, at tt and at ss_3v0_m20c, for VIN of 0.2 V, VDD/2 and VDD - 0.2 V. It comes from the schematic with the loop-break method of the stability bench (`make plot-phase-margin`, benches/plots/phase_margin.sp). The lowest is 78.5 deg, at ss_3v0_m20c with 100 pF in low-power mode and VIN at VDD/2, and the lowest in fast mode is 84.8 deg at the same point. The extracted buffer gives 71.8 deg and 76.2 deg there, because of the wiring on the gate nodes (see the table above), and the dashed line marks the own rows' 60 deg.
 
 ![phase margin](phase_margin.png)
 
@@ -215,7 +232,7 @@ The tail currents against VIN show the adaptive biasing at work, and the output 
 
 ![output quiescent current](output_quiescent.png)
 
-Quiescent current at the four corners in both modes, and its spread over 20 mismatch samples at tt, from the schematic (`make plot-quiescent`, benches/plots/quiescent.sp). At tt the 20 samples run from 5.76 to 6.36 uA in low-power mode (sigma 0.16 uA) and from 28.3 to 30.6 uA in fast mode (sigma 0.60 uA). The nominal tt figure, 6.14 uA, is the one that the specification limits, and the extracted buffer gives 6.14 uA too.
+Quiescent current at the four corners in both modes, and its spread over 20 mismatch samples at tt, from the schematic (`make plot-quiescent`, benches/plots/quiescent.sp). At tt the 20 samples run from 6.24 to 6.87 uA in low-power mode (sigma 0.18 uA) and from 29.8 to 32.4 uA in fast mode (sigma 0.67 uA). The nominal tt figure, 6.69 uA, is the one that the specification limits, and the extracted buffer gives 6.69 uA too.
 
 ![quiescent current](quiescent_current.png)
 
@@ -272,7 +289,7 @@ The model does not represent the first half microsecond of a large step, where t
 
 ## Layout
 
-The buffer is 65,500 um2 in Metal1 to TopMetal1. Each block is drawn by a short Magic Tcl script from the kit's device generators, with its matched devices placed by hand. The input pairs are common-centroid rows between dummies, the mirrors of the adaptive bias, the bias block and the summing stages are interdigitated with dummies at the row ends, and the gate resistors are one folded rppd array with a dummy strip at each end. Every block sits in its own substrate-tie ring, and the top script joins the blocks' Metal4 pads with Metal5 stubs to TopMetal1 trunks that carry the pins.
+The buffer is 55,600 um2 in Metal1 to TopMetal1. Each block is drawn by a short Magic Tcl script from the kit's device generators, with its matched devices placed by hand. The input pairs are common-centroid rows between dummies, the mirrors of the adaptive bias, the bias block and the summing stages are interdigitated with dummies at the row ends, and the gate resistors are one folded rppd array with a dummy strip at each end. Every block sits in its own substrate-tie ring, and the top script joins the blocks' Metal4 pads with Metal5 stubs to TopMetal1 trunks that carry the pins.
 
 ![layout](layout.png)
 
