@@ -191,24 +191,24 @@ When the supply is lost, it falls from its corner value to 0 V in 10 us while th
 
 ## Sensitivity to the reference current
 
-The chip supplies IBIAS untrimmed, and every current in the buffer is a fixed multiple of it. The quiescent current follows the reference in proportion, while the settling time rises steeply as the reference falls, because the slew current rises steeply with the tail current. A reference 20% low lengthens settling by 44% to 59% at tt and the slow corners. The figures come from the settle and iq benches on the extracted buffer with the reference current swept (`make plot-reference`, which runs `signoff sim signoff/vcom.toml settle iq --at iref=...` at each corner and plots the values that it leaves).
+The chip supplies IBIAS untrimmed, and every current in the buffer is a fixed multiple of it. The quiescent current follows the reference in proportion, while the settling time rises steeply as the reference falls, because the slew current rises steeply with the tail current. A reference 20% low lengthens settling by 43% to 56% at tt and the slow corners. The figures come from the settle and iq benches on the extracted buffer with the reference current swept (`make plot-reference`, which runs `signoff sim signoff/vcom.toml settle iq --at iref=...` at each corner and plots the values that it leaves).
 
 | Reference (uA) | 0.40 | 0.45 | 0.50 | 0.55 | 0.60 |
 |---|---|---|---|---|---|
-| Settling, low-power, tt (us) | 61.6 | 48.4 | 39.0 | 32.1 | 26.9 |
-| Settling, low-power, ss_3v0_85c (us) | 70.4 | 55.3 | 44.6 | 36.8 | 30.8 |
-| Settling, low-power, ss_3v0_m20c (us) | 47.4 | 37.1 | 29.8 | 24.4 | 20.4 |
-| Settling, fast, tt (us) | 15.2 | 12.4 | 10.4 | 8.92 | 7.77 |
-| Settling, fast, ss_3v0_85c (us) | 16.9 | 13.9 | 11.7 | 10.0 | 8.73 |
-| Settling, fast, ss_3v0_m20c (us) | 12.3 | 10.1 | 8.47 | 7.25 | 6.33 |
-| Quiescent current, low-power, tt (uA) | 4.90 | 5.52 | 6.14 | 6.76 | 7.39 |
-| Quiescent current, low-power, ss_3v0_85c (uA) | 4.78 | 5.38 | 5.99 | 6.59 | 7.20 |
-| Quiescent current, low-power, ss_3v0_m20c (uA) | 4.91 | 5.53 | 6.16 | 6.78 | 7.40 |
-| Quiescent current, fast, tt (uA) | 23.7 | 26.7 | 29.6 | 32.6 | 35.6 |
-| Quiescent current, fast, ss_3v0_85c (uA) | 23.0 | 25.9 | 28.8 | 31.7 | 34.6 |
-| Quiescent current, fast, ss_3v0_m20c (uA) | 23.7 | 26.6 | 29.6 | 32.5 | 35.5 |
+| Settling, low-power, tt (us) | 47.8 | 37.7 | 30.6 | 25.3 | 21.4 |
+| Settling, low-power, ss_3v0_85c (us) | 56.3 | 44.4 | 36.0 | 29.8 | 25.1 |
+| Settling, low-power, ss_3v0_m20c (us) | 36.3 | 28.6 | 23.2 | 19.2 | 16.2 |
+| Settling, fast, tt (us) | 13.5 | 11.2 | 9.46 | 8.16 | 7.16 |
+| Settling, fast, ss_3v0_85c (us) | 15.3 | 12.6 | 10.7 | 9.22 | 8.09 |
+| Settling, fast, ss_3v0_m20c (us) | 11.1 | 9.15 | 7.74 | 6.69 | 5.87 |
+| Quiescent current, low-power, tt (uA) | 5.36 | 6.03 | 6.69 | 7.36 | 8.02 |
+| Quiescent current, low-power, ss_3v0_85c (uA) | 5.18 | 5.83 | 6.47 | 7.12 | 7.76 |
+| Quiescent current, low-power, ss_3v0_m20c (uA) | 5.36 | 6.03 | 6.69 | 7.36 | 8.02 |
+| Quiescent current, fast, tt (uA) | 25.1 | 28.2 | 31.3 | 34.3 | 37.4 |
+| Quiescent current, fast, ss_3v0_85c (uA) | 24.3 | 27.3 | 30.3 | 33.3 | 36.3 |
+| Quiescent current, fast, ss_3v0_m20c (uA) | 25.0 | 28.0 | 31.1 | 34.1 | 37.1 |
 
-The sweep ran from 0.3 to 0.7 uA, and at ff_3v6_m20c too for settling. Every settling row holds at every corner for a reference from 0.35 uA upward (settle_lp 96.5 us at ff_3v6_m20c and settle_fast 21.3 us at ss_3v0_85c at 0.35 uA), and fails at 0.30 uA (137 us and 27.7 us). On the other side, the low-power quiescent current at tt reaches its 8 uA near 0.649 uA (8.01 uA at 0.65 uA, interpolated). The reference must therefore stay within about 30% of 0.5 uA either way, from 0.35 to 0.649 uA, over the bias generator's own process and temperature spread.
+The sweep ran from 0.3 to 0.7 uA, and at ff_3v6_m20c too for settling. Every settling row holds at every corner for a reference from 0.35 uA upward (settle_lp 74.6 us at ff_3v6_m20c and settle_fast 19.0 us at ss_3v0_85c at 0.35 uA), and settle_lp fails at 0.30 uA (104.7 us at ff_3v6_m20c and 100.6 us at ss_3v0_85c). On the other side, the low-power quiescent current at tt reaches its 8 uA near 0.598 uA (8.02 uA at 0.60 uA, interpolated). The reference must therefore stay within 30% below and 20% above 0.5 uA, from 0.35 to 0.598 uA, over the bias generator's own process and temperature spread. The window is narrower above than it was before the NMOS bias master was corrected, because the low-power quiescent current at 0.5 uA rose with it from 6.14 to 6.69 uA.
 
 ![reference current](reference.png)
 

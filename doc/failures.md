@@ -197,8 +197,10 @@ its own rows, and the loop-margin work below brought the overshoot under 10% at 
   FN at 2.5 times the crossover on the side whose pair loses current, and the gate nodes carry about
   50 fF of wiring in the extracted netlist on top of some 150 fF of device capacitance. The fold
   diodes and their gate-node copies are now half as long and half as wide, which put FP and FN at
-  five times the crossover there and the overshoot at 4.4%. Their mismatch is larger, so the worst
-  dc error of 20 samples rose from 8.1 to 12.4 mV, against 20 mV.
+  five times the crossover there and the overshoot at 4.4%. Their mismatch is larger, and the worst
+  dc error of 20 samples rose from 8.1 to 12.4 mV, against 20 mV. With the bias master repaired
+  (below) the overshoot came to 6.3% and the worst dc error to 8.6 mV, and the flicker noise at
+  1 kHz is about a third higher than with the longer folds.
 - The top cell now stacks the blocks with their right edges in line, so the pad stubs are short.
   That took only 5 fF off each gate node, because most of their wiring is inside the summing block
   and on the trunks.
