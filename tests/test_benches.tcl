@@ -49,12 +49,7 @@ proc test_bench_sleep_known {} {
 
 # Output stuck at VSS, and a netlist that is not there
 proc test_bench_refusals {} {
-    foreach {deck stand_in} {step plot_stuck step bench_missing sleep bench_missing} {
-        lassign [bench_tests::run $deck $stand_in] folder status
-        set problem [datasheet_tests::refused $deck $folder $status]
-        if {$problem ne ""} { return $problem }
-    }
-    return ""
+    datasheet_tests::all_refused bench_tests::run {step plot_stuck {} step bench_missing {} sleep bench_missing {}}
 }
 
 # Deliberate test bugs: each edit moves one measure's window out of the run, on a stand-in that the
@@ -67,11 +62,5 @@ proc test_bench_failed_measures {} {
         sleep bench_sleep {"find charge at=250u\n    meas" "find charge at=450u\n    meas"}
         sleep bench_sleep {"find v(xdut.hold) at=300u" "find v(xdut.hold) at=400u"}
     }
-    set index 0
-    foreach {deck stand_in edit} $cases {
-        lassign [bench_tests::run $deck $stand_in $edit _failed[incr index]] folder status
-        set problem [datasheet_tests::refused $deck $folder $status]
-        if {$problem ne ""} { return $problem }
-    }
-    return ""
+    datasheet_tests::all_refused bench_tests::run $cases
 }

@@ -39,6 +39,17 @@ proc datasheet_tests::figures {folder} {
     return $names
 }
 
+# each case of deck, stand-in and edits run with its own label, and every one refused
+proc datasheet_tests::all_refused {runner cases} {
+    set case 0
+    foreach {deck stand_in edit} $cases {
+        lassign [$runner $deck $stand_in $edit _failed[incr case]] folder status
+        set problem [datasheet_tests::refused $deck $folder $status]
+        if {$problem ne ""} { return $problem }
+    }
+    return ""
+}
+
 # refused: no figure, and a non-zero exit or the deck's own failure line
 proc datasheet_tests::refused {deck folder status} {
     set names [datasheet_tests::figures $folder]
@@ -225,13 +236,7 @@ proc test_datasheet_failed_measures {} {
         power_on datasheet_power_on {"v(vdd)=$&supply_90 rise=1" "v(vdd)=$&supply_90 rise=2"}
         power_loss datasheet_power_loss {"find v(vc) at=150u" "find v(vc) at=400u"}
     }
-    set case 0
-    foreach {deck stand_in edit} $cases {
-        lassign [datasheet_tests::run $deck $stand_in $edit _failed[incr case]] folder status
-        set problem [datasheet_tests::refused $deck $folder $status]
-        if {$problem ne ""} { return $problem }
-    }
-    return ""
+    datasheet_tests::all_refused datasheet_tests::run $cases
 }
 
 # Deliberate test bugs: each edit mixes up a sign, an edge, a window or an extreme of the slew deck's
