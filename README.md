@@ -48,17 +48,17 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `ma
 | pm_fast | at least 45 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
 | function_tt | at most 20 mV | 2.96 mV | tt | extracted | function bench, signoff run signoff/vcom.toml |
 | function | at most 20 mV | 3.01 mV | ff_3v6_m20c | extracted | function bench, signoff run signoff/vcom.toml |
-| model_lp | at most 15% | 2.76% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_fast | at most 15% | 2.35% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_lp | at most 15% | 2.46% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_fast | at most 15% | 3.12% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
 | wake_lp | at most 100 us | 46.9 us | ff_3v6_m20c | extracted | wake bench, signoff run signoff/vcom.toml |
 | wake_fast | at most 25 us | 12.0 us | ff_3v6_m20c | extracted | wake bench, signoff run signoff/vcom.toml |
 | thd (stretch) | at most 1% | 0.305% | tt | extracted | thd bench, signoff run signoff/vcom.toml |
-| model_midrange_lp (own) | at most 15% | 2.37% | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_midrange_fast (own) | at most 15% | 3.64% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_ripple_lp (own) | at most 3 dB | 1.46 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_ripple_fast (own) | at most 3 dB | 0.89 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_wake_lp (own), wake-up time, model against transistors | at most 15% | 3.32% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_wake_fast (own) | at most 15% | 3.72% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_midrange_lp (own) | at most 15% | 4.27% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_midrange_fast (own) | at most 15% | 4.29% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_lp (own) | at most 3 dB | 0.17 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_ripple_fast (own) | at most 3 dB | 0.48 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_wake_lp (own), wake-up time, model against transistors | at most 15% | 1.44% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_wake_fast (own) | at most 15% | 2.20% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
 | iq_lp_3sigma (own), mean plus three sigma of 50 samples | at most 8 uA | 7.67 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
 | sleep_current (own), VDD pin asleep, IBIAS on and off | at most 100 nA | 3.06 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
 | sleep_leakage (own), output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |

@@ -57,17 +57,17 @@ Every row of the specification is judged at the four corners by the full sign-of
 | pm_fast | at least 45 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
 | function_tt, whole buffer from supply ramp through steps, a sleep and a mode change | at most 20 mV | 2.96 mV | tt | extracted | function bench |
 | function, the same at every corner | at most 20 mV | 3.01 mV | ff_3v6_m20c | extracted | function bench |
-| model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.76% | tt | model against extracted | model bench |
-| model_fast | at most 15% | 2.35% | ff_3v6_m20c | model against extracted | model bench |
+| model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.46% | tt | model against extracted | model bench |
+| model_fast | at most 15% | 3.12% | ff_3v6_m20c | model against extracted | model bench |
 | wake_lp, EN rising, electrode from 0 V to within 10 mV of 2.8 V | at most 100 us | 46.9 us | ff_3v6_m20c | extracted | wake bench |
 | wake_fast | at most 25 us | 12.0 us | ff_3v6_m20c | extracted | wake bench |
 | thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.305% | tt | extracted | thd bench |
-| model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 2.37% | ss_3v0_85c | model against extracted | model bench |
-| model_midrange_fast | at most 15% | 3.64% | tt | model against extracted | model bench |
-| model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 1.46 dB | ss_3v0_85c | model against extracted | model bench |
-| model_ripple_fast | at most 3 dB | 0.89 dB | ss_3v0_85c | model against extracted | model bench |
-| model_wake_lp, wake-up time of the model against the transistors, the wake bench's case | at most 15% | 3.32% | tt | model against extracted | model bench |
-| model_wake_fast | at most 15% | 3.72% | tt | model against extracted | model bench |
+| model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 4.27% | ff_3v6_m20c | model against extracted | model bench |
+| model_midrange_fast | at most 15% | 4.29% | tt | model against extracted | model bench |
+| model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 0.17 dB | ss_3v0_85c | model against extracted | model bench |
+| model_ripple_fast | at most 3 dB | 0.48 dB | ss_3v0_85c | model against extracted | model bench |
+| model_wake_lp, wake-up time of the model against the transistors, the wake bench's case | at most 15% | 1.44% | tt | model against extracted | model bench |
+| model_wake_fast | at most 15% | 2.20% | tt | model against extracted | model bench |
 | iq_lp_3sigma, mean plus three sigma of 50 mismatch samples | at most 8 uA | 7.67 uA | tt | extracted | iq bench |
 | sleep_current, VDD pin asleep, each mode, IBIAS on and off | at most 100 nA | 3.06 nA | ss_3v0_85c | extracted | sleep bench |
 | sleep_leakage, output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench |
@@ -84,33 +84,33 @@ Three planted faults show that the rows can fail. The fast-mode leg switch of th
 
 ## Sleep mode
 
-With EN low the buffer draws only leakage from its VDD pin, and the output is high impedance, so the electrode keeps its charge and droops only by what the sleeping output leaks. The chip may keep IBIAS on or turn it off. With IBIAS on, the reference's 0.5 uA flows on through the reference diode into VSS, and the chip's reference generator draws it from the supply, so the chip should turn IBIAS off for the lowest sleep current. The figures below come from the sleep and wake benches on the extracted buffer, `signoff sim signoff/vcom.toml sleep wake` at the four corners and `signoff sim crossings/vcom_crossings.toml sleep wake` at the crossings. The VDD pin and the IBIAS pin are each read through a 0 V source in series with the pin, 250 to 300 us after EN falls, and the current is the larger of the two modes (they agree to 0.01 nA). With IBIAS off the IBIAS pin carries only what the bench's 10 Gohm from VDD puts into it.
+With EN low the buffer draws only leakage from its VDD pin, and the output is high impedance, so the electrode keeps its charge and droops only by what the sleeping output leaks. The chip may keep IBIAS on or turn it off. With IBIAS on, the reference's 0.5 uA flows on through the reference diode into VSS, and the chip's reference generator draws it from the supply, so the chip should turn IBIAS off for the lowest sleep current. The figures below come from the sleep and wake benches on the extracted buffer, `signoff sim signoff/vcom.toml sleep wake` at the four corners and `signoff sim crossings/vcom_crossings.toml sleep wake` at the crossings. The VDD pin and the IBIAS pin are each read through a 0 V source in series with the pin, 250 to 300 us after EN falls, and the current is the larger of the two modes. With IBIAS off the IBIAS pin carries only what the bench's 10 Gohm from VDD puts into it.
 
 | Corner | VDD pin, IBIAS on (nA) | IBIAS pin, IBIAS on (nA) | VDD pin, IBIAS off (nA) | IBIAS pin, IBIAS off (nA) |
 |---|---|---|---|---|
-| tt | 3.02 | 500.2 | 3.01 | 0.26 |
-| ss_3v0_85c | 3.29 | 500.2 | 3.29 | 0.25 |
-| ss_3v0_m20c | 2.60 | 500.2 | 2.60 | 0.20 |
-| ff_3v6_m20c | 3.07 | 500.2 | 3.07 | 0.28 |
-| ff_3v0_85c (crossing) | 4.27 | 500.2 | 4.27 | 0.27 |
-| ff_3v6_85c (crossing) | 5.05 | 500.3 | 5.04 | 0.33 |
-| ff_3v6_m20c_wcs (crossing) | 3.07 | 500.2 | 3.07 | 0.28 |
-| ss_3v0_m20c_bcs (crossing) | 2.60 | 500.2 | 2.60 | 0.20 |
-| tt_3v0_wcs (crossing) | 2.82 | 500.2 | 2.82 | 0.23 |
+| tt | 2.83 | 500.2 | 2.83 | 0.26 |
+| ss_3v0_85c | 3.06 | 500.2 | 3.06 | 0.25 |
+| ss_3v0_m20c | 2.45 | 500.1 | 2.45 | 0.20 |
+| ff_3v6_m20c | 2.93 | 500.2 | 2.93 | 0.28 |
+| ff_3v0_85c (crossing) | 4.05 | 500.2 | 4.05 | 0.27 |
+| ff_3v6_85c (crossing) | 4.84 | 500.3 | 4.84 | 0.33 |
+| ff_3v6_m20c_wcs (crossing) | 2.93 | 500.2 | 2.93 | 0.28 |
+| ss_3v0_m20c_bcs (crossing) | 2.45 | 500.1 | 2.45 | 0.20 |
+| tt_3v0_wcs (crossing) | 2.64 | 500.2 | 2.64 | 0.23 |
 
 The output leakage is the current that the sleeping output draws from a source that holds it at 0.2 V or at 2.8 V, in low-power mode with IBIAS on. A positive current flows into VOUT and lets the electrode fall, and a negative one flows out of VOUT and lifts it. MOP dominates near VSS, with its gate clamped to VDD and nearly the whole supply across it. The hold time is how long 1 nF stays within 10 mV, 10 pC over the larger of the two currents. At 27 C the leakage is so small that the simulator's 1 Tohm shunt on every node (about 2.8 pA on VOUT and as much on the electrode node at 2.8 V) is a quarter of the figure, so the hold time at tt and at the cold corners is longer in silicon than stated.
 
 | Corner | Leakage at 0.2 V (nA) | Leakage at 2.8 V (nA) | Hold time on 1 nF (ms) |
 |---|---|---|---|
-| tt | -0.004 | 0.023 | 442 |
+| tt | -0.004 | 0.023 | 443 |
 | ss_3v0_85c | -0.094 | -0.035 | 106 |
-| ss_3v0_m20c | 0.003 | 0.025 | 408 |
+| ss_3v0_m20c | 0.003 | 0.024 | 410 |
 | ff_3v6_m20c | -0.045 | 0.025 | 224 |
 | ff_3v0_85c (crossing) | -0.799 | -0.518 | 12.5 |
 | ff_3v6_85c (crossing) | -0.987 | -0.562 | 10.1 |
 | ff_3v6_m20c_wcs (crossing) | -0.045 | 0.025 | 224 |
-| ss_3v0_m20c_bcs (crossing) | 0.003 | 0.025 | 408 |
-| tt_3v0_wcs (crossing) | -0.002 | 0.022 | 457 |
+| ss_3v0_m20c_bcs (crossing) | 0.003 | 0.024 | 410 |
+| tt_3v0_wcs (crossing) | -0.002 | 0.022 | 458 |
 
 The hot, fast crossings hold for about 10 ms, so a chip that sleeps longer at high temperature should expect a settling event on wake-up. A longer sleep is not a fault, because the wake-up ends in the same settling as an input step.
 
@@ -118,15 +118,15 @@ The wake-up time runs from EN rising to the last time that the electrode's capac
 
 | Corner | Wake-up, low-power (us) | Bias start-up, low-power (us) | Wake-up, fast (us) | Bias start-up, fast (us) |
 |---|---|---|---|---|
-| tt | 38.5 | 10.5 | 9.06 | 2.19 |
-| ss_3v0_85c | 42.6 | 10.0 | 10.5 | 2.22 |
-| ss_3v0_m20c | 31.2 | 11.4 | 8.40 | 2.36 |
-| ff_3v6_m20c | 56.7 | 10.7 | 12.9 | 2.12 |
-| ff_3v0_85c (crossing) | 43.3 | 9.00 | 10.6 | 2.00 |
-| ff_3v6_85c (crossing) | 75.2 | 9.25 | 15.3 | 1.99 |
-| ff_3v6_m20c_wcs (crossing) | 42.8 | 10.7 | 10.2 | 2.12 |
-| ss_3v0_m20c_bcs (crossing) | 39.7 | 11.4 | 10.2 | 2.36 |
-| tt_3v0_wcs (crossing) | 33.8 | 10.4 | 8.87 | 2.20 |
+| tt | 34.9 | 9.64 | 8.89 | 2.08 |
+| ss_3v0_85c | 39.6 | 9.26 | 10.3 | 2.11 |
+| ss_3v0_m20c | 29.3 | 10.6 | 8.29 | 2.25 |
+| ff_3v6_m20c | 46.9 | 9.72 | 12.0 | 2.00 |
+| ff_3v0_85c (crossing) | 39.7 | 8.20 | 10.4 | 1.89 |
+| ff_3v6_85c (crossing) | 61.7 | 8.37 | 14.1 | 1.86 |
+| ff_3v6_m20c_wcs (crossing) | 35.9 | 9.72 | 9.54 | 2.00 |
+| ss_3v0_m20c_bcs (crossing) | 37.0 | 10.6 | 10.0 | 2.25 |
+| tt_3v0_wcs (crossing) | 31.4 | 9.55 | 8.72 | 2.09 |
 
 The wake-up at tt on the extracted transistors and on the model fitted at the same corner, in each mode (`make plot-wake`, which runs the model bench at tt and plots its run folder):
 
@@ -145,7 +145,7 @@ The short-circuit current is what the closed loop drives into an output held at 
 | ss_3v0_m20c | 245 / 843 | 199 / 639 | 0.196 / 0.654 | 0.154 / 0.493 |
 | ff_3v6_m20c | 203 / 693 | 172 / 562 | 0.082 / 0.324 | 0.132 / 0.437 |
 
-The same deck saves the driving gate and the current out of VOUT. The gate move is taken from the gate's resting value, just before the edge, to the instant that the electrode passes 1.5 V, and the output current is given over the part of the edge where the electrode is between 10% and 90% of the step, with its peak over the whole edge. In low-power mode the driving gate moves 0.20 to 0.34 V, and the output slews at 56 to 231 uA with peaks up to 323 uA, against an output quiescent current of 1.7 to 2.0 uA (model bench, MOP meter at VDD/2). That is a rise of 1.5 to 2.1 decades. The current is highest in the first microseconds of an edge and falls as the electrode approaches the target, because the drain voltage of the output device falls with it. At ff_3v6_m20c the rising edge is the slow one, and its gate moves only 0.20 V.
+The same deck saves the driving gate and the current out of VOUT. The gate move is taken from the gate's resting value, just before the edge, to the instant that the electrode passes 1.5 V, and the output current is given over the part of the edge where the electrode is between 10% and 90% of the step, with its peak over the whole edge. In low-power mode the driving gate moves 0.20 to 0.34 V, and the output slews at 56 to 231 uA with peaks up to 323 uA, against an output quiescent current of 1.9 to 2.2 uA (model bench, MOP meter at VDD/2). That is a rise of 1.4 to 2.1 decades. The current is highest in the first microseconds of an edge and falls as the electrode approaches the target, because the drain voltage of the output device falls with it. At ff_3v6_m20c the rising edge is the slow one, and its gate moves only 0.20 V.
 
 | Corner | Mode | Gate move at 1.5 V, rising / falling (V) | Output current, rising, 10% to 90% (uA) | Output current, falling, 10% to 90% (uA) | Peak, rising / falling (uA) |
 |---|---|---|---|---|---|
@@ -255,22 +255,22 @@ The parameters at tt, from `signoff sim signoff/vcom.toml model --corner tt` on 
 | Parameter | From | tt, low-power | tt, fast |
 |---|---|---|---|
 | N pair tail at VDD/2 | tail meter, VIN swept with VOUT held high | 0.563 uA | 2.81 uA |
-| P pair tail at VDD/2 | tail meter, VIN swept with VOUT held low | 0.481 uA | 2.59 uA |
-| Output quiescent current I_Q at VDD/2 | MOP meter at the rest point | 1.80 uA | 9.21 uA |
-| Short-circuit transconductance G0 at VDD/2 | VIN to output current, 1 kHz | 278 uS | 1368 uS |
-| A1 / n = G0 UT / (2 I_Q) | from the two above | 2.00 | 1.92 |
-| Gate-node pole | -3 dB of the short-circuit transconductance | 1.06 MHz | 3.04 MHz |
-| Slew current, sourcing (VIN 2.8 V, VOUT 0.2 V) | fit of the output sweeps | 129 uA | 599 uA |
-| Slew current, sinking (VIN 0.2 V, VOUT 2.8 V) | fit of the output sweeps | 116 uA | 448 uA |
+| P pair tail at VDD/2 | tail meter, VIN swept with VOUT held low | 0.578 uA | 2.85 uA |
+| Output quiescent current I_Q at VDD/2 | MOP meter at the rest point | 2.00 uA | 9.84 uA |
+| Short-circuit transconductance G0 at VDD/2 | VIN to output current, 1 kHz | 318 uS | 1462 uS |
+| A1 / n = G0 UT / (2 I_Q) | from the two above | 2.06 | 1.92 |
+| Gate-node pole | -3 dB of the short-circuit transconductance | 2.25 MHz | 6.99 MHz |
+| Slew current, sourcing (VIN 2.8 V, VOUT 0.2 V) | fit of the output sweeps | 149 uA | 635 uA |
+| Slew current, sinking (VIN 0.2 V, VOUT 2.8 V) | fit of the output sweeps | 147 uA | 501 uA |
 | N pair cut-off V_N | tail meter, VOUT swept with VIN at 0.2 V | 0.550 V | 0.627 V |
-| P pair cut-off V_P | tail meter, VOUT swept with VIN at 2.8 V | 2.74 V | 2.64 V |
-| Supply transconductance g_s at DC | closed-loop supply response | 224 nA/V | 734 nA/V |
-| Its zeros | closed-loop supply response | 17.9 kHz, 675 kHz | 65.6 kHz, 2.15 MHz |
-| Its poles | closed-loop supply response | 227 kHz, 9.23 MHz | 497 kHz, beyond 100 MHz |
-| Release time t_r | wake case, EN rising to HOLD falling | 10.5 us | 2.19 us |
-| Leakage sourced into the electrode at 0.2 V and 2.8 V | sleeping output held by a source | 3.9 pA, -19.8 pA | 4.0 pA, -19.8 pA |
-| rms error of the static fit, sourcing and sinking | error sweeps, weighted by settling time | 2.0% and 2.0% | 1.4% and 1.3% |
-| rms error of the supply fit, 10 Hz to 2 MHz | log magnitude | 0.10 dB | 0.29 dB |
+| P pair cut-off V_P | tail meter, VOUT swept with VIN at 2.8 V | 2.73 V | 2.63 V |
+| Supply transconductance g_s at DC | closed-loop supply response | 225 nA/V | 770 nA/V |
+| Its zeros | closed-loop supply response | 21.4 kHz, 533 kHz | 79.8 kHz, 1.45 MHz |
+| Its poles | closed-loop supply response | 244 kHz, 6.26 MHz | 539 kHz, beyond 100 MHz |
+| Release time t_r | wake case, EN rising to HOLD falling | 9.64 us | 2.08 us |
+| Leakage sourced into the electrode at 0.2 V and 2.8 V | sleeping output held by a source | 4.0 pA, -19.8 pA | 3.9 pA, -19.8 pA |
+| rms error of the static fit, sourcing and sinking | error sweeps, weighted by settling time | 1.9% and 2.2% | 1.3% and 1.5% |
+| rms error of the supply fit, 10 Hz to 2 MHz | log magnitude | 0.07 dB | 0.13 dB |
 
 The leakage at tt is so small that the simulator's 1 Tohm shunts on VOUT and on the electrode node are part of it.
 
@@ -278,12 +278,12 @@ The model's agreement with the extracted buffer at each corner, each fitted at i
 
 | Corner | model_lp | model_fast | model_midrange_lp | model_midrange_fast | model_ripple_lp | model_ripple_fast | model_wake_lp | model_wake_fast |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.76% | 2.28% | 2.28% | 3.64% | 0.34 dB | 0.69 dB | 3.32% | 3.72% |
-| ss_3v0_85c | 1.46% | 1.76% | 2.37% | 2.96% | 1.46 dB | 0.89 dB | 2.14% | 1.03% |
-| ss_3v0_m20c | 0.82% | 1.30% | 1.67% | 2.52% | 0.09 dB | 0.80 dB | 1.39% | 0.80% |
-| ff_3v6_m20c | 2.02% | 2.35% | 0.66% | 3.17% | 0.28 dB | 0.47 dB | 1.06% | 1.53% |
+| tt | 2.46% | 2.61% | 2.61% | 4.29% | 0.00 dB | 0.42 dB | 1.44% | 2.20% |
+| ss_3v0_85c | 2.28% | 2.15% | 2.77% | 3.76% | 0.17 dB | 0.48 dB | 1.41% | 0.41% |
+| ss_3v0_m20c | 2.32% | 1.73% | 1.80% | 3.45% | 0.07 dB | 0.38 dB | 0.35% | 0.17% |
+| ff_3v6_m20c | 2.23% | 3.12% | 4.27% | 3.94% | 0.14 dB | 0.34 dB | 0.05% | 0.72% |
 
-At tt the settle bench's step takes 38.98 us on the transistors and 37.90 us on the model in low-power mode (the later edge of each), and 10.42 us and 10.18 us in fast mode. The wake-up takes 38.53 us and 39.81 us in low-power mode, and 9.06 us and 9.39 us in fast mode. The output ripple at 1 MHz is 0.132 mV and 0.127 mV peak to peak in low-power mode, and 0.113 mV and 0.122 mV in fast mode.
+At tt the settle bench's step takes 30.59 us on the transistors and 29.83 us on the model in low-power mode (the later edge of each), and 9.46 us and 9.21 us in fast mode. The wake-up takes 34.93 us and 35.43 us in low-power mode, and 8.89 us and 9.09 us in fast mode. The output ripple at 1 MHz is 0.131 mV and 0.131 mV peak to peak in low-power mode, and 0.113 mV and 0.118 mV in fast mode.
 
 The model does not represent the first half microsecond of a large step, where the transistors' output current rises above the slew current of the DC sweeps for some 0.3 us. It takes a mode change as instant, it does not represent power-up or a supply below its corner value, and it has no noise. An X or Z on MODE or EN makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g_s |1 + jf/f_z| / |1 + jf/f_p| |Z / (1 + G0 Z)| with one zero and one pole, the held electrode asleep with no leakage and no load current, the droop at I_L / C_LOAD, the release time in each mode, the small-signal wake-up at t_r plus the settling time, the slew on a fast wake-up, and the NaN outputs on an unknown MODE or EN.
 
