@@ -80,7 +80,7 @@ Every row of the specification is judged at the four corners by the full sign-of
 
 The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction and checks the LEF abstract that Magic writes from the drawn top cell (`make lef`, build/layout/vcom_buffer.lef). The abstract is 218.21 um by 254.82 um, with the eight pins on TopMetal1 in the subcircuit's order and every other shape under an obstruction. cells/vcom_buffer.sym is the buffer's xschem symbol, with its pins in the same order. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
 
-Three planted faults show that the rows can fail. The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 29.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 17.6% and 23.9% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS. The own tests also apply a deliberate test bug to a copy of the xschem symbol, which swaps its VIN and VFB pins, and check that the comparison of the symbol's pin order with the subcircuit fails on it.
+Three planted faults show that the rows can fail. The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 31.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 19.7% and 27.1% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS. The own tests also apply a deliberate test bug to a copy of the xschem symbol, which swaps its VIN and VFB pins, and check that the comparison of the symbol's pin order with the subcircuit fails on it.
 
 ## Sleep mode
 
