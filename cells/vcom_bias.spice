@@ -39,7 +39,7 @@ xmbp VBP VBP VDD VDD sg13_hv_pmos w=16u l=8u ng=2        ; PMOS unit source, Iu
 xfeed VBN VBP VDD VDD sg13_hv_pmos w=16u l=8u ng=2       ; copies Iu into the NMOS master
 * The NMOS master is two 4 um units in series, not one 8u/8u device. Every copy of VBN is 4 um long,
 * and an 8 um device needs about 11 mV less gate voltage at the same current, which left the copies
-* 10 to 17% short and slowed the low-power falling edge by a third.
+* 10 to 17% short and slowed the low-power falling edge by about a quarter.
 xmbn VBN VBN mbn VSS sg13_hv_nmos w=8u l=4u             ; upper unit, NMOS unit sink, Iu
 xmbn2 mbn VBN VSS VSS sg13_hv_nmos w=8u l=4u            ; lower unit, same area as an 8u/8u device
 

@@ -220,6 +220,14 @@ the other 5.4 us. The gate clamps, the HOLD logic and the larger capacitance on 
 nothing. xmbn is now two 8u/4u units in series, which keeps its area and gives it the copies' length.
 The low-power quiescent current returns towards its value before the sleep work with it.
 
+That repair and the shorter folds took most of the quiescent current's margin. iq_lp at tt rose from
+6.14 to 6.69 uA, so its margin to 8 uA fell from 1.86 to 1.31 uA. The mean plus three sigma of 50
+samples rose from 6.81 to 7.67 uA, so that margin fell from 1.19 to 0.33 uA. The shorter folds alone
+moved it from 6.79 to 6.92 uA, and the rest is the higher mean of the repaired bias chain and the
+spread of its larger currents (sigma 0.32 uA). The row holds at about four sigma from its limit. The
+reference current's upper bound for iq_lp fell with it, from 0.649 to 0.598 uA. A middle area for the
+gate-node mirrors would buy some of that margin back at a cost in phase margin, and was not tried.
+
 ## Benches
 
 - An `avg` measure over a window that lies outside the run returns 0 instead of failing, so the
