@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 CELLS := $(wildcard cells/*.spice)
 PLOTS := build/plots
 
-BLOCKS := vcom_bias vcom_adaptive_bias vcom_input vcom_summing vcom_output
+BLOCKS := vcom_bias vcom_adaptive_bias vcom_input vcom_summing vcom_discharge vcom_output
 LAYOUT_DIR ?= build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -1,4 +1,4 @@
-* VCOM buffer whole-circuit run, supply ramp through sleep to mode changes
+* VCOM buffer whole-circuit run, supply ramp through sleep to mode changes, ending with a discharge
 .include $ROOT/cells/vcom_buffer.spice
 
 * event times
@@ -17,6 +17,7 @@
 .param t_back={t_fast_high + hold_fast}
 .param t_slow={t_back + hold_fast}
 .param t_end={t_slow + hold_lp}
+.param t_dis={t_end + 5u} t_stop={t_dis + 400u}
 
 * hold ends
 .csparam t_low={t_low}
@@ -29,6 +30,8 @@
 .csparam t_back={t_back}
 .csparam t_slow={t_slow}
 .csparam t_end={t_end}
+.csparam t_dis={t_dis}
+.csparam t_stop={t_stop}
 
 vdd vdd 0 pwl(0 0 {t_supply} {vdd})
 
@@ -47,22 +50,25 @@ csrc vin 0 10p
 vmsrc msrc 0 pwl(0 0 {t_fast} 0 {t_fast + edge} {vdd} {t_slow} {vdd} {t_slow + edge} 0)
 rmode msrc mode 1k
 
-* EN rises with the supply, and VIN moves while the buffer sleeps
-vensrc ensrc 0 pwl(0 0 {t_supply} {vdd} {t_sleep} {vdd} {t_sleep + edge} 0 {t_wake} 0 {t_wake + edge} {vdd})
+* EN rises with the supply, and VIN moves while the buffer sleeps. At the end EN falls and DIS
+* rises 5 us later, which discharges the electrode.
+vensrc ensrc 0 pwl(0 0 {t_supply} {vdd} {t_sleep} {vdd} {t_sleep + edge} 0 {t_wake} 0 {t_wake + edge} {vdd}
++ {t_end} {vdd} {t_end + edge} 0)
 ren ensrc en 1k
+vdsrc dsrc 0 pwl(0 0 {t_dis} 0 {t_dis + edge} {vdd})
+rdis dsrc dis 1k
 
 * IBIAS arrives after the supply
 ib vdd ibias pwl(0 0 {t_bias} 0 {t_bias + t_bias_ramp} 0.5u)
 rib vdd ibias 10g
 
-xdut vdd 0 vin vout vout ibias mode en vcom_buffer
+xdut vdd 0 vin vout vout ibias mode en dis vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 
 .control
 set num_threads=1
 save v(vc) v(vin)
-let t_stop = t_end + 1u
 tran 20n $&t_stop 0 200n
 
 let error = abs(v(vc) - v(vin)) * 1000
@@ -84,6 +90,9 @@ meas tran hold7 find error at=$&t_fast_high
 meas tran hold8 find error at=$&t_back
 meas tran hold9 find error at=$&t_slow
 meas tran hold10 find error at=$&t_end
+* the discharge at the end, to 10 mV at the capacitor node
+let t_discharged = -1
+meas tran t_discharged when v(vc)=10m fall=1 from=$&t_dis
 
 * a failed meas keeps the sentinel, and then nothing is printed
 let worst = 0
@@ -99,7 +108,14 @@ foreach n 1 2 3 4 5 6 7 8 9 10
   end
 end
 
+if t_discharged <= t_dis
+  echo "function: the electrode did not discharge"
+  set failed = 1
+end
+
 if $failed = 0
+  let discharge_us = (t_discharged - t_dis) * 1e6
+  echo "discharge_us = $&discharge_us"
   foreach n 1 2 3 4 5 6 7 8 9 10
     let value = hold$n
     echo hold{$n}_mv = $&value

@@ -10,7 +10,7 @@ ib vdd ibias {iref}
 rib vdd ibias 10g
 ven ensrc 0 {vdd}
 ren ensrc en 1k
-xdut vdd 0 vin vout vout ibias mode en vcom_buffer
+xdut vdd 0 vin vout vout ibias mode en 0 vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 .ic v(vc)=0.2 v(vout)=0.2

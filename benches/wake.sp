@@ -1,4 +1,4 @@
-* VCOM buffer wake-up from a discharged electrode, both modes
+* VCOM buffer wake-up from a discharged electrode, both modes, with DIS high as a discharge ends
 .include $ROOT/cells/vcom_buffer.spice
 .param mode=0 t_en=20u
 .csparam t_en={t_en}
@@ -9,11 +9,14 @@ vmsrc msrc 0 {mode*vdd}
 rmode msrc mode 1k
 ven ensrc 0 pwl(0 0 {t_en} 0 {t_en + 100n} {vdd})
 ren ensrc en 1k
+* DIS high throughout: the electrode is discharged while asleep, and EN rising ends the discharge
+vdsrc dsrc 0 {vdd}
+rdis dsrc dis 1k
 
 * reference exactly 0.5 uA at the pin, 10 Gohm only for a DC path
 ib vdd ibias 0.5u
 rib vdd ibias 10g
-xdut vdd 0 vin vout vout ibias mode en vcom_buffer
+xdut vdd 0 vin vout vout ibias mode en dis vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 .ic v(vc)=0 v(vout)=0

@@ -1,5 +1,5 @@
 * vcom_bias
-.subckt vcom_bias VDD VSS IBIAS MODE EN VBP VBN FAST FAST_B HOLD HOLD_B
+.subckt vcom_bias VDD VSS IBIAS MODE EN VBP VBN FAST FAST_B HOLD HOLD_B DIS DCHG
 
 * mode decode
 xinv1p FAST_B MODE VDD VDD sg13_hv_pmos w=2u l=0.5u          ; static, small and short enough to switch in ns
@@ -11,6 +11,21 @@ xinv2n FAST FAST_B VSS VSS sg13_hv_nmos w=1u l=0.5u      ; as xinv1n
 * nA from each and select low-power and sleep.
 xmpd MODE ref VSS VSS sg13_hv_nmos w=0.5u l=8u           ; 1/16 of an 8u/8u unit, about 6 nA
 xepd EN ref VSS VSS sg13_hv_nmos w=0.5u l=8u             ; as xmpd
+
+* Those pull-downs sink only pA once IBIAS stops, so EN and DIS also get keepers that need no IBIAS:
+* each holds its pin low once it is low and lets go when the pin is driven high, so a driven pin
+* draws nothing from its keeper.
+xekp EN SLEEP VSS VSS sg13_hv_nmos w=0.5u l=20u          ; EN keeper, on while asleep; a few uA, far below any driver
+xdin1p DIS_B DIS VDD VDD sg13_hv_pmos w=2u l=0.5u        ; as xinv1p
+xdin1n DIS_B DIS VSS VSS sg13_hv_nmos w=1u l=0.5u        ; as xinv1n
+xdkp DIS DIS_B VSS VSS sg13_hv_nmos w=0.5u l=20u         ; DIS keeper, a half-latch with xdin1p and xdin1n; as xekp
+
+* DCHG = SLEEP and DIS, a NOR of SLEEP_B and DIS_B. Driven from SLEEP, so a DIS edge while awake never
+* fights the output, and it falls the moment EN rises.
+xdcp1 dcp SLEEP_B VDD VDD sg13_hv_pmos w=2u l=0.5u       ; series pair at the inverters' width, static
+xdcp2 DCHG DIS_B dcp VDD sg13_hv_pmos w=2u l=0.5u        ; as xdcp1
+xdcn1 DCHG SLEEP_B VSS VSS sg13_hv_nmos w=1u l=0.5u      ; as xinv1n
+xdcn2 DCHG DIS_B VSS VSS sg13_hv_nmos w=1u l=0.5u        ; as xinv1n
 
 * enable Schmitt trigger, SLEEP high while EN is low
 * The input stack conducts while a slow EN edge sits between the thresholds, so it is long and narrow.

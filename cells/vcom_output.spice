@@ -1,5 +1,5 @@
 * vcom_output
-.subckt vcom_output VDD VSS GP GN VBP VBN FAST FAST_B HOLD HOLD_B VOUT
+.subckt vcom_output VDD VSS GP GN VBP VBN FAST FAST_B HOLD HOLD_B VOUT DCHG
 
 * MOP replica, 4 Iu
 xrpf XP VBN VSS VSS sg13_hv_nmos w=16u l=4u ng=2         ; 4 units of VBN
@@ -26,4 +26,7 @@ xcgn GN HOLD VSS VSS sg13_hv_nmos w=1u l=0.5u            ; as xcgp
 * output devices
 xmop VOUT GP VDD VDD sg13_hv_pmos w=96u l=0.5u ng=8      ; 0.4 mA at 0.45 V of extra drive
 xmon VOUT GN VSS VSS sg13_hv_nmos w=40u l=1u ng=4        ; 0.34 mA at 0.45 V, 1 um against DIBL
+
+* discharge switch, inside the output block's rings
+xdis VSS VOUT DCHG vcom_discharge
 .ends vcom_output

@@ -8,7 +8,7 @@ namespace eval views_test {
     # LEF direction and use of every pin
     variable pin_kinds {
         VDD {INOUT POWER}  VSS {INOUT GROUND}  VIN {INPUT ANALOG}  VFB {INPUT ANALOG}
-        VOUT {OUTPUT ANALOG}  IBIAS {INPUT ANALOG}  MODE {INPUT SIGNAL}  EN {INPUT SIGNAL}
+        VOUT {OUTPUT ANALOG}  IBIAS {INPUT ANALOG}  MODE {INPUT SIGNAL}  EN {INPUT SIGNAL}  DIS {INPUT SIGNAL}
     }
 }
 
@@ -138,7 +138,7 @@ proc test_views_symbol_swap_caught {} {
             return "swapped symbol: $pins"
         }
         if {[views_test::order_fault $pins] eq ""} { return "swapped symbol passed the comparison" }
-        if {$pins ne {VDD VSS VFB VIN VOUT IBIAS MODE EN}} { return "swapped symbol gave {$pins}" }
+        if {$pins ne {VDD VSS VFB VIN VOUT IBIAS MODE EN DIS}} { return "swapped symbol gave {$pins}" }
     } finally {
         file delete -force $folder
     }
@@ -150,7 +150,7 @@ proc test_views_symbol_swap_caught {} {
 proc test_views_netlist_cases {} {
     set cases $views_test::cases
     set pins [views_test::instance_pins [file join $cases views_netlist_good.spice]]
-    if {$pins ne {VSS VDD VIN VFB VOUT IBIAS MODE EN}} { return "good netlist gave {$pins}" }
+    if {$pins ne {VSS VDD VIN VFB VOUT IBIAS MODE EN DIS}} { return "good netlist gave {$pins}" }
     if {[views_test::order_fault $pins] eq ""} { return "VDD and VSS exchanged passed" }
     set faults {}
     foreach {name pattern} {

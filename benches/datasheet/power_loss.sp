@@ -17,7 +17,7 @@ ren ensrc en 1k
 * reference exactly 0.5 uA at the pin until the fall, 10 Gohm only for a DC path
 ib vdd ibias pwl(0 0.5u {t_off} 0.5u {t_off + t_fall} 0)
 rib vdd ibias 10g
-xdut vdd_pin 0 vin vout vout ibias mode en vcom_buffer
+xdut vdd_pin 0 vin vout vout ibias mode en 0 vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 .ic v(vc)=2.8 v(vout)=2.8

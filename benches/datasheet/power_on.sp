@@ -17,7 +17,7 @@ ren ensrc en 1k
 * reference exactly 0.5 uA at the pin from the start, 10 Gohm only for a DC path
 ib vdd ibias 0.5u
 rib vdd ibias 10g
-xdut vdd_pin 0 vin vout vout ibias mode en vcom_buffer
+xdut vdd_pin 0 vin vout vout ibias mode en 0 vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 * only the electrode is set, so that VOUT starts where the unpowered buffer puts it

@@ -12,7 +12,7 @@ ren ensrc en 1k
 * reference exactly 0.5 uA at the pin, 10 Gohm only for a DC path
 ib vdd ibias 0.5u
 rib vdd ibias 10g
-xdut vdd 0 vin vout vout ibias mode en vcom_buffer
+xdut vdd 0 vin vout vout ibias mode en 0 vcom_buffer
 
 * VOUT held at VSS while sourcing and at VDD while sinking, read through vshort
 vrail rail 0 {sink*vdd}

@@ -14,7 +14,7 @@ ren ensrc en 1k
 * open loop: VFB and VOUT held by vx
 vx vx 0 {vx_set}
 vin vin 0 dc {vin_set} ac {ain}
-xdut vdd 0 vin vx vx ibias mode en vcom_buffer
+xdut vdd 0 vin vx vx ibias mode en 0 vcom_buffer
 
 * closed loop, no load current
 vin2 vin2 0 {vin_set}

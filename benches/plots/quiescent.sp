@@ -9,7 +9,7 @@ ib vdd ibias 0.5u
 rib vdd ibias 10g
 ven ensrc 0 pwl(0 0 10u {vdd})
 ren ensrc en 1k
-xdut vdd 0 vin vout vout ibias mode en vcom_buffer
+xdut vdd 0 vin vout vout ibias mode en 0 vcom_buffer
 rl vout vc 200
 cl vc 0 1n
 

@@ -1,6 +1,6 @@
 * Stand-in for the step deck: VOUT follows VIN through two poles whose damping is set by the mode,
 * the edge (VIN above or below 1.65 V), the step (VIN more than 25 mV from 1.65 V) and the deck's cload
-.subckt vcom_buffer vdd vss vin vfb vout ibias mode en
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode en dis
 ribias ibias vss 1k
 rdraw vdd vss 470k
 

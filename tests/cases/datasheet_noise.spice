@@ -1,5 +1,5 @@
 * Stand-in for the noise deck: VOUT follows VIN through a single pole, with the thermal noise of rnoise
-.subckt vcom_buffer vdd vss vin vfb vout ibias mode en
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode en dis
 ribias ibias vss 1k
 rdraw vdd vss 470k
 

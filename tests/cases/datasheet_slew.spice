@@ -1,6 +1,6 @@
 * Stand-in for the slew deck: a transconductor of 0.1 S on VOUT with current limits linear in VOUT,
 * and gate nodes that move by 1 kohm times the current that they drive
-.subckt vcom_buffer vdd vss vin vfb vout ibias mode en
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode en dis
 ribias ibias vss 1k
 rdraw vdd vss 470k
 

@@ -1,5 +1,5 @@
 * Stand-in for the phase margin deck: a two-pole loop whose second pole moves with the deck's parameters
-.subckt vcom_buffer vdd vss vin vfb vout ibias mode en
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode en dis
 ribias ibias vss 1k
 
 * gain of 1000 with its first pole at 1 kHz

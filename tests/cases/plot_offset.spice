@@ -1,5 +1,5 @@
 * Stand-in with a healthy two-pole loop but 60 mV of input offset, more than any plot deck allows
-.subckt vcom_buffer vdd vss vin vfb vout ibias mode en
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode en dis
 ribias ibias vss 1k
 rdraw vdd vss 470k
 

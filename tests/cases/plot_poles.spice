@@ -1,5 +1,5 @@
 * Stand-in for the pole budget deck: a one-pole loop and internal nodes with known RC poles
-.subckt vcom_buffer vdd vss vin vfb vout ibias mode en
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode en dis
 ribias ibias vss 1k
 
 * Crossover at 1 MHz in low-power mode and 3 MHz in fast mode, twice that with the step's peak current

@@ -1,5 +1,5 @@
 * Stand-in for the supply rejection deck: VOUT follows VIN plus a share of each rail through a 1 kHz low-pass
-.subckt vcom_buffer vdd vss vin vfb vout ibias mode en
+.subckt vcom_buffer vdd vss vin vfb vout ibias mode en dis
 ribias ibias vss 1k
 
 eseen_vdd d 0 vdd 0 1
