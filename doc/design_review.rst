@@ -279,3 +279,39 @@ schematic. Two faults were shown, and both are fixed in the design.
      - The 100 mV step is a sizing case. The poles are budgeted at its peak output current as well,
        which moved the folds FP and FN to half their length.
      - step bench, own rows overshoot_lp and overshoot_fast; the pole budget at the step's peak
+
+Review of the discharge plan
+----------------------------
+
+The plan for the active discharge was read with the built cells, and its cases were run on copies of
+the schematic. Two faults were shown, and both are fixed in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The hold bench was to gain a discharge followed by a wake-up. The hold row takes the largest
+       move from the value before each event, and a discharge moves the electrode by all of VIN.
+     - the hold row fails by construction
+     - The hold bench judges DIS rising and falling while awake, and a sleep with DIS let go and
+       IBIAS off. The discharge itself and the wake-up from it are judged by discharge_time and by
+       the wake rows, whose bench now holds DIS high.
+     - hold bench, row hold; discharge bench, rows discharge_time and discharge_peak; wake bench,
+       rows wake_lp and wake_fast
+   * - D2
+     - EN low, DIS open, IBIAS off while asleep. The pull-downs copied from the reference diode sink
+       only a few pA once IBIAS stops, so an open DIS floats in exactly the state in which it acts.
+       EN's pull-down has the same dependence.
+     - an open pin may discharge the electrode or draw crowbar current asleep
+     - A keeper that needs no IBIAS on each pin: on DIS a weak NMOS gated by the inverted pin, on EN
+       one gated by SLEEP. A pin driven high turns its keeper off, so it draws nothing from it.
+     - sleep bench, its run with EN and DIS let go, IBIAS off and 10 nA into each pin (row
+       sleep_current, and the run fails if either pin rises or DCHG turns on); hold bench, its
+       last sleep. With both keepers taken out of a copy of the schematic, EN rose past 10 V in that
+       run at tt and the sleep bench printed no figure.

@@ -6,16 +6,24 @@ The input stage is a complementary pair with adaptive tail biasing by current su
 
 With EN low the buffer sleeps. A Schmitt trigger on EN gives SLEEP, which opens the unit legs of the bias block, clamps VBP to VDD and VBN to VSS, and asserts HOLD, whose clamps pull GP to VDD and GN to VSS. Every current stops and the output is high impedance, so the electrode keeps its charge. On wake-up the bias clamps release first. HOLD stays asserted until a bias-ready detector, an NMOS copy of VBN against a PMOS copy of VBP at half weight, sees VBN up, and only then are the output gates released.
 
+When the panel is switched off, the chip asserts DIS while EN is low, and the electrode discharges to VSS through vcom_discharge, a 44 kohm rppd resistor RDIS on the pad side and two HV NMOS switches in series. The switch gate DCHG is SLEEP and DIS from static gates, so a DIS edge while awake never fights the output, and DCHG falls as soon as EN rises. EN and DIS each have a keeper that needs no IBIAS, so an open pin that was low stays low after IBIAS stops.
+
+| EN | DIS | State |
+|---|---|---|
+| 1 | either | awake, the buffer drives the electrode |
+| 0 | 0 | asleep, output high impedance, the electrode holds its charge |
+| 0 | 1 | asleep, the electrode discharges to VSS through RDIS |
+
 <table><tr><td>
 
 ```
- IBIAS, MODE, EN --> vcom_bias --VBP, VBN, FAST, FAST_B------------------+
-                        |    \--HOLD, HOLD_B (asleep or bias not ready)--+
-                        |                                                |
- VIN ------+--> vcom_adaptive_bias --NTAIL, PTAIL--+                     |
-           |                                       v                     v
+ IBIAS, MODE, EN, DIS --> vcom_bias --VBP, VBN, FAST, FAST_B------------------+
+                            |    \--HOLD, HOLD_B (asleep or bias not ready)--+
+                            |     \--DCHG (asleep and DIS)--------------------+
+ VIN ------+--> vcom_adaptive_bias --NTAIL, PTAIL--+                          |
+           |                                       v                          v
            +-----------------------------> vcom_input --N1,N2,P1,P2--> vcom_summing --GP,GN--> vcom_output --> VOUT
- VFB ------------------------------------------^
+ VFB ------------------------------------------^                                             (vcom_discharge)
 ```
 
 </td><td><img src="doc/layout.png" alt="layout of the buffer" width="360"></td></tr></table>
@@ -28,7 +36,8 @@ With EN low the buffer sleeps. A Schmitt trigger on EN gives SLEEP, which opens 
 | VOUT | output | drives the electrode through its 200 ohm, 0.15 V to VDD - 0.15 V; high impedance asleep |
 | IBIAS | input | 0.5 uA reference current sourced from VDD into the pin; may be turned off asleep |
 | MODE | input | 0 for low-power (unit current Iu of 0.1 uA), 1 for fast (0.5 uA), static; an open pin selects low-power |
-| EN | input | 1 awake, 0 asleep, Schmitt trigger; an open pin sleeps while IBIAS is on |
+| EN | input | 1 awake, 0 asleep, Schmitt trigger; an open pin that was low stays asleep, IBIAS on or off |
+| DIS | input | 1 discharges the electrode while EN is low, ignored while EN is high; an open pin that was low stays low |
 
 ## Results
 
