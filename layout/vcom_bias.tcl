@@ -68,34 +68,37 @@ set ring_left 0.8
 set ring_right 112.3
 set tie_bottom 0.6
 set tie_low 20.4
-set tie_high 42.5
-set tie_top 46.15
+set tie_high 44.6
+set tie_top 48.25
+set tie_keepers 51.4
 set well_left 2.8
 set well_right 110.3
 set well_bottom 24.5
 set well_top 35.5
 
-# rows: mirror units, NMOS bias with the cascodes, PMOS, logic NMOS
+# rows: mirror units, NMOS bias with the cascodes, PMOS, logic NMOS, keepers
 set row_a_y 1.8
 set row_b_top 19.5
 set pmos_bottom 25.3
 set pmos_top 34.54
-set logic_bottom 43.7
+set logic_bottom 45.8
+set keeper_bottom 49.45
 
 # Metal3 tracks over row A and row B, and in the bands below and above the N-well
 array set over_a {VBN 4.6 VBP 6.6 leg4 7.6 ref 8.6}
 array set over_b {leg1 16.7 ref 17.4 IBIAS 18.1 legs 18.8}
 array set band1 {VBN 21.1 DET 21.8 VBP 22.5}
-array set band2 {SLEEP_B 36.2 FAST 36.9 FAST_B 37.6 MODE 38.3 SLEEP 39.0 EN 39.7 DET 40.4 HOLD_B 41.1 HOLD 41.8}
+array set band2 {SLEEP_B 36.2 FAST 36.9 FAST_B 37.6 MODE 38.3 SLEEP 39.0 EN 39.7 DET 40.4 HOLD_B 41.1 HOLD 41.8 DIS 42.5 DIS_B 43.2 DCHG 43.9}
 
 # pads on the right edge and the Metal4 columns of the logic pads
 set pad_x 115.8
-array set pad_y {VSS 1.3 VBN 4.6 VBP 6.6 IBIAS 18.1 VDD 28.0 EN 31.2 MODE 33.2 FAST_B 35.0 FAST 43.2 HOLD_B 45.0 HOLD 46.8}
-array set pad_column {EN 100.0 MODE 101.0 FAST_B 102.0 FAST 103.0 HOLD_B 104.0 HOLD 105.0}
+array set pad_y {VSS 1.3 VBN 4.6 VBP 6.6 IBIAS 18.1 DCHG 22.6 DIS 24.6 VDD 28.0 EN 31.2 MODE 33.2 FAST_B 35.0 FAST 45.3 HOLD_B 47.1 HOLD 48.9}
+array set pad_column {EN 100.0 MODE 101.0 FAST_B 102.0 FAST 103.0 HOLD_B 104.0 HOLD 105.0 DIS 106.0 DCHG 107.0}
 
 tie_ring $ring_left $tie_bottom $ring_right $tie_low
 tie_ring $ring_left $tie_low $ring_right $tie_high
 tie_ring $ring_left $tie_high $ring_right $tie_top
+tie_ring $ring_left $tie_top $ring_right $tie_keepers
 well_ring $well_left $well_bottom $well_right $well_top
 
 # Row A: reference mirror, 8u/8u units
@@ -256,7 +259,10 @@ set logic_p {
     xinv2p 2   0.5  2.22
     xhp1   2   0.5  0.42
     xhp2   2   0.5  1.62
-    xhip   2   0.5  0
+    xhip   2   0.5  1.42
+    xdin1p 2   0.5  2.22
+    xdcp1  2   0.5  0.42
+    xdcp2  2   0.5  0
 }
 foreach {name width length gap} $logic_p {
     set y [expr {$pmos_top - $width - 1.24}]
@@ -275,7 +281,10 @@ set logic_n {
     xinv2n 1   0.5  2.22
     xhn1   1   0.5  0.42
     xhn2   1   0.5  1.62
-    xhin   1   0.5  0
+    xhin   1   0.5  1.42
+    xdin1n 1   0.5  2.22
+    xdcn1  1   0.5  0.42
+    xdcn2  1   0.5  0
 }
 foreach {name width length gap} $logic_n {
     lassign [device $name $nmos $x $logic_bottom w $width l $length {*}$gate_low] - - right
@@ -316,7 +325,7 @@ via 1 2 30.0 $gate_y
 riser 30.0 $gate_y $band2(SLEEP)
 
 # inverters, whose P and N drains share an x as do their gate taps
-foreach {p n output input} {xslp xsln SLEEP_B SLEEP xinv1p xinv1n FAST_B MODE xinv2p xinv2n FAST FAST_B xhip xhin HOLD HOLD_B} {
+foreach {p n output input} {xslp xsln SLEEP_B SLEEP xinv1p xinv1n FAST_B MODE xinv2p xinv2n FAST FAST_B xhip xhin HOLD HOLD_B xdin1p xdin1n DIS_B DIS} {
     foreach name [list $p $n] rail [list $well_top $tie_top] {
         riser_strip $name D $band2($output)
         tie_strip $name S $rail
@@ -338,8 +347,33 @@ foreach {name dx net} {xhp1 -1.3 SLEEP xhn1 -1.3 SLEEP xhp2 1.3 DET xhn2 1.3 DET
     riser $tap_x $tap_y $band2($net)
 }
 
+# discharge NOR as the HOLD NOR, SLEEP_B tapped left and DIS_B right
+bridge {xdcp1 S} {xdcp2 D}
+bridge {xdcn1 S} {xdcn2 D}
+tie_strip xdcp1 D $well_top
+riser_strip xdcp2 S $band2(DCHG)
+tie_strip xdcn1 D $tie_top
+riser_strip xdcn1 S $band2(DCHG)
+tie_strip xdcn2 S $tie_top
+foreach {name dx net} {xdcp1 -1.3 SLEEP_B xdcn1 -1.3 SLEEP_B xdcp2 1.3 DIS_B xdcn2 1.3 DIS_B} {
+    lassign [gate_tap $name $dx] tap_x tap_y
+    riser $tap_x $tap_y $band2($net)
+}
+
+# The logic NMOS row has no room for the two 20 um keepers, so they get a row of their own above it
+# and reach the band on Metal4 columns that pass over that row.
+foreach {name x source drain net gate} {xekp 55.0 S D EN SLEEP xdkp 78.0 D S DIS DIS_B} {
+    device $name $nmos $x $keeper_bottom w 0.5 l 20 {*}$gate_low
+    tie_strip $name $source $tie_keepers
+    lassign [terminal $name $drain] strip_x strip_y
+    column $strip_x $strip_y $band2($net) 2
+    lassign [terminal $name G] gate_x gate_y
+    via 1 2 $gate_x $gate_y
+    column $gate_x $gate_y $band2($gate) 2
+}
+
 # logic pads through their own columns, clear of the band
-foreach net {EN MODE FAST_B FAST HOLD_B HOLD} {
+foreach net {EN MODE FAST_B FAST HOLD_B HOLD DIS DCHG} {
     column $pad_column($net) $band2($net) $pad_y($net)
     reach $pad_y($net) $pad_x
 }
@@ -361,7 +395,7 @@ wire m3 1.4 $well_right $pad_y(VDD) $pad_x $pad_y(VDD)
 
 # ports
 foreach port {VSS VDD} { port_pad $port $pad_x $pad_y($port) 3.0 }
-foreach port {IBIAS MODE EN VBP VBN FAST FAST_B HOLD HOLD_B} { port_pad $port $pad_x $pad_y($port) }
+foreach port {IBIAS MODE EN VBP VBN FAST FAST_B HOLD HOLD_B DIS DCHG} { port_pad $port $pad_x $pad_y($port) }
 
 finish vcom_bias
 quit -noprompt
