@@ -17,6 +17,7 @@ all: main
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
 layout: $(LAYOUT_DIR)/vcom_buffer.gds
 $(LAYOUT_DIR)/vcom_buffer.gds: $(BLOCKS:%=$(LAYOUT_DIR)/%.gds)
+$(LAYOUT_DIR)/vcom_output.gds: $(LAYOUT_DIR)/vcom_discharge.gds
 
 $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(LAYOUT_DIR)

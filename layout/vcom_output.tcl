@@ -17,13 +17,13 @@ proc tie_row {x1 y1 x2 y2} {
 }
 
 # Outline
-set right 57.3
+set right 73.3
 set top 54.96
 set well_left 25.4
 set well_right 45.1
 set well_bottom 27.36
 set well_top 51.96
-set pad_x 54.5
+set pad_x 70.5
 
 # Gate resistor array
 # Strips 1 to 10 are RGN and 11 to 20 RGP, each 50 um, with dummies 0 and 21.
@@ -123,9 +123,9 @@ tie_ring {*}$mon_ring
 # Vertical runs
 set xp_x 23.6
 set xn_x 24.4
-set vout_x 47.0
-set vdd_x 49.3
-set vss_x 51.6
+set vout_x 63.0
+set vdd_x 65.3
+set vss_x 67.6
 
 # Rails and output straps
 set vdd_a 41.5
@@ -136,8 +136,24 @@ set vss_n1 6.5
 set vout_n1 11.0
 set vss_n2 18.5
 set xp_n2 23.5
-set vout_pad 22.0
 
+# Discharge switch
+# It sits right of the MOP replica source, between MON's ring and the tie row under the well, with
+# its VSS pad under that source's VSS strap. The vertical runs and pads are beyond it.
+set discharge_pads [cell_labels vcom_discharge]
+set discharge_x 35.8
+set discharge_y [expr {$vss_n2 - [lindex [dict get $discharge_pads VSS] 1]}]
+box 0 0 0 0
+getcell vcom_discharge child 0 0 parent [format %.3fum $discharge_x] [format %.3fum $discharge_y]
+foreach name {VOUT DCHG} {
+    lassign [dict get $discharge_pads $name] x y
+    set discharge_pad($name) [list [expr {$discharge_x + $x}] [expr {$discharge_y + $y}]]
+}
+set vout_pad [lindex $discharge_pad(VOUT) 1]
+set dchg_y [lindex $discharge_pad(DCHG) 1]
+wire m4 0.4 [lindex $discharge_pad(DCHG) 0] $dchg_y $pad_x $dchg_y
+
+# Straps
 foreach x [strap mop S 8 $vdd_a 2.0] { via 2 3 $x $vdd_a 1 3 }
 foreach x [strap rpd S 2 $vdd_a 2.0] { via 2 3 $x $vdd_a 1 3 }
 wire m3 2.0 [lindex [strips rpd S 2] 0] $vdd_a [expr {$pad_x + 0.95}] $vdd_a
@@ -162,7 +178,7 @@ wire m3 0.4 $xp_x $xp_n2 [lindex [strips rpf D 2] end] $xp_n2
 
 wire m2 2.0 $vout_x $vout_n1 $vout_x $vout_a
 foreach y [list $vout_n1 $vout_a $vout_pad] { via 2 3 $vout_x $y 3 3 }
-wire m3 2.0 $vout_x $vout_pad [expr {$pad_x + 0.95}] $vout_pad
+wire m3 2.0 [lindex $discharge_pad(VOUT) 0] $vout_pad [expr {$pad_x + 0.95}] $vout_pad
 wire m2 2.0 $vdd_x $vdd_b $vdd_x $vdd_a
 foreach y [list $vdd_b $vdd_a] { via 2 3 $vdd_x $y 3 3 }
 wire m2 2.0 $vss_x 1.0 $vss_x $vss_n2
@@ -271,7 +287,7 @@ foreach {name dx dy} {cgn -0.14 0.33 cgp 0.14 0.44} {
 
 # Ports
 foreach y [list $gn_y $gp_y] { via 3 4 $pad_x $y }
-foreach {name y} [list GN $gn_y HOLD $clamp_y(cgn) FAST $fast_y VBN $vbn_y VBP $vbp_y FAST_B $fast_b_y HOLD_B $clamp_y(cgp) GP $gp_y] {
+foreach {name y} [list GN $gn_y HOLD $clamp_y(cgn) FAST $fast_y VBN $vbn_y VBP $vbp_y FAST_B $fast_b_y HOLD_B $clamp_y(cgp) GP $gp_y DCHG $dchg_y] {
     pin $name m4 $pad_x $y 1.0
 }
 foreach {name y} [list VSS $vss_n1 VOUT $vout_pad VDD $vdd_a] {

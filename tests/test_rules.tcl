@@ -357,7 +357,7 @@ proc test_rules_buffer {} {
         }
     }
 
-    # MON's own ring, not the 57 um ring of the whole output block
+    # MON's own ring, not the ring of the whole output block
     set mon [lindex [lsearch -inline -index 1 -glob $rings "nmos vcom_output_0.mon *"] 1]
     if {![regexp {ring of (\S+) x (\S+) um} $mon -> width height] || $width > 15 || $height > 15} {
         lappend faults "MON is not in a ring of its own: $mon"
