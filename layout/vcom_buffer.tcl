@@ -9,13 +9,13 @@ set gap 2.0
 set trunks {
     VSS 5.0  VOUT 5.0  GN 1.64  GP 1.64  VBN 1.64  VBP 1.64  N1 1.64  N2 1.64  P1 1.64  P2 1.64
     NTAIL 1.64  PTAIL 1.64  VIN 1.64  VFB 1.64  IBIAS 1.64  VDD 5.0
-    FAST 1.64  FAST_B 1.64  HOLD 1.64  HOLD_B 1.64  MODE 1.64  EN 1.64
+    FAST 1.64  FAST_B 1.64  HOLD 1.64  HOLD_B 1.64  MODE 1.64  EN 1.64  DIS 1.64  DCHG 1.64
 }
 
 # pins of the buffer in the subcircuit's order, with their class and use
 set top_pins {
     VDD {inout power}  VSS {inout ground}  VIN {input analog}  VFB {input analog}
-    VOUT {output analog}  IBIAS {input analog}  MODE {input signal}  EN {input signal}
+    VOUT {output analog}  IBIAS {input analog}  MODE {input signal}  EN {input signal}  DIS {input signal}
 }
 
 foreach block $blocks {
@@ -77,7 +77,14 @@ foreach block $blocks {
 
 # trunks, and the pins of the buffer on them
 foreach {net width} $trunks {
-    if {[llength $trunk_y($net)] == 0} { error "trunk $net reaches no pad" }
+    if {[llength $trunk_y($net)] == 0} {
+        # A pin whose pad no block has yet keeps its trunk beside the top block, so that the pin is there.
+        if {![dict exists $top_pins $net]} { error "trunk $net reaches no pad" }
+        puts "Warning: trunk $net reaches no pad"
+        lassign $origin([lindex $blocks end]) ox oy
+        lassign $bbox([lindex $blocks end]) x1 y1 x2 y2
+        set trunk_y($net) [list [expr {$oy + $y1 + 1.0}] [expr {$oy + $y2 - 1.0}]]
+    }
     set y1 [tcl::mathfunc::min {*}$trunk_y($net)]
     set y2 [tcl::mathfunc::max {*}$trunk_y($net)]
     wire m6 $width $trunk_x($net) [expr {$y1 - 1.0}] $trunk_x($net) [expr {$y2 + 1.0}]
