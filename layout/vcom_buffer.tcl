@@ -77,14 +77,7 @@ foreach block $blocks {
 
 # trunks, and the pins of the buffer on them
 foreach {net width} $trunks {
-    if {[llength $trunk_y($net)] == 0} {
-        # A pin whose pad no block has yet keeps its trunk beside the top block, so that the pin is there.
-        if {![dict exists $top_pins $net]} { error "trunk $net reaches no pad" }
-        puts "Warning: trunk $net reaches no pad"
-        lassign $origin([lindex $blocks end]) ox oy
-        lassign $bbox([lindex $blocks end]) x1 y1 x2 y2
-        set trunk_y($net) [list [expr {$oy + $y1 + 1.0}] [expr {$oy + $y2 - 1.0}]]
-    }
+    if {[llength $trunk_y($net)] == 0} { error "trunk $net reaches no pad" }
     set y1 [tcl::mathfunc::min {*}$trunk_y($net)]
     set y2 [tcl::mathfunc::max {*}$trunk_y($net)]
     wire m6 $width $trunk_x($net) [expr {$y1 - 1.0}] $trunk_x($net) [expr {$y2 + 1.0}]
