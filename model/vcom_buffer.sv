@@ -4,8 +4,10 @@
 // 2 I_Q sinh(x), brought to the slew current that the steered tail allows, and the output drives
 // the electrode's series R and C. Supply ripple adds a current through the measured supply
 // transconductance. With EN low the output is high impedance and only its leakage moves the
-// electrode. On EN rising the output stays off for the bias start-up, then the loop starts from
-// rest gate nodes. Parameters are fitted to the transistors at one corner and read from a file.
+// electrode. With EN low and DIS high the output is R_DIS to VSS, and the electrode decays as
+// exp(-t / ((R_LOAD + R_DIS) C_LOAD)). On EN rising the discharge stops at once, the output stays
+// off for the bias start-up, then the loop starts from rest gate nodes. Parameters are fitted to
+// the transistors at one corner and read from a file.
 `timescale 1ns/1ps
 
 module vcom_buffer #(
@@ -17,6 +19,7 @@ module vcom_buffer #(
     input  real  vdd,
     input  logic mode,
     input  logic en,
+    input  logic dis,
     output real  vout,
     output real  electrode
 );
@@ -49,6 +52,7 @@ module vcom_buffer #(
     real supply_pole [0:1][0:1];             // poles of its two sections, Hz
     real release_time [0:1];                 // EN rising to the gate clamps' release, s
     real leakage [0:1][0:1];                 // current sourced by the sleeping output at 0.2 V and 2.8 V, A
+    real r_dis;                              // discharge path, VOUT to VSS, ohm
     real vdd_nominal;
     real temperature;
 
@@ -66,7 +70,7 @@ module vcom_buffer #(
 
     // Parameter file: lines of "name mode index value". Each name must come as many times as its
     // tables, sides and modes need, so that a short or garbled file stops the run.
-    localparam int NAMES = 22;
+    localparam int NAMES = 23;
     function automatic string name_of(input int slot);
         case (slot)
             0: return "vdd";         1: return "temp";        2: return "tail_n";
@@ -76,14 +80,14 @@ module vcom_buffer #(
             12: return "n_cutoff";   13: return "n_width";    14: return "p_cutoff";
             15: return "p_width";    16: return "supply_g";   17: return "supply_zero";
             18: return "supply_pole"; 19: return "clip_slope"; 20: return "release";
-            default: return "leakage";
+            21: return "leakage";    default: return "discharge";
         endcase
     endfunction
 
-    // modes and indices a name takes: vdd and temp once, the VIN tables per mode over the grid,
-    // the per-side values per mode and side, the rest once per mode
+    // modes and indices a name takes: vdd, temp and discharge once, the VIN tables per mode over
+    // the grid, the per-side values per mode and side, the rest once per mode
     function automatic int mode_count(input int slot);
-        return slot < 2 ? 1 : 2;
+        return slot < 2 || slot == 22 ? 1 : 2;
     endfunction
 
     function automatic int index_limit(input int slot);
@@ -137,12 +141,14 @@ module vcom_buffer #(
                 19: clip_slope[mode_index][index] = value;
                 20: release_time[mode_index] = value;
                 21: leakage[mode_index][index] = value;
+                22: r_dis = value;
             endcase
         end
         $fclose(file);
         foreach (seen[i])
             if (seen[i] != expected_count(i))
                 $fatal(1, "vcom_buffer: %0s given %0d times, expected %0d", name_of(i), seen[i], expected_count(i));
+        if (!(r_dis > 0.0)) $fatal(1, "vcom_buffer: discharge must be a positive resistance, got %g", r_dis);
         ut = BOLTZMANN_OVER_Q * (temperature + 273.15);
         i_signal = 0.0;
         i_out = 0.0;
@@ -241,8 +247,9 @@ module vcom_buffer #(
     always #(STEP * 1.0e9) begin : step
         real quiescent, shift, tail, low, high, trial, residual, ripple, v_out, error, a;
         int iteration;
-        if (mode !== 1'b0 && mode !== 1'b1 || en !== 1'b0 && en !== 1'b1) begin
-            // an unknown mode or enable leaves the output unknown
+        if (mode !== 1'b0 && mode !== 1'b1 || en !== 1'b0 && en !== 1'b1
+                || en === 1'b0 && dis !== 1'b0 && dis !== 1'b1) begin
+            // an unknown mode or enable, or an unknown discharge asleep, leaves the output unknown
             vout = 0.0 / 0.0;
             electrode = vout;
             disable step;
@@ -259,7 +266,7 @@ module vcom_buffer #(
         end
         ripple = supply_current(vdd);
 
-        // asleep or waiting for the bias: only the leakage flows
+        // asleep or waiting for the bias: the discharge path or only the leakage
         if (!en) begin
             awake = 1'b0;
             since_enable = 0.0;
@@ -271,8 +278,13 @@ module vcom_buffer #(
             end
         end
         if (!awake) begin
-            i_out = leakage_current(vout);
-            v_load = v_load + i_out * STEP / C_LOAD;
+            if (!en && dis) begin
+                v_load = v_load * $exp(-STEP / ((R_LOAD + r_dis) * C_LOAD));
+                i_out = -v_load / (R_LOAD + r_dis);
+            end else begin
+                i_out = leakage_current(vout);
+                v_load = v_load + i_out * STEP / C_LOAD;
+            end
             electrode = v_load;
             vout = v_load + i_out * R_LOAD;
             disable step;

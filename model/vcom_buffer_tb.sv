@@ -1,7 +1,7 @@
 // Self-checking testbench of the model on the parameters of known answer written by
 // tests/cases/model_known.tcl: final value, small-signal settling against the hand calculation
-// from those parameters, slew, a mode change, supply ripple at 100 kHz, sleep and wake-up, and an
-// unknown mode or enable.
+// from those parameters, slew, a mode change, supply ripple at 100 kHz, sleep and wake-up, the
+// discharge, and an unknown mode, enable or discharge.
 `timescale 1ns/1ps
 
 module vcom_buffer_tb;
@@ -9,16 +9,30 @@ module vcom_buffer_tb;
     localparam real C_LOAD = 1.0e-9;
     localparam real UT = 8.617333e-5 * 300.15;
     localparam real PI = 3.141592653589793;
+    localparam real R_DIS = 40e3;
 
     real vin, vdd, vout, electrode;
-    logic mode, en;
+    logic mode, en, dis;
     int checks = 0;
     int failures = 0;
     real ripple_amplitude = 0.0;
     real ripple_frequency = 100e3;
 
     vcom_buffer #(.R_LOAD(R_LOAD), .C_LOAD(C_LOAD), .PARAMETERS("model_known.par")) buffer (
-        .vin(vin), .vdd(vdd), .mode(mode), .en(en), .vout(vout), .electrode(electrode)
+        .vin(vin), .vdd(vdd), .mode(mode), .en(en), .dis(dis), .vout(vout), .electrode(electrode)
+    );
+
+    // Two copies asleep from the start, discharged, for an unknown and a floating DIS. Each has its
+    // own, because a model's outputs stay NaN after an unknown input.
+    logic sleeper_dis [0:1] = '{1'b0, 1'b0};
+    real sleeper_vout [0:1], sleeper_electrode [0:1];
+    vcom_buffer #(.R_LOAD(R_LOAD), .C_LOAD(C_LOAD), .PARAMETERS("model_known.par")) unknown_sleeper (
+        .vin(vin), .vdd(vdd), .mode(1'b0), .en(1'b0), .dis(sleeper_dis[0]),
+        .vout(sleeper_vout[0]), .electrode(sleeper_electrode[0])
+    );
+    vcom_buffer #(.R_LOAD(R_LOAD), .C_LOAD(C_LOAD), .PARAMETERS("model_known.par")) floating_sleeper (
+        .vin(vin), .vdd(vdd), .mode(1'b0), .en(1'b0), .dis(sleeper_dis[1]),
+        .vout(sleeper_vout[1]), .electrode(sleeper_electrode[1])
     );
 
     // small-signal transconductance and load time constant, from the known parameters
@@ -120,6 +134,7 @@ module vcom_buffer_tb;
         vin = 1.0;
         mode = 1'b0;
         en = 1'b1;
+        dis = 1'b0;
         #20000;
 
         // final value at rest
@@ -214,6 +229,54 @@ module vcom_buffer_tb;
         check("release, fast (s)", t_move, release_time(1), 30e-9);
         check("slew on wake-up, fast (V/us)", 0.5 / ((t1 - t0) * 1e-3), 0.4, 0.012);
 
+        // awake, DIS is ignored
+        mode = 1'b0;
+        vin = 2.798;
+        dis = 1'b1;
+        #200000;
+        check("awake with DIS high (V)", electrode, 2.8, 50e-6);
+
+        // asleep with DIS low, low-power: held, as with no discharge
+        dis = 1'b0;
+        en = 1'b0;
+        #50000;
+        held = electrode;
+        #100000;
+        check("held asleep with DIS low (V)", electrode, held, 1e-9);
+
+        // DIS rising asleep: the electrode falls as exp(-t / ((R_LOAD + R_DIS) C_LOAD)) and VOUT
+        // sits at R_DIS / (R_LOAD + R_DIS) of it
+        held = electrode;
+        dis = 1'b1;
+        t0 = $realtime;
+        #50000;
+        check("VOUT over the electrode while discharging", vout / electrode, R_DIS / (R_LOAD + R_DIS), 1e-9);
+        while (electrode > 0.01 && $realtime - t0 < 1e6) #10;
+        expected = (R_LOAD + R_DIS) * C_LOAD * $ln(held / 0.01);
+        check("discharge to 10 mV (s)", ($realtime - t0) * 1e-9, expected, 1e-3 * expected);
+
+        // asleep with DIS already high, the discharge starts at once and stops the moment EN rises,
+        // well inside the release time
+        vin = 1.0;
+        en = 1'b1;
+        #150000;
+        held = electrode;
+        en = 1'b0;
+        #20000;
+        expected = held * $exp(-20e-6 / ((R_LOAD + R_DIS) * C_LOAD));
+        check("discharge from entering sleep (V)", electrode, expected, 1e-3 * expected);
+        held = electrode;
+        en = 1'b1;
+        #4000;
+        check("discharge stopped by EN (V)", electrode, held, 1e-9);
+
+        // an unknown DIS is ignored awake
+        #150000;
+        dis = 1'bx;
+        #100000;
+        check("awake with an unknown DIS (V)", electrode, 1.002, 50e-6);
+        dis = 1'b0;
+
         // an unknown enable or mode leaves the outputs unknown
         unknown_expected = 1;
         en = 1'bx;
@@ -226,6 +289,29 @@ module vcom_buffer_tb;
         mode = 1'bx;
         #100;
         unknown("an unknown mode");
+
+        // asleep, an unknown or floating DIS leaves the outputs unknown
+        foreach (sleeper_dis[i]) begin
+            checks++;
+            if (sleeper_vout[i] != 0.0 || sleeper_electrode[i] != 0.0) begin
+                failures++;
+                $display("FAIL sleeping copy %0d before its DIS test: %g, electrode %g", i, sleeper_vout[i], sleeper_electrode[i]);
+            end else begin
+                $display("ok   sleeping copy %0d at 0 V before its DIS test", i);
+            end
+        end
+        sleeper_dis[0] = 1'bx;
+        sleeper_dis[1] = 1'bz;
+        #100;
+        foreach (sleeper_dis[i]) begin
+            checks++;
+            if (sleeper_vout[i] == sleeper_vout[i] || sleeper_electrode[i] == sleeper_electrode[i]) begin
+                failures++;
+                $display("FAIL a DIS of %b asleep gave a known output %g, electrode %g", sleeper_dis[i], sleeper_vout[i], sleeper_electrode[i]);
+            end else begin
+                $display("ok   a DIS of %b asleep gives unknown outputs", sleeper_dis[i]);
+            end
+        end
 
         $display("%0d checks, %0d failed", checks, failures);
         if (failures != 0) $fatal(1, "vcom_buffer_tb failed");

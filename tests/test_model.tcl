@@ -27,7 +27,7 @@ proc test_model_testbench {} {
     exec tclsh [file join $::model_root tests cases model_known.tcl] [file join $folder model_known.par]
     model_compile $folder
     lassign [model_run $folder] failed output
-    if {$failed || ![regexp {(\d+) checks, 0 failed} $output -> checks] || $checks != 17} {
+    if {$failed || ![regexp {(\d+) checks, 0 failed} $output -> checks] || $checks != 28} {
         return "testbench: [join [lrange [split $output \n] end-12 end] \n]"
     }
     return ""
@@ -402,5 +402,126 @@ proc test_fit_simplex {} {
     if {abs($x - 1.0) > 1e-3 || abs($y + 2.0) > 1e-3} { return "simplex ended at $x $y, expected 1 -2" }
     lassign [fit::simplex model_bowl {-3.0 -4.0} 0.5 -5.0 0.5] x y
     if {abs($x - 0.5) > 1e-3 || abs($y + 2.0) > 1e-3} { return "bounded simplex ended at $x $y, expected 0.5 -2" }
+    return ""
+}
+
+# the discharge parameter must come exactly once, for both modes, and be a positive resistance
+proc test_model_discharge_parameters {} {
+    foreach {case edit message} {
+        missing {drop}                          "*discharge given 0 times, expected 1*"
+        twice {add "discharge 0 0 40e3"}        "*discharge given 2 times, expected 1*"
+        garbled {add "discharge 0 0 forty"}     "*unreadable line*"
+        mode {add "discharge 1 0 40e3"}         "*discharge 1 0 is out of range*"
+        negative {replace "discharge 0 0 -40e3"} "*discharge must be a positive resistance*"
+    } {
+        set folder [model_folder discharge_$case]
+        set path [file join $folder model_known.par]
+        exec tclsh [file join $::model_root tests cases model_known.tcl] $path
+        set channel [open $path r]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        set kept [lsearch -all -inline -not -regexp $lines {^discharge }]
+        if {[llength $kept] != [llength $lines] - 1} { return "the known parameters hold no single discharge line" }
+        switch [lindex $edit 0] {
+            drop { set lines $kept }
+            add { lappend lines [lindex $edit 1] }
+            replace { set lines [linsert $kept 0 [lindex $edit 1]] }
+        }
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        set result [model_refusal $folder $message]
+        if {$result ne ""} { return "a parameter file with the discharge $case $result" }
+    }
+    return ""
+}
+
+# discharge time of a known exponential from 2.8 V, and electrodes that must give no time
+proc test_measure_discharge {} {
+    lassign [model_exponential 2.8 0.0 20e-6 45e-6 700e-6] times values
+    set time [measure::discharge $times $values 20e-6 700e-6]
+    set expected [expr {45e-6 * log(280.0)}]
+    if {abs($time - $expected) > 0.002 * $expected} { return "discharge $time, expected $expected" }
+
+    # already falling before DIS, charging instead, and stopping short of 10 mV
+    lassign [model_exponential 2.8 0.0 10e-6 45e-6 700e-6] times values
+    if {![catch {measure::discharge $times $values 20e-6 700e-6}]} { return "an electrode not held until DIS gave a time" }
+    lassign [model_exponential 0.0 2.8 20e-6 45e-6 700e-6] times values
+    if {![catch {measure::discharge $times $values 20e-6 700e-6}]} { return "a charging electrode gave a time" }
+    lassign [model_exponential 2.8 0.05 20e-6 45e-6 700e-6] times values
+    if {![catch {measure::discharge $times $values 20e-6 700e-6}]} { return "a discharge that stops at 50 mV gave a time" }
+
+    # the row's figure, with the model slower and faster
+    foreach model {240e-6 270e-6} {
+        set value [measure::settle_error {255e-6} [list $model]]
+        if {abs($value - 100.0 * 15.0 / 255.0) > 1e-9} { return "discharge error $value for $model against 255 us" }
+    }
+    return ""
+}
+
+# a sweep of the discharge deck, current against VOUT, with R = r0 (1 + slope V)
+proc model_discharge_sweep {folder r0 slope {first 0.005} {last 2.815}} {
+    set channel [open [file join $folder discharge_sweep.dat] w]
+    puts $channel "v-sweep v(vout) vheld#branch"
+    for {set i 0} {$first + $i * 0.01 <= $last + 1e-9} {incr i} {
+        set v [expr {$first + $i * 0.01}]
+        puts $channel "$v $v [expr {$v / ($r0 * (1.0 + $slope * $v))}]"
+    }
+    close $channel
+}
+
+# The resistance is the mean of V / I over ln V from 10 mV to 2.8 V, on a rising and a falling
+# resistance. A sweep short of either end, a current that flows out of VOUT, and a missing sweep
+# give none.
+proc test_fit_discharge {} {
+    set folder [model_folder discharge_fit]
+    foreach slope {0.1 -0.1} {
+        model_discharge_sweep $folder 40e3 $slope
+        set got [fit::discharge $folder]
+        set expected [expr {40e3 * (1.0 + $slope * 2.79 / log(280.0))}]
+        if {abs($got - $expected) > 1e-4 * $expected} { return "discharge $got ohm for a slope of $slope, expected $expected" }
+    }
+    model_discharge_sweep $folder 40e3 0.0 0.02 2.815
+    if {![catch {fit::discharge $folder}]} { return "a sweep from 20 mV passed" }
+    model_discharge_sweep $folder 40e3 0.0 0.005 2.7
+    if {![catch {fit::discharge $folder}]} { return "a sweep to 2.7 V passed" }
+    model_discharge_sweep $folder -40e3 0.0
+    if {![catch {fit::discharge $folder}]} { return "a sourcing discharge path passed" }
+    file delete [file join $folder discharge_sweep.dat]
+    if {![catch {fit::discharge $folder}]} { return "a missing sweep passed" }
+    return ""
+}
+
+# a hierarchy flattened into vcom_buffer and metered as the extraction is; a flat netlist passes
+# unchanged, and a wrong port count or an element that cannot be renamed is refused
+proc test_fit_flatten {} {
+    set channel [open [file join $::model_root tests cases model_hierarchy.spice] r]
+    set text [read $channel]
+    close $channel
+    set lines [split [fit::meter [fit::flatten $text vcom_buffer] {ntail ntail VSS mop gp VDD}] \n]
+    set top [lsearch -exact $lines ".subckt vcom_buffer VDD VSS VIN VFB VOUT IBIAS MODE"]
+    set body [lrange $lines $top+1 [lsearch -start $top -regexp $lines {^\.ends}]-1]
+    set want {
+        "xxstage/xpair/xtail ntail_meter NTAIL VSS VSS sg13_hv_nmos w=5u l=4u"
+        "xxstage/xpair/xin xstage/mid VIN xstage/xpair/ns VSS sg13_hv_nmos w=2u l=1u"
+        "rxstage/rload VDD xstage/mid 10k"
+        "xdiode NTAIL NTAIL VSS VSS sg13_hv_nmos w=4u l=4u"
+        "xxdrive/xmop mop_meter GP VDD VDD sg13_hv_pmos w=12u l=0.5u"
+        "vmeter_ntail xstage/xpair/ns ntail_meter 0"
+        "vmeter_mop mop_meter VOUT 0"
+    }
+    if {$top < 0 || $body ne [list {*}$want]} { return "flattened and metered:\n[join $body \n]" }
+
+    set channel [open [file join $::model_root tests cases model_meter.spice] r]
+    set flat [read $channel]
+    close $channel
+    if {[fit::flatten $flat vcom_buffer] ne $flat} { return "a flat netlist was changed" }
+    if {![catch {fit::flatten [string map {"IN TAIL mid pair" "IN TAIL pair"} $text] vcom_buffer}]} {
+        return "an instance short of a port passed"
+    }
+    if {![catch {fit::flatten [string map {"rload VDD mid 10k" "vload VDD mid 1"} $text] vcom_buffer}]} {
+        return "a source inside a block passed"
+    }
+    if {![catch {fit::flatten $text vcom_top}]} { return "a missing top passed" }
     return ""
 }

@@ -20,7 +20,7 @@ xdut vdd 0 vin vx vx ibias mode en 0 vcom_buffer
 vin2 vin2 0 {vin_set}
 ib2 vdd ibias2 0.5u
 rib2 vdd ibias2 10g
-xloop vdd 0 vin2 out2 out2 ibias2 mode en vcom_buffer
+xloop vdd 0 vin2 out2 out2 ibias2 mode en 0 vcom_buffer
 
 .control
 set num_threads=1

@@ -6,6 +6,107 @@ namespace eval fit {
     variable boltzmann_over_q 8.617333e-5
 }
 
+# The netlist with every instance of a subcircuit that the netlist itself defines expanded into top,
+# so that the schematic, whose devices sit in the blocks, can be metered like the flat extraction.
+# An inner net is named after its instance path (xin/ns), and an inner device keeps its own first
+# letter ahead of that path. A netlist whose top holds no such instance comes back as it was.
+proc fit::flatten {text top} {
+    set definitions {}
+    set name ""
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {[string match +* $line] && $lines ne ""} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        if {$line eq "" || [string match {\**} $line]} continue
+        lappend lines $line
+    }
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $fields 0] .subckt]} {
+            set name [string tolower [lindex $fields 1]]
+            if {[lsearch -glob [lrange $fields 2 end] *=*] >= 0} { error "subcircuit $name has parameters" }
+            dict set definitions $name [dict create header $line ports [lrange $fields 2 end] body {}]
+        } elseif {[string equal -nocase [lindex $fields 0] .ends]} {
+            set name ""
+        } elseif {$name ne ""} {
+            dict with definitions $name { lappend body $fields }
+        }
+    }
+    set top [string tolower $top]
+    if {![dict exists $definitions $top]} { error "no subcircuit $top to flatten" }
+    set body [expand $definitions [dict get $definitions $top body] "" {}]
+    if {$body eq [dict get $definitions $top body]} { return $text }
+
+    set out {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$top\\s" $line]} {
+            set inside 1
+            lappend out [dict get $definitions $top header] {*}[lmap fields $body {join $fields " "}]
+            continue
+        }
+        if {$inside} {
+            if {[regexp -nocase {^\.ends} $line]} {
+                set inside 0
+                lappend out $line
+            }
+            continue
+        }
+        lappend out $line
+    }
+    join $out \n
+}
+
+# Element lines of one subcircuit body with its instances of defined subcircuits expanded, under
+# an instance path and a map of its ports to the nets outside
+proc fit::expand {definitions body path ports} {
+    set result {}
+    foreach fields $body {
+        set element [lindex $fields 0]
+        set kind [string tolower [string index $element 0]]
+        if {$kind eq "x"} {
+            set last [expr {[llength $fields] - 1}]
+            while {$last > 0 && [string match *=* [lindex $fields $last]]} { incr last -1 }
+            set nodes [lrange $fields 1 $last-1]
+            set model [string tolower [lindex $fields $last]]
+        } elseif {$kind in {r c}} {
+            set nodes [lrange $fields 1 2]
+            set last 3
+            set model ""
+        } elseif {$path eq ""} {
+            lappend result $fields
+            continue
+        } else {
+            error "cannot flatten the element $element"
+        }
+        set nodes [lmap node $nodes {rename $node $path $ports}]
+        set name [expr {$path eq "" ? $element : "$kind$path/$element"}]
+        if {$kind eq "x" && [dict exists $definitions $model]} {
+            set inner [dict get $definitions $model]
+            if {[llength [dict get $inner ports]] != [llength $nodes]} {
+                error "$element has [llength $nodes] nodes for the [llength [dict get $inner ports]] ports of $model"
+            }
+            set map {}
+            foreach port [dict get $inner ports] node $nodes { dict set map [string tolower $port] $node }
+            set inner_path [expr {$path eq "" ? $element : "$path/$element"}]
+            lappend result {*}[expand $definitions [dict get $inner body] $inner_path $map]
+        } else {
+            lappend result [list $name {*}$nodes {*}[lrange $fields $last end]]
+        }
+    }
+    return $result
+}
+
+# A net of a subcircuit seen from outside: its port's net, ground, or its own name under the path
+proc fit::rename {node path ports} {
+    if {$path eq "" || $node eq "0"} { return $node }
+    if {[dict exists $ports [string tolower $node]]} { return [dict get $ports [string tolower $node]] }
+    return "$path/$node"
+}
+
 # Netlist with a 0 V source in series with every device that a gate net drives from a rail, so
 # that the tails and the output PMOS can be measured in the extracted buffer. A meter is given as
 # name, gate net and rail; the source vmeter_NAME reads the current that flows from the rail
@@ -33,16 +134,16 @@ proc fit::meter {text meters} {
             set fields [split $line " "]
             lassign $fields instance drain device_gate source
             foreach {name gate rail} $meters {
-                if {$device_gate ne $gate} continue
-                if {$source eq $rail && $drain ne $gate} {
+                if {![string equal -nocase $device_gate $gate]} continue
+                if {[string equal -nocase $source $rail] && ![string equal -nocase $drain $gate]} {
                     set index 1
-                } elseif {$drain eq $rail && $source ne $gate} {
+                } elseif {[string equal -nocase $drain $rail] && ![string equal -nocase $source $gate]} {
                     set index 3
                 } else {
                     continue
                 }
                 set node [lindex $fields $index]
-                if {[dict exists $nodes $name] && [dict get $nodes $name] ne $node} {
+                if {[dict exists $nodes $name] && ![string equal -nocase [dict get $nodes $name] $node]} {
                     error "meter $name: devices of gate $gate end on [dict get $nodes $name] and on $node"
                 }
                 dict set nodes $name $node
@@ -575,11 +676,50 @@ proc fit::sleep {folder mode t_enable} {
     return $p
 }
 
+# Mean of ys over ln xs from one x to another, by the trapezoid rule in ln x with both ends
+# interpolated; xs must rise and span the range
+proc fit::log_mean {xs ys from to} {
+    if {!($from > 0) || !($to > $from)} { error "a log mean from $from to $to" }
+    if {[llength $xs] < 2 || [lindex $xs 0] > $from || [lindex $xs end] < $to} {
+        error "the samples do not span $from to $to"
+    }
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] {
+        if {!($x1 > $x0)} { error "the samples do not rise at $x0" }
+    }
+    set points [list [list $from [interpolate $xs $ys $from]]]
+    foreach x $xs y $ys {
+        if {$x > $from && $x < $to} { lappend points [list $x $y] }
+    }
+    lappend points [list $to [interpolate $xs $ys $to]]
+    set area 0.0
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first x0 y0
+        lassign $second x1 y1
+        set area [expr {$area + 0.5 * ($y0 + $y1) * log($x1 / $x0)}]
+    }
+    expr {$area / log(double($to) / $from)}
+}
+
+# Discharge resistance from the sweep of the discharge deck in folder. A capacitor discharged by the
+# measured current I(V) from 2.8 V to 10 mV takes C times the integral of dV / I, which is C ln(280)
+# times the mean of V / I over ln V, so that mean is the resistance that gives the same time.
+proc fit::discharge {folder} {
+    set table [measure::read_table [file join $folder discharge_sweep.dat]]
+    set volts [column $table v(vout)]
+    set resistances {}
+    foreach v $volts current [column $table vheld#branch] {
+        if {!($current > 0)} { error "the discharge path sinks no current at $v V" }
+        lappend resistances [expr {$v / $current}]
+    }
+    log_mean $volts $resistances 0.01 2.8
+}
+
 # The parameter file that model/vcom_buffer.sv reads: lines of "name mode index value"
-proc fit::write {path vdd temp modes} {
+proc fit::write {path vdd temp discharge modes} {
     set channel [open $path w]
     puts $channel "vdd 0 0 $vdd"
     puts $channel "temp 0 0 $temp"
+    puts $channel "discharge 0 0 $discharge"
     foreach mode {0 1} {
         set p [lindex $modes $mode]
         foreach name {tail_n tail_p offset i_q} {

@@ -60,6 +60,20 @@ proc measure::settle {times values target t_edge t_end {band 0.01}} {
     return [expr {$last - $t_edge}]
 }
 
+# Discharge time, as the discharge bench takes it: from DIS rising at t_dis to the last time, before
+# t_end, that the electrode crosses 10 mV. The electrode must still be within 20 mV of 2.8 V when
+# DIS rises.
+proc measure::discharge {times values t_dis t_end} {
+    set start ""
+    foreach time $times value $values {
+        if {$time > $t_dis} break
+        set start $value
+    }
+    if {$start eq ""} { error "no samples before DIS rose at $t_dis" }
+    if {abs($start - 2.8) > 0.02} { error "the electrode was at $start V, not 2.8 V, when DIS rose" }
+    settle $times $values 0.0 $t_dis $t_end
+}
+
 # First time after t_from that a waveform falls through level, interpolated between samples as
 # ngspice's 'meas ... fall=1 from=t_from' does
 proc measure::falling {times values level t_from} {

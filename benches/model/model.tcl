@@ -45,9 +45,9 @@ proc run {} {
     set netlist [read $channel]
     close $channel
     set channel [open metered.spice w]
-    puts $channel [fit::meter $netlist {ntail ntail VSS ptail ptail VDD mop gp VDD}]
+    puts $channel [fit::meter [fit::flatten $netlist vcom_buffer] {ntail ntail VSS ptail ptail VDD mop gp VDD}]
     close $channel
-    foreach deck {characterise.sp steps.sp supply.sp wake.sp} {
+    foreach deck {characterise.sp steps.sp supply.sp wake.sp discharge.sp} {
         file copy -force [file join $root benches model $deck] $deck
     }
     if {[file tail [need SIGNOFF_HEADER]] ne "header.spice" || [file tail [need SIGNOFF_NETLIST]] ne "cells.spice"} {
@@ -60,6 +60,7 @@ proc run {} {
     spice $folder steps.sp
     spice $folder supply.sp
     spice $folder wake.sp
+    spice $folder discharge.sp
 
     # fit, each mode
     set t_enable 20e-6
@@ -67,7 +68,8 @@ proc run {} {
     foreach mode {0 1} {
         lappend modes [dict merge [fit::mode $folder $mode $vdd $temp] [fit::sleep $folder $mode $t_enable]]
     }
-    fit::write vcom_buffer.par $vdd $temp $modes
+    set discharge [fit::discharge $folder]
+    fit::write vcom_buffer.par $vdd $temp $discharge $modes
 
     # the model on the same stimuli
     exec iverilog -g2012 -o model.vvp [file join $root model vcom_buffer_run.sv] [file join $root model vcom_buffer.sv]
@@ -88,6 +90,14 @@ proc run {} {
             if {[regexp -line {^(ERROR|FATAL|Error).*} $output line]} { error "model run $run: $line" }
         }
     }
+
+    # the discharge bench's case, asleep in low-power mode from 2.8 V with DIS rising at t_dis. The
+    # model falls asleep first, because it starts asleep only from a discharged electrode.
+    set t_dis 20e-6
+    set t_discharge_end 700e-6
+    set output [exec vvp -n model.vvp +mode=0 +low=2.8 +sleep=10e-6 +discharge=$t_dis +end=$t_discharge_end \
+        +vdd=$vdd +out=model_discharge.dat 2>@1]
+    if {[regexp -line {^(ERROR|FATAL|Error).*} $output line]} { error "model run discharge: $line" }
 
     # settling by the settle bench's definition, the later of the two edges
     foreach {mode name t2 t_end} $modes_timing {
@@ -151,6 +161,16 @@ proc run {} {
         puts [format "%s_leakage_0v2_pa = %.3f" $name [expr {[dict get $p leakage_low] * 1e12}]]
         puts [format "%s_leakage_2v8_pa = %.3f" $name [expr {[dict get $p leakage_high] * 1e12}]]
     }
+
+    # discharge from 2.8 V to 10 mV at the capacitor node, from DIS rising
+    set table [measure::read_table discharge.dat]
+    set transistors [measure::discharge [dict get $table time] [dict get $table v(vc)] $t_dis $t_discharge_end]
+    set table [measure::read_table model_discharge.dat]
+    set model [measure::discharge [dict get $table time] [dict get $table electrode] $t_dis $t_discharge_end]
+    puts [format "discharge_error_pct = %.3f" [measure::settle_error [list $transistors] [list $model]]]
+    puts [format "discharge_transistors_us = %.3f" [expr {$transistors * 1e6}]]
+    puts [format "discharge_model_us = %.3f" [expr {$model * 1e6}]]
+    puts [format "discharge_kohm = %.4f" [expr {$discharge * 1e-3}]]
 }
 
 if {[catch run message]} {

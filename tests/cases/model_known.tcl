@@ -1,11 +1,12 @@
 # Writes the model parameters of known answer that model/vcom_buffer_tb.sv checks against:
 # flat tables, no cut-off, a supply transconductance with one zero and one pole, and a fast gate node.
 # Low-power mode has no output leakage, and fast mode a leakage far above the transistors' so that
-# the droop is quick.
+# the droop is quick. The discharge path is 40 kohm.
 # Usage: tclsh model_known.tcl OUTPUT
 set channel [open [lindex $argv 0] w]
 puts $channel "vdd 0 0 3.3"
 puts $channel "temp 0 0 27"
+puts $channel "discharge 0 0 40e3"
 foreach mode {0 1} tail {0.5e-6 1.0e-6} offset {0.002 -0.003} quiescent {2e-6 10e-6} gain {1e6 5e5} clip {100e-6 200e-6} \
         release {5e-6 1e-6} leakage_low {0 40e-9} leakage_high {0 -20e-9} {
     for {set index 0} {$index < 24} {incr index} {
