@@ -238,7 +238,7 @@ Quiescent current at the four corners in both modes, and its spread over 20 mism
 
 ## Real-number model
 
-model/vcom_buffer.sv is a real-number SystemVerilog model of the whole buffer for full-chip simulation, run in Icarus (`iverilog -g2012`). It takes VIN and VDD as reals, VDD with any ripple on it, and MODE and EN as logic levels, and it drives the electrode's series R and C itself (parameters R_LOAD and C_LOAD, 200 ohm and 1 nF by default). It gives VOUT and the electrode voltage. It steps at a fixed 10 ns, fifty steps in a period at 2 MHz, the highest switching frequency of the boost converter.
+model/vcom_buffer.sv is a real-number SystemVerilog model of the whole buffer for full-chip simulation, run in Icarus (`iverilog -g2012`). It takes VIN and VDD as reals, VDD with any ripple on it, and MODE, EN and DIS as logic levels, and it drives the electrode's series R and C itself (parameters R_LOAD and C_LOAD, 200 ohm and 1 nF by default). It gives VOUT and the electrode voltage. It steps at a fixed 10 ns, fifty steps in a period at 2 MHz, the highest switching frequency of the boost converter.
 
 The model follows the circuit's own chain of cause and effect. The tail current that the input pairs can steer is set by VIN and reduced by the pair that has cut off,
 
@@ -246,9 +246,9 @@ The model follows the circuit's own chain of cause and effect. The tail current 
 
 where S is the logistic function, because the NMOS pair's sources follow the higher of its two gates and the PMOS pair's the lower. That is what makes a step from 0.2 V to 1.65 V slower per volt than the full-swing step, as row R7 of the design review describes. The error e = VIN + V_os(VIN) - VOUT makes a signal current I_T tanh(e / (2 n UT)), which reaches the gate nodes through their pole, tau ds/dt = I_T tanh(...) - s. The output current is the class-AB law A(s) = 2 I_Q sinh(g s), with g = R_T / (n UT) of the gate nodes, brought to the slew current I_slew when the whole tail is steered. The slew current is K (I_T / 1 uA)^p exp(lambda V_DS), where V_DS is the drain voltage of the output device that is on. Where A(I_T) passes I_slew the current is clipped softly, 1/I^k = 1/A(s)^k + 1/I_slew^k - 1/A(I_T)^k, and where it falls short it is raised as A(s) (1 + (I_slew/A(I_T) - 1)(s/I_T)^k). Both edges have their own g, n and k. Supply ripple adds g_s (1 + s/w_z1)(1 + s/w_z2) / ((1 + s/w_p1)(1 + s/w_p2)) (VDD - VDD_0) to the output current, as two first-order sections stepped in the bilinear form, which keeps the response at 2 MHz within 0.3% wherever a corner lies. The output current then charges the load, and VOUT is the electrode voltage plus the drop on the 200 ohm. Each step is solved by backward Euler, with the signal current found by bisection, because the series resistor closes a stiff loop from the output current back to the error.
 
-With EN low the output current is only the leakage I_L(VOUT), a straight line between its values at 0.2 V and 2.8 V and held beyond them, so the electrode droops by I_L / C_LOAD. When EN rises the output stays at its leakage for the release time t_r, the bias start-up of the transistors, and the loop then starts with s = 0. A run that begins with EN low starts with the electrode at 0 V.
+With EN low the output current is only the leakage I_L(VOUT), a straight line between its values at 0.2 V and 2.8 V and held beyond them, so the electrode droops by I_L / C_LOAD. With EN low and DIS high the output is the discharge resistance R_DIS to VSS instead, so the electrode decays as exp(-t / ((R_LOAD + R_DIS) C_LOAD)) and reaches 10 mV from 2.8 V after (R_LOAD + R_DIS) C_LOAD ln(280). DIS is ignored while EN is high, as in the transistors, whose switch is driven from SLEEP. When EN rises the discharge stops at once, the output stays at its leakage for the release time t_r, the bias start-up of the transistors, and the loop then starts with s = 0. A run that begins with EN low starts with the electrode at 0 V.
 
-Its parameters come from the extracted buffer at each corner, through the command bench benches/model/model.tcl (bench model). The bench meters the tails and the output PMOS in the extracted netlist with 0 V sources. It runs benches/model/characterise.sp, which sweeps the tails against VIN, the rest point and quiescent current against VIN, the output current against VOUT with VIN at 0.2 V, VDD/2 and 2.8 V, and against the error around those three points, and measures the short-circuit transconductance from VIN against frequency. benches/model/supply.sp measures the closed-loop response from VDD to VOUT on the electrode load, and benches/model/wake.sp runs the wake bench's case and holds the sleeping output at 0.2 V and 2.8 V. Then benches/model/fit.tcl fits the parameters, and the bench writes them to vcom_buffer.par in its run folder. The supply path is fitted to the closed-loop response taken back through the model's own loop, g_s = H (1 + G Z) / Z with G the model's transconductance and gate pole and Z the load, because the transistors' feedback through VFB lags otherwise than their transconductance from VIN, and the supply also moves the offset. Finally the bench runs benches/model/steps.sp (the settle bench's step, the mid-range step and 50 mV of 1 MHz ripple on VDD) and the wake case on the transistors and model/vcom_buffer_run.sv on the model, and measures both with one Tcl procedure. A full-chip simulation takes the parameter file of its corner from build/signoff/vcom/spec/model/CORNER/ after `make test`.
+Its parameters come from the extracted buffer at each corner, through the command bench benches/model/model.tcl (bench model). The bench meters the tails and the output PMOS in the extracted netlist with 0 V sources. It runs benches/model/characterise.sp, which sweeps the tails against VIN, the rest point and quiescent current against VIN, the output current against VOUT with VIN at 0.2 V, VDD/2 and 2.8 V, and against the error around those three points, and measures the short-circuit transconductance from VIN against frequency. benches/model/supply.sp measures the closed-loop response from VDD to VOUT on the electrode load, benches/model/wake.sp runs the wake bench's case and holds the sleeping output at 0.2 V and 2.8 V, and benches/model/discharge.sp sweeps the current into the sleeping output with DIS high from 10 mV to 2.8 V and runs the discharge bench's case. R_DIS is the mean of V / I over ln V across that sweep. A capacitor discharged by the measured I(V) takes C times the integral of dV / I, which is C ln(280) times that mean, so R_DIS gives the same discharge time as the measured current. Then benches/model/fit.tcl fits the parameters, and the bench writes them to vcom_buffer.par in its run folder. The supply path is fitted to the closed-loop response taken back through the model's own loop, g_s = H (1 + G Z) / Z with G the model's transconductance and gate pole and Z the load, because the transistors' feedback through VFB lags otherwise than their transconductance from VIN, and the supply also moves the offset. Finally the bench runs benches/model/steps.sp (the settle bench's step, the mid-range step and 50 mV of 1 MHz ripple on VDD), the wake case and the discharge case on the transistors and model/vcom_buffer_run.sv on the model, and measures both with one Tcl procedure. The meters need the buffer's devices in one subcircuit, so a netlist whose blocks are subcircuits, as the schematic's are, is flattened into vcom_buffer first. A full-chip simulation takes the parameter file of its corner from build/signoff/vcom/spec/model/CORNER/ after `make test`.
 
 The parameters at tt, from `signoff sim signoff/vcom.toml model --corner tt` on the extracted buffer:
 
@@ -285,7 +285,7 @@ The model's agreement with the extracted buffer at each corner, each fitted at i
 
 At tt the settle bench's step takes 30.59 us on the transistors and 29.83 us on the model in low-power mode (the later edge of each), and 9.46 us and 9.21 us in fast mode. The wake-up takes 34.93 us and 35.43 us in low-power mode, and 8.89 us and 9.09 us in fast mode. The output ripple at 1 MHz is 0.131 mV and 0.131 mV peak to peak in low-power mode, and 0.113 mV and 0.118 mV in fast mode.
 
-The model does not represent the first half microsecond of a large step, where the transistors' output current rises above the slew current of the DC sweeps for some 0.3 us. It takes a mode change as instant, it does not represent power-up or a supply below its corner value, and it has no noise. An X or Z on MODE or EN makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g_s |1 + jf/f_z| / |1 + jf/f_p| |Z / (1 + G0 Z)| with one zero and one pole, the held electrode asleep with no leakage and no load current, the droop at I_L / C_LOAD, the release time in each mode, the small-signal wake-up at t_r plus the settling time, the slew on a fast wake-up, and the NaN outputs on an unknown MODE or EN.
+The model does not represent the first half microsecond of a large step, where the transistors' output current rises above the slew current of the DC sweeps for some 0.3 us. It takes a mode change as instant, it does not represent power-up or a supply below its corner value, and it has no noise. An X or Z on MODE or EN, or on DIS while EN is low, makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g_s |1 + jf/f_z| / |1 + jf/f_p| |Z / (1 + G0 Z)| with one zero and one pole, the held electrode asleep with no leakage and no load current, the droop at I_L / C_LOAD, the release time in each mode, the small-signal wake-up at t_r plus the settling time, the slew on a fast wake-up, DIS ignored while awake and with no effect asleep while low, the discharge from 2.8 V to 10 mV against (R_LOAD + R_DIS) C_LOAD ln(280) with VOUT at R_DIS / (R_LOAD + R_DIS) of the electrode, a discharge that starts on entering sleep with DIS high and stops the moment EN rises, and the NaN outputs on an unknown MODE or EN, or an unknown or floating DIS asleep.
 
 ## Layout
 
