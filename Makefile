@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 NETLIST := build/vcom_buffer.spice
 LEAVES := $(BLOCKS:%=cells/%.spice)
 
-.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference plot-wake pole-budget layout lef picture clean
+.PHONY: all main test signoff crossings plots plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference plot-wake plot-discharge pole-budget layout lef picture clean
 all: main
 
 # Magic batch runs of the layout scripts; generated cells, .mag and GDS land in LAYOUT_DIR
@@ -65,7 +65,7 @@ datasheet: layout $(NETLIST)
 	tclsh scripts/datasheet.tcl
 
 # datasheet curves, committed as PNG; needs gnuplot. Each run is one ngspice, so use -j2 at most.
-plots: plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference plot-wake
+plots: plot-curves plot-psrr plot-phase-margin plot-quiescent plot-settling plot-reference plot-wake plot-discharge
 plot-curves: doc/adaptive_tails.png
 plot-psrr: doc/psrr.png
 plot-phase-margin: doc/phase_margin.png
@@ -73,6 +73,7 @@ plot-quiescent: doc/quiescent_current.png
 plot-settling: doc/settling.png
 plot-reference: doc/reference.png
 plot-wake: doc/wake.png
+plot-discharge: doc/discharge.png
 
 # the model bench at tt leaves the transistors' and the model's steps in its run folder
 MODEL_RUN := build/signoff/vcom.sim.model/spec/model/tt
@@ -101,14 +102,21 @@ doc/reference.png: benches/plots/reference.gp benches/settle.sp benches/iq.sp $(
 	cd $(REFERENCE) && gnuplot $(CURDIR)/benches/plots/reference.gp
 	cp $(REFERENCE)/reference.png $@
 
-# The model bench's wake-up runs, in a run folder of their own. signoff sim exits 1 whenever a model
-# row misses at tt, pending or not, so the plot asks only that the bench printed its last wake figure.
-WAKE_RUN := build/sim/plot-wake/spec/model/tt
-doc/wake.png: benches/plots/wake.gp benches/model/wake.sp benches/model/model.tcl benches/model/fit.tcl model/vcom_buffer.sv model/vcom_buffer_run.sv $(LAYOUT_DIR)/vcom_buffer.gds $(NETLIST)
-	signoff sim signoff/vcom.toml model --corner tt -j 1 --out build/sim/plot-wake \
-		|| grep -q "^wake_fast_error_pct = " $(WAKE_RUN)/command.log
-	cd $(WAKE_RUN) && gnuplot $(CURDIR)/benches/plots/wake.gp
-	cp $(WAKE_RUN)/wake.png $@
+# The model bench's wake-up and discharge runs, in a run folder of their own. signoff sim exits 1
+# whenever a model row misses at tt, pending or not, so the plots ask only that the bench printed its
+# last figure.
+MODEL_RUN_TT := build/sim/plot-model/spec/model/tt
+$(MODEL_RUN_TT)/command.log: benches/model/wake.sp benches/model/discharge.sp benches/model/model.tcl benches/model/fit.tcl model/vcom_buffer.sv model/vcom_buffer_run.sv $(LAYOUT_DIR)/vcom_buffer.gds $(NETLIST)
+	signoff sim signoff/vcom.toml model --corner tt -j 1 --out build/sim/plot-model \
+		|| grep -q "^discharge_error_pct = " $@
+
+doc/wake.png: benches/plots/wake.gp $(MODEL_RUN_TT)/command.log
+	cd $(MODEL_RUN_TT) && gnuplot $(CURDIR)/benches/plots/wake.gp
+	cp $(MODEL_RUN_TT)/wake.png $@
+
+doc/discharge.png: benches/plots/discharge.gp $(MODEL_RUN_TT)/command.log
+	cd $(MODEL_RUN_TT) && gnuplot $(CURDIR)/benches/plots/discharge.gp
+	cp $(MODEL_RUN_TT)/discharge.png $@
 
 doc/adaptive_tails.png doc/output_quiescent.png: $(PLOTS)/curves_lp.dat benches/plots/curves.gp
 	cd $(PLOTS) && gnuplot ../../benches/plots/curves.gp

@@ -71,11 +71,12 @@ reset
 tran 50n 150u 0 500n
 let idd = -i(vdd) * 1e6
 let open_ua = -1
-let open_mode_v = -1
+* MODE settles a few nV either side of VSS, so the failing start value is far above it
+let open_mode_v = 99
 meas tran open_ua avg idd from=130u to=150u
 meas tran open_mode_v find v(mode) at=150u
-if open_ua <= 0 | open_mode_v < 0
-  echo "iq: measure failed with MODE open"
+if open_ua <= 0 | open_mode_v > 0.5
+  echo "iq: MODE open did not fall to low-power, or a measure failed"
   set failed = 1
 end
 echo "MODE open: $&open_ua uA, MODE at $&open_mode_v V"
