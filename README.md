@@ -49,36 +49,39 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `ma
 | settle_fast | at most 25 us | 10.7 us | ss_3v0_85c | extracted | settle bench, signoff run signoff/vcom.toml |
 | iq_lp | at most 8 uA | 6.69 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
 | iq_fast | at most 40 uA | 31.3 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
-| dc_error_lp | at most 20 mV | 8.63 mV | ss_3v0_85c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
-| dc_error_fast | at most 20 mV | 7.89 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
+| dc_error_lp | at most 20 mV | 13.8 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
+| dc_error_fast | at most 20 mV | 12.7 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
 | psrr_lp | at least 40 dB | 61.0 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
 | psrr_fast | at least 40 dB | 62.6 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
-| pm_lp | at least 45 deg | 71.8 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
-| pm_fast | at least 45 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
-| function_tt | at most 20 mV | 2.96 mV | tt | extracted | function bench, signoff run signoff/vcom.toml |
+| pm_lp | at least 45 deg | 71.7 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| pm_fast | at least 45 deg | 76.1 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| function_tt | at most 20 mV | 2.97 mV | tt | extracted | function bench, signoff run signoff/vcom.toml |
 | function | at most 20 mV | 3.01 mV | ff_3v6_m20c | extracted | function bench, signoff run signoff/vcom.toml |
-| model_lp | at most 15% | 2.46% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_fast | at most 15% | 3.12% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_lp | at most 15% | 2.52% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_fast | at most 15% | 3.15% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
 | wake_lp | at most 100 us | 46.9 us | ff_3v6_m20c | extracted | wake bench, signoff run signoff/vcom.toml |
 | wake_fast | at most 25 us | 12.0 us | ff_3v6_m20c | extracted | wake bench, signoff run signoff/vcom.toml |
 | thd (stretch) | at most 1% | 0.305% | tt | extracted | thd bench, signoff run signoff/vcom.toml |
-| model_midrange_lp (own) | at most 15% | 4.27% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_midrange_fast (own) | at most 15% | 4.29% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_midrange_lp (own) | at most 15% | 4.31% | ff_3v6_m20c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_midrange_fast (own) | at most 15% | 4.31% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
 | model_ripple_lp (own) | at most 3 dB | 0.17 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
 | model_ripple_fast (own) | at most 3 dB | 0.48 dB | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_wake_lp (own), wake-up time, model against transistors | at most 15% | 1.44% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| model_wake_fast (own) | at most 15% | 2.20% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
-| iq_lp_3sigma (own), mean plus three sigma of 50 samples | at most 8 uA | 7.67 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
-| sleep_current (own), VDD pin asleep, IBIAS on and off | at most 100 nA | 3.06 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
-| sleep_leakage (own), output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
-| hold (own), electrode through entry, sleep, wake-up and mode changes | at most 10 mV | 1.53 mV | ss_3v0_85c | extracted | hold bench, signoff run signoff/vcom.toml |
-| enable_stack (own, stretch), trigger input stack on a 1 ms ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench, signoff run signoff/vcom.toml |
-| pm_lp_margin (own), as pm_lp | at least 60 deg | 71.8 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
-| pm_fast_margin (own) | at least 60 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
-| overshoot_lp (own), 10 mV and 100 mV steps up and down at 1.65 V | at most 10% | 6.26% | ss_3v0_m20c, 100 pF | extracted | step bench, signoff run signoff/vcom.toml |
-| overshoot_fast (own) | at most 10% | 1.88% | ss_3v0_m20c, 100 pF | extracted | step bench, signoff run signoff/vcom.toml |
+| model_wake_lp (own), wake-up time, model against transistors | at most 15% | 1.50% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| model_wake_fast (own) | at most 15% | 2.25% | tt | model against extracted | model bench, signoff run signoff/vcom.toml |
+| iq_lp_3sigma (own), mean plus three sigma of 50 samples | at most 8 uA | 7.77 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
+| sleep_current (own), VDD pin asleep, IBIAS on and off, and EN and DIS open | at most 100 nA | 3.12 nA | ss_3v0_85c | extracted | sleep bench, signoff run signoff/vcom.toml |
+| sleep_leakage (own), output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.193 nA | ff_3v6_m20c | extracted | sleep bench, signoff run signoff/vcom.toml |
+| hold (own), electrode through entry, sleep, wake-up, mode changes and DIS edges | at most 10 mV | 1.53 mV | ss_3v0_85c | extracted | hold bench, signoff run signoff/vcom.toml |
+| enable_stack (own, stretch), trigger input stack on a 1 ms ramp | at most 5 uA | 3.67 uA | ff_3v6_m20c | extracted | enable bench, signoff run signoff/vcom.toml |
+| pm_lp_margin (own), as pm_lp | at least 60 deg | 71.7 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| pm_fast_margin (own) | at least 60 deg | 76.1 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
+| overshoot_lp (own), 10 mV and 100 mV steps up and down at 1.65 V | at most 10% | 6.33% | ss_3v0_m20c, 100 pF | extracted | step bench, signoff run signoff/vcom.toml |
+| overshoot_fast (own) | at most 10% | 1.91% | ss_3v0_m20c, 100 pF | extracted | step bench, signoff run signoff/vcom.toml |
+| model_discharge (own), discharge time of the model against the transistors | at most 15% | 0.054% | ss_3v0_85c | model against extracted | model bench, signoff run signoff/vcom.toml |
+| discharge_time (own), asleep, DIS rising, 2.8 V to 10 mV | at most 500 us | 303 us | ss_3v0_85c | extracted | discharge bench, signoff run signoff/vcom.toml |
+| discharge_peak (own), largest current out of VOUT, from 2.8 V and VDD - 0.15 V | at most 100 uA | 79.5 uA | ff_3v6_m20c, from 3.45 V | extracted | discharge bench, signoff run signoff/vcom.toml |
 
-The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 55,600 um2. The loop keeps at least 60 deg of phase margin at every corner with 100 pF, and a small step into 100 pF overshoots at most 6.3%. The internal poles are budgeted in doc/pole_budget.md (`make pole-budget`). Open MODE and EN pins fall to low-power and to sleep through weak pull-downs (the iq bench's MODE-open run). The sleep current is a few nA at the VDD pin, and the electrode droops by less than 0.1 nA at the four corners. The model's supply path is fitted to the closed-loop supply response, and the two model ripple rows hold again. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
+The drawn buffer has zero errors in the kit's DRC deck and matches its schematic in LVS (`signoff run signoff/vcom_layout.toml`). It is 58,338 um2. The loop keeps at least 60 deg of phase margin at every corner with 100 pF, and a small step into 100 pF overshoots at most 6.3%. The internal poles are budgeted in doc/pole_budget.md (`make pole-budget`). An open MODE pin falls to low-power through a weak pull-down (the iq bench's MODE-open run), and open EN and DIS pins that were low stay low through their keepers, with IBIAS on or off (the sleep bench's open-pin run). The sleep current is a few nA at the VDD pin, and the sleeping output leaks at most 0.19 nA at the four corners, most of it the simulator's shunts on the nodes of the extracted discharge resistor. The electrode discharges from 2.8 V to 10 mV in at most 303 us with at most 79.5 uA. The model's supply path is fitted to the closed-loop supply response, and the two model ripple rows hold again. The crossings of the operating ranges outside the four corners are recorded in doc/crossings.md.
 
 The real-number model, model/vcom_buffer.sv, is fitted to the extracted buffer at each corner by the model bench and compared with it there. The datasheet, doc/datasheet.md, describes the design, the model and its parameters, and gives every figure with its corner, its source and the run that made it, with the plots.
 
@@ -88,7 +91,7 @@ The step of the settle bench on the extracted transistors and on the model fitte
 
 ## Layout
 
-Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. MON, which drives the pad, has a substrate-tie ring of its own, and its top side and a tie row under the output stage's N-well make the double ring between the output NMOS and PMOS. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks with their right edges in line, next to the trunks, and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins. The mode and enable trunks (FAST, FAST_B, HOLD, HOLD_B, MODE, EN) run beyond the VDD trunk, so that their edges do not couple into the bias trunks VBP and VBN.
+Each block is drawn by a short Magic Tcl script in layout/, from the kit's device generators, with its matched devices placed by hand. The NMOS and PMOS input pairs are common-centroid rows (A B B A and A B B A A B B A) between dummies. The current-subtraction mirrors of the adaptive bias, the reference mirror of the bias block and the summing mirrors are interdigitated unit fingers with dummies at the row ends. The gate resistors are one folded rppd array with a dummy strip at each end, and each replica diode sits beside its output device. Every block sits in its own substrate-tie ring, with its PMOS devices in one N-well ring, and keeps to Metal1 to Metal4. MON, which drives the pad, has a substrate-tie ring of its own, and its top side and a tie row under the output stage's N-well make the double ring between the output NMOS and PMOS. The discharge block, layout/vcom_discharge.tcl, is RDIS as 20 rppd strips of 4.3 um in series with the two switches beside them, in a closed substrate-tie ring of its own. The output block places it inside its outer ring, between MON's ring and the tie row under the N-well. Each port of a block is a Metal4 pad. layout/vcom_buffer.tcl stacks the five blocks with their right edges in line, next to the trunks, and joins their pads with Metal5 stubs to TopMetal1 trunks, which carry the buffer's pins. The mode, enable and discharge trunks (FAST, FAST_B, HOLD, HOLD_B, MODE, EN, DIS, DCHG) run beyond the VDD trunk, so that their edges do not couple into the bias trunks VBP and VBN.
 
 ## Views for integration
 
@@ -98,7 +101,7 @@ Each block is drawn by a short Magic Tcl script in layout/, from the kit's devic
 | xschem symbol | cells/vcom_buffer.sym | hand-written |
 | real-number model | model/vcom_buffer.sv | hand-written, with a parameter file for each corner from the model bench |
 
-The LEF abstract is 218.21 um by 254.82 um. Its pins lie on TopMetal1 in the subcircuit's order, with VDD as power, VSS as ground, VOUT as an analog output, VIN, VFB and IBIAS as analog inputs and MODE and EN as signal inputs, and every other shape is an obstruction. `signoff run signoff/vcom_layout.toml` checks it against the layout. The symbol's pins are in the order of the `.subckt` line, and an own test netlists a small schematic that instantiates it and compares the two.
+The LEF abstract is 226.29 um by 254.82 um. Its pins lie on TopMetal1 in the subcircuit's order, with VDD as power, VSS as ground, VOUT as an analog output, VIN, VFB and IBIAS as analog inputs and MODE, EN and DIS as signal inputs, and every other shape is an obstruction. `signoff run signoff/vcom_layout.toml` checks it against the layout. The symbol's pins are in the order of the `.subckt` line, and an own test netlists a small schematic that instantiates it and compares the two.
 
 ## Using it
 

@@ -12,7 +12,7 @@ Two summing stages fold the drain currents of both pairs onto the gate nodes GP 
 
 A step of the input is followed in three phases. First the tail current of the working pair is steered to one side of the summing stages, the driving gate (GP on a rising edge, GN on a falling one) moves away from its resting value, and the output current sits near the slew current. Then, within some 50 mV of the target, the output current falls as 2 I_Q sinh of the gate swing, and finally the loop settles linearly with the load's time constant. The settle bench's step of 0.2 V to 2.8 V takes 30.6 us in low-power mode and 9.46 us in fast mode at tt on the extracted buffer, inside the limits of 100 us and 25 us, and the falling edge is the later one except at ff_3v6_m20c. The slewing itself is measured in the section on drive below.
 
-With EN low the buffer sleeps. A Schmitt trigger on EN opens the unit legs of the bias block, clamps VBP to VDD and VBN to VSS, and clamps the gate nodes GP to VDD and GN to VSS, so every current stops and the output is high impedance. The electrode keeps its charge, and the VDD pin draws a few nA. On wake-up the bias lines come up first, and a bias-ready detector, an NMOS copy of VBN against a PMOS copy of VBP at half weight, releases the gate nodes only once VBN is up. From an electrode at 0 V with VIN at 2.8 V the buffer wakes to within 10 mV in at most 46.9 us in low-power mode and 12.0 us in fast mode, inside the settling limits. The chip may keep IBIAS on or turn it off while the buffer sleeps.
+With EN low the buffer sleeps. A Schmitt trigger on EN opens the unit legs of the bias block, clamps VBP to VDD and VBN to VSS, and clamps the gate nodes GP to VDD and GN to VSS, so every current stops and the output is high impedance. The electrode keeps its charge, and the VDD pin draws a few nA. On wake-up the bias lines come up first, and a bias-ready detector, an NMOS copy of VBN against a PMOS copy of VBP at half weight, releases the gate nodes only once VBN is up. From an electrode at 0 V with VIN at 2.8 V the buffer wakes to within 10 mV in at most 46.9 us in low-power mode and 12.0 us in fast mode, inside the settling limits. The chip may keep IBIAS on or turn it off while the buffer sleeps. With DIS high while EN is low, a switch in series with a 44 kohm resistor discharges the electrode to VSS, as the section on the active discharge describes.
 
 ## Ports
 
@@ -25,7 +25,8 @@ With EN low the buffer sleeps. A Schmitt trigger on EN opens the unit legs of th
 | VOUT | output | 0.15 V to VDD - 0.15 V | drives the electrode through its 200 ohm |
 | IBIAS | input | 0.5 uA | reference current sourced from VDD into the pin |
 | MODE | input | CMOS, VDD domain | 0 for low-power, 1 for fast, static; an open pin falls to low-power |
-| EN | input | CMOS, VDD domain, Schmitt trigger | 1 awake, 0 asleep with the output at high impedance; an open pin sleeps while IBIAS is on |
+| EN | input | CMOS, VDD domain, Schmitt trigger | 1 awake, 0 asleep with the output at high impedance; an open pin that was low stays low, IBIAS on or off |
+| DIS | input | CMOS, VDD domain | 1 discharges the electrode while EN is low, ignored while EN is high; an open pin that was low stays low |
 
 ## Operating conditions
 
@@ -49,88 +50,125 @@ Every row of the specification is judged at the four corners by the full sign-of
 | settle_fast | at most 25 us | 10.7 us | ss_3v0_85c | extracted | settle bench |
 | iq_lp, supply current with IBIAS, VIN = 1.65 V | at most 8 uA | 6.69 uA | tt | extracted | iq bench |
 | iq_fast | at most 40 uA | 31.3 uA | tt | extracted | iq bench |
-| dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 8.63 mV | ss_3v0_85c, sample 14 | extracted | dc bench |
-| dc_error_fast | at most 20 mV | 7.89 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
+| dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 13.8 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
+| dc_error_fast | at most 20 mV | 12.7 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
 | psrr_lp, worse of VDD and VSS at 10 kHz | at least 40 dB | 61.0 dB | ss_3v0_85c | extracted | psrr bench |
 | psrr_fast | at least 40 dB | 62.6 dB | ss_3v0_85c | extracted | psrr bench |
-| pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 71.8 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| pm_fast | at least 45 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| function_tt, whole buffer from supply ramp through steps, a sleep and a mode change | at most 20 mV | 2.96 mV | tt | extracted | function bench |
+| pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 71.7 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| pm_fast | at least 45 deg | 76.1 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| function_tt, whole buffer from supply ramp through steps, a sleep and a mode change | at most 20 mV | 2.97 mV | tt | extracted | function bench |
 | function, the same at every corner | at most 20 mV | 3.01 mV | ff_3v6_m20c | extracted | function bench |
-| model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.46% | tt | model against extracted | model bench |
-| model_fast | at most 15% | 3.12% | ff_3v6_m20c | model against extracted | model bench |
+| model_lp, settling of the model against the transistors, settle_lp's step | at most 15% | 2.52% | tt | model against extracted | model bench |
+| model_fast | at most 15% | 3.15% | ff_3v6_m20c | model against extracted | model bench |
 | wake_lp, EN rising, electrode from 0 V to within 10 mV of 2.8 V | at most 100 us | 46.9 us | ff_3v6_m20c | extracted | wake bench |
 | wake_fast | at most 25 us | 12.0 us | ff_3v6_m20c | extracted | wake bench |
 | thd, stretch, 10 kHz sine of 1.2 V amplitude, fast | at most 1% | 0.305% | tt | extracted | thd bench |
-| model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 4.27% | ff_3v6_m20c | model against extracted | model bench |
-| model_midrange_fast | at most 15% | 4.29% | tt | model against extracted | model bench |
+| model_midrange_lp, 0.2 V to 1.65 V and back | at most 15% | 4.31% | ff_3v6_m20c | model against extracted | model bench |
+| model_midrange_fast | at most 15% | 4.31% | tt | model against extracted | model bench |
 | model_ripple_lp, output ripple from 50 mV of 1 MHz on VDD | at most 3 dB | 0.17 dB | ss_3v0_85c | model against extracted | model bench |
 | model_ripple_fast | at most 3 dB | 0.48 dB | ss_3v0_85c | model against extracted | model bench |
-| model_wake_lp, wake-up time of the model against the transistors, the wake bench's case | at most 15% | 1.44% | tt | model against extracted | model bench |
-| model_wake_fast | at most 15% | 2.20% | tt | model against extracted | model bench |
-| iq_lp_3sigma, mean plus three sigma of 50 mismatch samples | at most 8 uA | 7.67 uA | tt | extracted | iq bench |
-| sleep_current, VDD pin asleep, each mode, IBIAS on and off | at most 100 nA | 3.06 nA | ss_3v0_85c | extracted | sleep bench |
-| sleep_leakage, output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.094 nA | ss_3v0_85c | extracted | sleep bench |
-| hold, electrode through entry, 100 us and 1 us of sleep, wake-up and mode changes | at most 10 mV | 1.53 mV | ss_3v0_85c | extracted | hold bench |
-| enable_stack, stretch, trigger input stack on a 1 ms EN ramp | at most 5 uA | 3.68 uA | ff_3v6_m20c | extracted | enable bench |
-| pm_lp_margin, as pm_lp | at least 60 deg | 71.8 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| pm_fast_margin | at least 60 deg | 76.2 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
-| overshoot_lp, steps of 10 mV and 100 mV up and down at 1.65 V, 100 pF and 1 nF with 200 ohm | at most 10% | 6.26% | ss_3v0_m20c, 100 pF | extracted | step bench |
-| overshoot_fast | at most 10% | 1.88% | ss_3v0_m20c, 100 pF | extracted | step bench |
+| model_wake_lp, wake-up time of the model against the transistors, the wake bench's case | at most 15% | 1.50% | tt | model against extracted | model bench |
+| model_wake_fast | at most 15% | 2.25% | tt | model against extracted | model bench |
+| iq_lp_3sigma, mean plus three sigma of 50 mismatch samples | at most 8 uA | 7.77 uA | tt | extracted | iq bench |
+| sleep_current, VDD pin asleep, each mode, IBIAS on and off, and EN and DIS open with IBIAS off | at most 100 nA | 3.12 nA | ss_3v0_85c | extracted | sleep bench |
+| sleep_leakage, output held at 0.2 V and 2.8 V asleep | at most 1 nA | 0.193 nA | ff_3v6_m20c | extracted | sleep bench |
+| hold, electrode through entry, 100 us and 1 us of sleep, wake-up, mode changes, DIS edges while awake and a sleep with DIS open and IBIAS off | at most 10 mV | 1.53 mV | ss_3v0_85c | extracted | hold bench |
+| enable_stack, stretch, trigger input stack on a 1 ms EN ramp | at most 5 uA | 3.67 uA | ff_3v6_m20c | extracted | enable bench |
+| pm_lp_margin, as pm_lp | at least 60 deg | 71.7 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| pm_fast_margin | at least 60 deg | 76.1 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
+| overshoot_lp, steps of 10 mV and 100 mV up and down at 1.65 V, 100 pF and 1 nF with 200 ohm | at most 10% | 6.33% | ss_3v0_m20c, 100 pF | extracted | step bench |
+| overshoot_fast | at most 10% | 1.91% | ss_3v0_m20c, 100 pF | extracted | step bench |
+| model_discharge, discharge time of the model against the transistors, the discharge bench's case | at most 15% | 0.054% | ss_3v0_85c | model against extracted | model bench |
+| discharge_time, asleep, DIS rising, electrode from 2.8 V to 10 mV | at most 500 us | 303 us | ss_3v0_85c | extracted | discharge bench |
+| discharge_peak, largest current out of VOUT, from 2.8 V and from VDD - 0.15 V | at most 100 uA | 79.5 uA | ff_3v6_m20c, from 3.45 V | extracted | discharge bench |
 
-The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction and checks the LEF abstract that Magic writes from the drawn top cell (`make lef`, build/layout/vcom_buffer.lef). The abstract is 218.21 um by 254.82 um, with the eight pins on TopMetal1 in the subcircuit's order and every other shape under an obstruction. cells/vcom_buffer.sym is the buffer's xschem symbol, with its pins in the same order. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
+The drawn buffer passes the kit's DRC with no error and matches its schematic in LVS, in a second configuration, `signoff run signoff/vcom_layout.toml`, which also runs settle_fast at three corners on its extraction and checks the LEF abstract that Magic writes from the drawn top cell (`make lef`, build/layout/vcom_buffer.lef). The abstract is 226.29 um by 254.82 um, with the nine pins on TopMetal1 in the subcircuit's order and every other shape under an obstruction. cells/vcom_buffer.sym is the buffer's xschem symbol, with its pins in the same order. The crossings of the operating ranges outside the four corners (3.0 V at 85 C and -20 C, 3.6 V at -20 C and 85 C, with the other passive corner) were run with `make crossings` on the extracted buffer and are recorded in crossings.md, all met.
 
-Three planted faults show that the rows can fail. The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 31.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 19.7% and 27.1% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS. The own tests also apply a deliberate test bug to a copy of the xschem symbol, which swaps its VIN and VFB pins, and check that the comparison of the symbol's pin order with the subcircuit fails on it.
+Four planted faults show that the rows can fail (`signoff run signoff/vcom.toml`, its faults check). The fast-mode leg switch of the bias block wired to the wrong mode phase runs low-power mode at the fast unit current, 31.7 uA at tt, and the iq bench refuses the run. Miller capacitors of 1.35 pF from each gate node to VOUT put model_lp between 19.7% and 27.1% at the four corners, because the refitted model does not represent them. The sleep switch of the unit legs wired to the wrong enable phase draws 510 to 518 nA from the VDD pin asleep. The discharge NOR with SLEEP in place of SLEEP_B on its first devices drives the switch while the buffer is awake and leaves it open asleep, so the electrode stays at 2.8 V and discharge_time gets no figure at any of the four corners. A fourth fault, which swaps two fingers of the input pair in the layout, fails LVS. The own tests also apply a deliberate test bug to a copy of the xschem symbol, which swaps its VIN and VFB pins, and check that the comparison of the symbol's pin order with the subcircuit fails on it.
 
 ## Sleep mode
 
 With EN low the buffer draws only leakage from its VDD pin, and the output is high impedance, so the electrode keeps its charge and droops only by what the sleeping output leaks. The chip may keep IBIAS on or turn it off. With IBIAS on, the reference's 0.5 uA flows on through the reference diode into VSS, and the chip's reference generator draws it from the supply, so the chip should turn IBIAS off for the lowest sleep current. The figures below come from the sleep and wake benches on the extracted buffer, `signoff sim signoff/vcom.toml sleep wake` at the four corners and `signoff sim crossings/vcom_crossings.toml sleep wake` at the crossings. The VDD pin and the IBIAS pin are each read through a 0 V source in series with the pin, 250 to 300 us after EN falls, and the current is the larger of the two modes. With IBIAS off the IBIAS pin carries only what the bench's 10 Gohm from VDD puts into it.
 
-| Corner | VDD pin, IBIAS on (nA) | IBIAS pin, IBIAS on (nA) | VDD pin, IBIAS off (nA) | IBIAS pin, IBIAS off (nA) |
-|---|---|---|---|---|
-| tt | 2.83 | 500.2 | 2.83 | 0.26 |
-| ss_3v0_85c | 3.06 | 500.2 | 3.06 | 0.25 |
-| ss_3v0_m20c | 2.45 | 500.1 | 2.45 | 0.20 |
-| ff_3v6_m20c | 2.93 | 500.2 | 2.93 | 0.28 |
-| ff_3v0_85c (crossing) | 4.05 | 500.2 | 4.05 | 0.27 |
-| ff_3v6_85c (crossing) | 4.84 | 500.3 | 4.84 | 0.33 |
-| ff_3v6_m20c_wcs (crossing) | 2.93 | 500.2 | 2.93 | 0.28 |
-| ss_3v0_m20c_bcs (crossing) | 2.45 | 500.1 | 2.45 | 0.20 |
-| tt_3v0_wcs (crossing) | 2.64 | 500.2 | 2.64 | 0.23 |
+| Corner | VDD pin, IBIAS on (nA) | IBIAS pin, IBIAS on (nA) | VDD pin, IBIAS off (nA) | IBIAS pin, IBIAS off (nA) | VDD pin, EN and DIS open, IBIAS off (nA) |
+|---|---|---|---|---|---|
+| tt | 2.89 | 500.2 | 2.89 | 0.26 | 2.89 |
+| ss_3v0_85c | 3.12 | 500.2 | 3.12 | 0.25 | 3.11 |
+| ss_3v0_m20c | 2.50 | 500.2 | 2.50 | 0.20 | 2.50 |
+| ff_3v6_m20c | 3.00 | 500.2 | 3.00 | 0.28 | 3.00 |
+| ff_3v0_85c (crossing) | 4.13 | 500.2 | 4.13 | 0.27 | 4.13 |
+| ff_3v6_85c (crossing) | 4.95 | 500.3 | 4.95 | 0.33 | 4.94 |
+| ff_3v6_m20c_wcs (crossing) | 3.00 | 500.2 | 3.00 | 0.28 | 3.00 |
+| ss_3v0_m20c_bcs (crossing) | 2.50 | 500.2 | 2.50 | 0.20 | 2.50 |
+| tt_3v0_wcs (crossing) | 2.69 | 500.2 | 2.69 | 0.23 | 2.69 |
 
-The output leakage is the current that the sleeping output draws from a source that holds it at 0.2 V or at 2.8 V, in low-power mode with IBIAS on. A positive current flows into VOUT and lets the electrode fall, and a negative one flows out of VOUT and lifts it. MOP dominates near VSS, with its gate clamped to VDD and nearly the whole supply across it. The hold time is how long 1 nF stays within 10 mV, 10 pC over the larger of the two currents. At 27 C the leakage is so small that the simulator's 1 Tohm shunt on every node (about 2.8 pA on VOUT and as much on the electrode node at 2.8 V) is a quarter of the figure, so the hold time at tt and at the cold corners is longer in silicon than stated.
+In the last column EN is let go once it is low, DIS is never driven, and each pin takes 10 nA from the supply, far more than the pad's own leakage. Only the keepers hold the pins low then, because the pull-downs copied from the reference diode sink a few pA once IBIAS stops. The run fails if either pin rises above 0.5 V or DCHG turns on. With both keepers taken out of a copy of the schematic, EN rose past 10 V in that run at tt.
+
+The output leakage is the current that the sleeping output draws from a source that holds it at 0.2 V or at 2.8 V, in low-power mode with IBIAS on and DIS low. A positive current flows into VOUT and lets the electrode fall, and a negative one flows out of VOUT and lifts it. MOP dominates near VSS, with its gate clamped to VDD and nearly the whole supply across it. The hold time is how long 1 nF stays within 10 mV, 10 pC over the larger of the two currents. At 27 C and below, the figure at 2.8 V is almost all the simulator's 1 Tohm shunt on every node. The extracted RDIS is 20 strips with their heads, some 65 nodes at the electrode's voltage, and they draw about 0.18 nA at 2.8 V, where the buffer without the discharge block read 0.02 nA. Poly over field oxide leaks nothing of that order, so the hold time at tt and at the cold corners is far longer in silicon than stated.
 
 | Corner | Leakage at 0.2 V (nA) | Leakage at 2.8 V (nA) | Hold time on 1 nF (ms) |
 |---|---|---|---|
-| tt | -0.004 | 0.023 | 443 |
-| ss_3v0_85c | -0.094 | -0.035 | 106 |
-| ss_3v0_m20c | 0.003 | 0.024 | 410 |
-| ff_3v6_m20c | -0.045 | 0.025 | 224 |
-| ff_3v0_85c (crossing) | -0.799 | -0.518 | 12.5 |
-| ff_3v6_85c (crossing) | -0.987 | -0.562 | 10.1 |
-| ff_3v6_m20c_wcs (crossing) | -0.045 | 0.025 | 224 |
-| ss_3v0_m20c_bcs (crossing) | 0.003 | 0.024 | 410 |
-| tt_3v0_wcs (crossing) | -0.002 | 0.022 | 458 |
+| tt | 0.008 | 0.191 | 52.5 |
+| ss_3v0_85c | -0.082 | 0.133 | 75.2 |
+| ss_3v0_m20c | 0.015 | 0.192 | 52.0 |
+| ff_3v6_m20c | -0.033 | 0.193 | 51.7 |
+| ff_3v0_85c (crossing) | -0.783 | -0.345 | 12.8 |
+| ff_3v6_85c (crossing) | -0.972 | -0.390 | 10.3 |
+| ff_3v6_m20c_wcs (crossing) | -0.033 | 0.193 | 51.7 |
+| ss_3v0_m20c_bcs (crossing) | 0.015 | 0.192 | 52.0 |
+| tt_3v0_wcs (crossing) | 0.010 | 0.190 | 52.7 |
 
 The hot, fast crossings hold for about 10 ms, so a chip that sleeps longer at high temperature should expect a settling event on wake-up. A longer sleep is not a fault, because the wake-up ends in the same settling as an input step.
 
-The wake-up time runs from EN rising to the last time that the electrode's capacitor node is 10 mV from VIN, with the electrode discharged to 0 V and VIN at 2.8 V (wake bench). It contains the bias start-up, from EN rising to the bias-ready detector releasing the output gates, and then the settling of a nearly full-swing step. The wake-up limits are the settling limits, so the buffer wakes within its settling time.
+The wake-up time runs from EN rising to the last time that the electrode's capacitor node is 10 mV from VIN, with the electrode discharged to 0 V, DIS high as at the end of a discharge, and VIN at 2.8 V (wake bench). It contains the bias start-up, from EN rising to the bias-ready detector releasing the output gates, and then the settling of a nearly full-swing step. The wake-up limits are the settling limits, so the buffer wakes within its settling time.
 
 | Corner | Wake-up, low-power (us) | Bias start-up, low-power (us) | Wake-up, fast (us) | Bias start-up, fast (us) |
 |---|---|---|---|---|
-| tt | 34.9 | 9.64 | 8.89 | 2.08 |
-| ss_3v0_85c | 39.6 | 9.26 | 10.3 | 2.11 |
-| ss_3v0_m20c | 29.3 | 10.6 | 8.29 | 2.25 |
-| ff_3v6_m20c | 46.9 | 9.72 | 12.0 | 2.00 |
-| ff_3v0_85c (crossing) | 39.7 | 8.20 | 10.4 | 1.89 |
-| ff_3v6_85c (crossing) | 61.7 | 8.37 | 14.1 | 1.86 |
-| ff_3v6_m20c_wcs (crossing) | 35.9 | 9.72 | 9.54 | 2.00 |
-| ss_3v0_m20c_bcs (crossing) | 37.0 | 10.6 | 10.0 | 2.25 |
-| tt_3v0_wcs (crossing) | 31.4 | 9.55 | 8.72 | 2.09 |
+| tt | 35.0 | 9.69 | 8.92 | 2.11 |
+| ss_3v0_85c | 39.6 | 9.31 | 10.4 | 2.15 |
+| ss_3v0_m20c | 29.3 | 10.6 | 8.31 | 2.28 |
+| ff_3v6_m20c | 46.9 | 9.76 | 12.0 | 2.02 |
+| ff_3v0_85c (crossing) | 39.7 | 8.26 | 10.4 | 1.93 |
+| ff_3v6_85c (crossing) | 61.8 | 8.43 | 14.2 | 1.90 |
+| ff_3v6_m20c_wcs (crossing) | 35.9 | 9.76 | 9.56 | 2.02 |
+| ss_3v0_m20c_bcs (crossing) | 37.0 | 10.6 | 10.1 | 2.28 |
+| tt_3v0_wcs (crossing) | 31.4 | 9.59 | 8.75 | 2.12 |
 
 The wake-up at tt on the extracted transistors and on the model fitted at the same corner, in each mode (`make plot-wake`, which runs the model bench at tt and plots its run folder):
 
 ![wake-up](wake.png)
+
+## Active discharge
+
+When the panel is switched off, the electrode should not keep its charge, because charge left on it stresses the display medium and shows on the next power-on. With EN low, DIS high closes the discharge switch, and the electrode falls to VSS through RDIS, an rppd resistor of about 44 kohm on the pad side, and two 2 um HV NMOS switches in series. The switch gate DCHG is SLEEP and DIS, made from static gates in the bias block, so DIS does nothing while the buffer is awake and the switch opens the moment EN rises. A wake-up from a discharged electrode is then the wake bench's case, which the wake rows judge with DIS held high.
+
+| EN | DIS | State |
+|---|---|---|
+| 1 | either | awake, the buffer drives the electrode and the switch is open |
+| 0 | 0 | asleep, output high impedance, the electrode holds its charge |
+| 0 | 1 | asleep, the electrode discharges to VSS through RDIS |
+
+RDIS sits between the pad and the switches, so the pad touches only poly over field oxide and no new junction hangs on VOUT. It also limits what a pad excursion below VSS can inject into the switch's drain. The two switches in series leak about half as much as one. At ff_3v6_85c the worst output leakage, at 0.2 V where MOP sources, fell from 0.987 to 0.972 nA when the block was drawn, mostly through the simulator's shunts on the resistor's nodes, which sink against MOP. An open DIS pin that was low stays low, because its keeper, a weak NMOS gated by the inverted pin, needs no IBIAS, and a pin driven high draws nothing from it. EN has the same kind of keeper, gated by SLEEP.
+
+The discharge bench starts asleep with the electrode at 2.8 V and raises DIS at 20 us. The time runs to 10 mV at the capacitor node, and the peak is the largest current out of VOUT. It runs again from VDD - 0.15 V, where the current is largest. The figures come from `signoff sim signoff/vcom.toml discharge` at the four corners and `signoff sim crossings/vcom_crossings.toml discharge` at the crossings, on the extracted buffer, and the model's resistance and time from the model bench at the same four corners.
+
+| Corner | From 2.8 V (us) | From VDD - 0.15 V (us) | Peak from 2.8 V (uA) | Peak from VDD - 0.15 V (uA) | Model R_DIS (kohm) | Model from 2.8 V (us) |
+|---|---|---|---|---|---|---|
+| tt | 272 | 278 | 58.0 | 65.2 | 48.1 | 272 |
+| ss_3v0_85c | 303 | 303 | 52.1 | 53.1 | 53.5 | 302 |
+| ss_3v0_m20c | 295 | 296 | 53.5 | 54.4 | 52.1 | 295 |
+| ff_3v6_m20c | 244 | 254 | 64.6 | 79.5 | 43.2 | 244 |
+| ff_3v0_85c (crossing) | 276 | 277 | 57.2 | 58.2 | | |
+| ff_3v6_85c (crossing) | 275 | 285 | 57.4 | 70.7 | | |
+| ff_3v6_m20c_wcs (crossing) | 293 | 304 | 53.8 | 66.3 | | |
+| ss_3v0_m20c_bcs (crossing) | 246 | 247 | 64.1 | 65.2 | | |
+| tt_3v0_wcs (crossing) | 297 | 298 | 53.1 | 54.0 | | |
+
+The limits are 500 us for the time and 100 uA for the peak. The resistance in the model is the whole path, RDIS with the switches and the heads of its 20 strips, and it is about 10% above the drawn 44 kohm. The largest current, 79.5 uA, flows at ff_3v6_m20c from 3.45 V, where the resistors are at their low corner. The model's discharge time is within 0.06% of the transistors' at every corner (row model_discharge). The discharge at tt on the extracted transistors and on the model, from the model bench's run (`make plot-discharge`):
+
+![discharge](discharge.png)
+
+The discharge needs VDD, because DCHG is driven from it. A chip that wants a controlled discharge asserts DIS with EN low and keeps VDD up for the discharge time, 303 us at the slowest corner, before it removes the supply. When the supply is lost with DIS low, the electrode discharges through MOP's drain junction into what remains on VDD, as the section on loss of supply below describes.
 
 ## Drive, small steps and noise
 
@@ -265,32 +303,33 @@ The parameters at tt, from `signoff sim signoff/vcom.toml model --corner tt` on 
 | N pair cut-off V_N | tail meter, VOUT swept with VIN at 0.2 V | 0.550 V | 0.627 V |
 | P pair cut-off V_P | tail meter, VOUT swept with VIN at 2.8 V | 2.73 V | 2.63 V |
 | Supply transconductance g_s at DC | closed-loop supply response | 225 nA/V | 770 nA/V |
-| Its zeros | closed-loop supply response | 21.4 kHz, 533 kHz | 79.8 kHz, 1.45 MHz |
-| Its poles | closed-loop supply response | 244 kHz, 6.26 MHz | 539 kHz, beyond 100 MHz |
-| Release time t_r | wake case, EN rising to HOLD falling | 9.64 us | 2.08 us |
-| Leakage sourced into the electrode at 0.2 V and 2.8 V | sleeping output held by a source | 4.0 pA, -19.8 pA | 3.9 pA, -19.8 pA |
+| Its zeros | closed-loop supply response | 21.2 kHz, 528 kHz | 78.9 kHz, 1.44 MHz |
+| Its poles | closed-loop supply response | 243 kHz, 6.43 MHz | 541 kHz, beyond 100 MHz |
+| Release time t_r | wake case, EN rising to HOLD falling | 9.70 us | 2.11 us |
+| Leakage sourced into the electrode at 0.2 V and 2.8 V | sleeping output held by a source | -8.0 pA, -188 pA | -8.1 pA, -188 pA |
+| Discharge resistance R_DIS | sleeping output with DIS high, 10 mV to 2.8 V | 48.1 kohm | 48.1 kohm |
 | rms error of the static fit, sourcing and sinking | error sweeps, weighted by settling time | 1.9% and 2.2% | 1.3% and 1.5% |
 | rms error of the supply fit, 10 Hz to 2 MHz | log magnitude | 0.07 dB | 0.13 dB |
 
-The leakage at tt is so small that the simulator's 1 Tohm shunts on VOUT and on the electrode node are part of it.
+The leakage at tt is so small that the simulator's 1 Tohm shunts on VOUT, on the electrode node and on the nodes of the extracted discharge resistor are most of it.
 
 The model's agreement with the extracted buffer at each corner, each fitted at its own corner (`signoff sim signoff/vcom.toml model` at the four corners, the same bench as in the full sign-off run):
 
-| Corner | model_lp | model_fast | model_midrange_lp | model_midrange_fast | model_ripple_lp | model_ripple_fast | model_wake_lp | model_wake_fast |
-|---|---|---|---|---|---|---|---|---|
-| tt | 2.46% | 2.61% | 2.61% | 4.29% | 0.00 dB | 0.42 dB | 1.44% | 2.20% |
-| ss_3v0_85c | 2.28% | 2.15% | 2.77% | 3.76% | 0.17 dB | 0.48 dB | 1.41% | 0.41% |
-| ss_3v0_m20c | 2.32% | 1.73% | 1.80% | 3.45% | 0.07 dB | 0.38 dB | 0.35% | 0.17% |
-| ff_3v6_m20c | 2.23% | 3.12% | 4.27% | 3.94% | 0.14 dB | 0.34 dB | 0.05% | 0.72% |
+| Corner | model_lp | model_fast | model_midrange_lp | model_midrange_fast | model_ripple_lp | model_ripple_fast | model_wake_lp | model_wake_fast | model_discharge |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.52% | 2.64% | 2.65% | 4.31% | 0.00 dB | 0.41 dB | 1.50% | 2.25% | 0.051% |
+| ss_3v0_85c | 2.33% | 2.18% | 2.81% | 3.78% | 0.17 dB | 0.48 dB | 1.46% | 0.51% | 0.054% |
+| ss_3v0_m20c | 2.40% | 1.77% | 1.74% | 3.47% | 0.07 dB | 0.38 dB | 0.40% | 0.27% | 0.050% |
+| ff_3v6_m20c | 2.28% | 3.15% | 4.31% | 3.96% | 0.14 dB | 0.34 dB | 0.09% | 0.82% | 0.048% |
 
-At tt the settle bench's step takes 30.59 us on the transistors and 29.83 us on the model in low-power mode (the later edge of each), and 9.46 us and 9.21 us in fast mode. The wake-up takes 34.93 us and 35.43 us in low-power mode, and 8.89 us and 9.09 us in fast mode. The output ripple at 1 MHz is 0.131 mV and 0.131 mV peak to peak in low-power mode, and 0.113 mV and 0.118 mV in fast mode.
+At tt the settle bench's step takes 30.61 us on the transistors and 29.83 us on the model in low-power mode (the later edge of each), and 9.46 us and 9.21 us in fast mode. The wake-up takes 34.97 us and 35.49 us in low-power mode, and 8.92 us and 9.12 us in fast mode. The output ripple at 1 MHz is 0.133 mV and 0.133 mV peak to peak in low-power mode, and 0.115 mV and 0.120 mV in fast mode. The discharge from 2.8 V to 10 mV takes 272.2 us and 272.1 us.
 
 The model does not represent the first half microsecond of a large step, where the transistors' output current rises above the slew current of the DC sweeps for some 0.3 us. It takes a mode change as instant, it does not represent power-up or a supply below its corner value, and it has no noise. An X or Z on MODE or EN, or on DIS while EN is low, makes both outputs NaN. model/vcom_buffer_tb.sv is a self-checking testbench in CI, on parameters of known answer written by tests/cases/model_known.tcl. It checks the final value, the small-signal settling time against C (1 + G0 R) / G0 ln(10), the slew of 0.1 V/us, the final value and settling after a mode change, the ripple at 100 kHz against g_s |1 + jf/f_z| / |1 + jf/f_p| |Z / (1 + G0 Z)| with one zero and one pole, the held electrode asleep with no leakage and no load current, the droop at I_L / C_LOAD, the release time in each mode, the small-signal wake-up at t_r plus the settling time, the slew on a fast wake-up, DIS ignored while awake and with no effect asleep while low, the discharge from 2.8 V to 10 mV against (R_LOAD + R_DIS) C_LOAD ln(280) with VOUT at R_DIS / (R_LOAD + R_DIS) of the electrode, a discharge that starts on entering sleep with DIS high and stops the moment EN rises, and the NaN outputs on an unknown MODE or EN, or an unknown or floating DIS asleep.
 
 ## Layout
 
-The buffer is 55,600 um2 in Metal1 to TopMetal1. Each block is drawn by a short Magic Tcl script from the kit's device generators, with its matched devices placed by hand. The input pairs are common-centroid rows between dummies, the mirrors of the adaptive bias, the bias block and the summing stages are interdigitated with dummies at the row ends, and the gate resistors are one folded rppd array with a dummy strip at each end. Every block sits in its own substrate-tie ring, and the top script joins the blocks' Metal4 pads with Metal5 stubs to TopMetal1 trunks that carry the pins.
+The buffer is 58,338 um2 in Metal1 to TopMetal1. Each block is drawn by a short Magic Tcl script from the kit's device generators, with its matched devices placed by hand. The input pairs are common-centroid rows between dummies, the mirrors of the adaptive bias, the bias block and the summing stages are interdigitated with dummies at the row ends, and the gate resistors are one folded rppd array with a dummy strip at each end. Every block sits in its own substrate-tie ring, and the top script joins the blocks' Metal4 pads with Metal5 stubs to TopMetal1 trunks that carry the pins.
 
 ![layout](layout.png)
 
-Our own script, scripts/layout_rules.tcl, measures two of the kit's rules on the flattened buffer in Magic (`make rules`), and the guard rings of the devices on VOUT. The own tests of `make test` run it on the buffer too, and fail when a margin is negative or a ring is open. Every part of an N+ area outside a well lies within 15.15 um of a substrate tie, a margin of 4.85 um on LU.b's 20 um. The closest wide-metal spacing is 0.30 um on Metal2 and on Metal3 beside 2 um wide straps, a margin of 0.06 um on the 0.24 um rule, and the buffer has no TopMetal2. MON sits in a closed substrate-tie ring of its own, 7.6 um by 13.9 um, and MOP in the closed tap ring of its N-well, as the kit's layout rules ask for devices on a pad (latch-up, section 7.2.1).
+Our own script, scripts/layout_rules.tcl, measures two of the kit's rules on the flattened buffer in Magic (`make rules`), and the guard rings of the devices on VOUT. The own tests of `make test` run it on the buffer too, and fail when a margin is negative or a ring is open. Every part of an N+ area outside a well lies within 13.95 um of a substrate tie, a margin of 6.05 um on LU.b's 20 um. The closest wide-metal spacing is 0.30 um on Metal2 and on Metal3 beside 2 um wide straps, a margin of 0.06 um on the 0.24 um rule, and the buffer has no TopMetal2. MON sits in a closed substrate-tie ring of its own, 7.6 um by 13.9 um, and MOP in the closed tap ring of its N-well, as the kit's layout rules ask for devices on a pad (latch-up, section 7.2.1). The discharge block touches the pad only through RDIS, poly over field oxide, so no junction of it is on VOUT. Its switches sit in a closed substrate-tie ring of their own inside the output block's outer ring, between MON's ring and the tie row under MOP's N-well.

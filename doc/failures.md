@@ -240,3 +240,36 @@ gate-node mirrors would buy some of that margin back at a cost in phase margin, 
   way at ff_3v6_m20c when EN fell through the trigger's lower threshold, with its 10 pF, on the
   final netlist. Its source now has 100 pF, and the enable figures at the other three corners came
   out the same to four digits.
+
+## Active discharge
+
+- RDIS was first drawn as 16 rppd strips of 5.375 um. The kit's generator rounds a strip's length to
+  10 nm, so the extraction read 5.38 um a strip and 86.08 um in all, which LVS refused against the
+  schematic's 86 um. It is now 20 strips of 4.3 um.
+- The two 20 um keepers did not fit in the bias block's logic NMOS row without widening the block by
+  about 28 um, and vcom_bias sets the buffer's width. They sit in a row of their own, with its own tie
+  ring, above the logic NMOS row, which adds 4.3 um of height.
+- The closed-loop instance of the model bench's characterise deck kept eight nodes when DIS became the
+  ninth port. ngspice refuses such an instance, but on the schematic the bench stopped earlier, because
+  its current meters looked for the tail devices in a flat netlist and the schematic keeps them inside
+  the blocks. The deck now ties DIS low, and the bench flattens a hierarchical netlist before metering.
+- The iq bench's open-MODE run started its MODE reading at -1 V and refused any value below 0. On the
+  extracted buffer with the discharge drawn, MODE settled at -3.4 nV at tt and the bench printed no
+  figure. The reading now starts at 99 V, and the run fails unless MODE ends below 0.5 V, which is
+  what the run is for.
+- The sleep bench's output leakage at 2.8 V rose from 0.02 to 0.19 nA at tt and the cold corners on the
+  extracted buffer. This is the simulator's 1 Tohm shunt on each node, not the switch. The 20 extracted
+  strips of RDIS and their heads are some 65 nodes at the electrode's voltage, about 2.8 pA each. A deck
+  of rppd alone with the same shunt draws 11.2 pA into one 86 um strip and 36.4 pA into four 4.3 um
+  strips at 2.8 V. At ff_3v6_85c, where MOP sources, the switch and the shunts sink and the worst
+  leakage fell from 0.987 to 0.972 nA.
+- Every added device takes its own mismatch draws, so the fixed-seed samples of every other device
+  moved. The dc rows went from 8.63 and 7.89 mV to 13.8 and 12.7 mV on the extracted buffer, worst at
+  ff_3v6_m20c in sample 14, with the mean of the 80 low-power samples from 4.32 to 5.75 mV. This is a
+  new draw of the same spread, not a change in the design. On the schematic, which orders its devices
+  otherwise, the buffer before the discharge gave 13.3 mV at tt and the one with it 7.5 mV. iq_lp_3sigma
+  moved from 7.67 to 7.77 uA the same way, so its thin margin is now 0.23 uA.
+- The discharge bench's second stand-in was first a resistance that changed with VOUT alone, to put the
+  larger current in the run from 2.8 V. The run from 3.15 V passes through every voltage of the other,
+  so its peak was always the larger. The stand-in now keeps its starting voltage on a node and chooses
+  its resistance from that.
