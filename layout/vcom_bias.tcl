@@ -334,31 +334,23 @@ foreach {p n output input} {xslp xsln SLEEP_B SLEEP xinv1p xinv1n FAST_B MODE xi
     }
 }
 
-# NOR with hn and HOLD_B bridged between the halves, SLEEP tapped left and DET right
-bridge {xhp1 S} {xhp2 D}
-bridge {xhn1 S} {xhn2 D}
-tie_strip xhp1 D $well_top
-riser_strip xhp2 S $band2(HOLD_B)
-tie_strip xhn1 D $tie_top
-riser_strip xhn1 S $band2(HOLD_B)
-tie_strip xhn2 S $tie_top
-foreach {name dx net} {xhp1 -1.3 SLEEP xhn1 -1.3 SLEEP xhp2 1.3 DET xhn2 1.3 DET} {
-    lassign [gate_tap $name $dx] tap_x tap_y
-    riser $tap_x $tap_y $band2($net)
+# NOR with the series node and the output bridged between the halves, first input tapped left
+proc nor_gate {p1 p2 n1 n2 output left right} {
+    global band2 well_top tie_top
+    bridge [list $p1 S] [list $p2 D]
+    bridge [list $n1 S] [list $n2 D]
+    tie_strip $p1 D $well_top
+    riser_strip $p2 S $band2($output)
+    tie_strip $n1 D $tie_top
+    riser_strip $n1 S $band2($output)
+    tie_strip $n2 S $tie_top
+    foreach {name dx net} [list $p1 -1.3 $left $n1 -1.3 $left $p2 1.3 $right $n2 1.3 $right] {
+        lassign [gate_tap $name $dx] tap_x tap_y
+        riser $tap_x $tap_y $band2($net)
+    }
 }
-
-# discharge NOR as the HOLD NOR, SLEEP_B tapped left and DIS_B right
-bridge {xdcp1 S} {xdcp2 D}
-bridge {xdcn1 S} {xdcn2 D}
-tie_strip xdcp1 D $well_top
-riser_strip xdcp2 S $band2(DCHG)
-tie_strip xdcn1 D $tie_top
-riser_strip xdcn1 S $band2(DCHG)
-tie_strip xdcn2 S $tie_top
-foreach {name dx net} {xdcp1 -1.3 SLEEP_B xdcn1 -1.3 SLEEP_B xdcp2 1.3 DIS_B xdcn2 1.3 DIS_B} {
-    lassign [gate_tap $name $dx] tap_x tap_y
-    riser $tap_x $tap_y $band2($net)
-}
+nor_gate xhp1 xhp2 xhn1 xhn2 HOLD_B SLEEP DET
+nor_gate xdcp1 xdcp2 xdcn1 xdcn2 DCHG SLEEP_B DIS_B
 
 # The logic NMOS row has no room for the two 20 um keepers, so they get a row of their own above it
 # and reach the band on Metal4 columns that pass over that row.

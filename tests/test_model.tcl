@@ -68,6 +68,22 @@ proc test_model_short_parameters {} {
     expr {$result eq "" ? "" : "a short parameter file $result"}
 }
 
+# lines of the known parameter file, written into folder
+proc model_known_lines {folder} {
+    set path [file join $folder model_known.par]
+    exec tclsh [file join $::model_root tests cases model_known.tcl] $path
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
+proc model_write_parameters {folder lines} {
+    set channel [open [file join $folder model_known.par] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # a parameter file without the sleep parameters, and one with a leakage point left out
 proc test_model_sleep_parameters {} {
     foreach {case drop message} {
@@ -75,14 +91,8 @@ proc test_model_sleep_parameters {} {
         one {^leakage 1 1 } "*leakage given 3 times, expected 4*"
     } {
         set folder [model_folder sleep_$case]
-        set path [file join $folder model_known.par]
-        exec tclsh [file join $::model_root tests cases model_known.tcl] $path
-        set channel [open $path r]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
-        set channel [open $path w]
-        puts $channel [join [lsearch -all -inline -not -regexp $lines $drop] \n]
-        close $channel
+        set lines [model_known_lines $folder]
+        model_write_parameters $folder [lsearch -all -inline -not -regexp $lines $drop]
         set result [model_refusal $folder $message]
         if {$result ne ""} { return "a parameter file short of $drop $result" }
     }
@@ -415,11 +425,7 @@ proc test_model_discharge_parameters {} {
         negative {replace "discharge 0 0 -40e3"} "*discharge must be a positive resistance*"
     } {
         set folder [model_folder discharge_$case]
-        set path [file join $folder model_known.par]
-        exec tclsh [file join $::model_root tests cases model_known.tcl] $path
-        set channel [open $path r]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
+        set lines [model_known_lines $folder]
         set kept [lsearch -all -inline -not -regexp $lines {^discharge }]
         if {[llength $kept] != [llength $lines] - 1} { return "the known parameters hold no single discharge line" }
         switch [lindex $edit 0] {
@@ -427,9 +433,7 @@ proc test_model_discharge_parameters {} {
             add { lappend lines [lindex $edit 1] }
             replace { set lines [linsert $kept 0 [lindex $edit 1]] }
         }
-        set channel [open $path w]
-        puts $channel [join $lines \n]
-        close $channel
+        model_write_parameters $folder $lines
         set result [model_refusal $folder $message]
         if {$result ne ""} { return "a parameter file with the discharge $case $result" }
     }
