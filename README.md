@@ -108,7 +108,7 @@ The LEF abstract is 226.29 um by 254.82 um. Its pins lie on TopMetal1 in the sub
 The project needs ngspice 45, Magic, Netgen, KLayout, xschem and Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl and `signoff`, the sign-off command of this project's environment. `signoff` judges every row of the specification at every corner. Only SIGNOFF PASS on its last line means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make main       # draws the layout, then runs the function bench at tt on its extraction and prints each hold's error; about 25 s
+make main       # draws the layout, then runs the function bench at tt on its extraction and prints each hold's error and the closing discharge's time; about 40 s
 make layout     # .mag and GDS of every block and of the buffer, under build/layout
 make lef        # LEF abstract of the buffer, build/layout/vcom_buffer.lef
 make test       # layout, netlist, own tests, the whole sign-off run, the pending list
