@@ -216,16 +216,16 @@ The output noise is a small-signal estimate from `.noise` at VOUT with the elect
 
 ## Power-on and loss of supply
 
-At power-on the supply ramps from 0 V to its corner value in 100 us, with VIN at half the final supply through 1 kohm and the reference on from the start (power_on bench). With EN tied to the ramping supply through 1 kohm, the buffer pulls a discharged electrode up to VIN before the supply is complete. It is within 10 mV of VIN once the supply passes 1.96 to 2.14 V in low-power mode and 1.66 to 1.90 V in fast mode, 22 to 37 us before the supply reaches 90% of its value, and it overshoots VIN by at most 0.4 mV. The VDD pin's current peaks at 136 to 215 uA in low-power mode and 518 to 1125 uA in fast mode while the electrode is charged. With EN held low, the buffer stays asleep through the ramp and the VDD pin draws at most 3.9 uA. An electrode that was left charged (1.65 V in the bench) while the supply was at 0 V does not keep its charge. It discharges through the drain junction of MOP into the unpowered VDD rail, with a peak of 3.4 to 3.7 mA out of the VDD pin that only the 200 ohm limits, and ends 1.24 to 1.33 V lower. Any CMOS output does the same, so a chip that must hold the electrode keeps VDD up.
+At power-on the supply ramps from 0 V to its corner value in 100 us, with VIN at half the final supply through 1 kohm and the reference on from the start (power_on bench). With EN tied to the ramping supply through 1 kohm, the buffer pulls a discharged electrode up to VIN before the supply is complete. It is within 10 mV of VIN once the supply passes 1.96 to 2.14 V in low-power mode and 1.66 to 1.90 V in fast mode, 22 to 37 us before the supply reaches 90% of its value, and it overshoots VIN by at most 0.4 mV. The VDD pin's current peaks at 136 to 215 uA in low-power mode and 518 to 1125 uA in fast mode while the electrode is charged. With EN and DIS held low, the buffer stays asleep through the ramp and the VDD pin draws at most 5.6 uA. An electrode that was left charged (1.65 V in the bench) while the supply was at 0 V does not keep its charge. It discharges through the drain junction of MOP into the unpowered VDD rail, with a peak of 3.4 to 3.7 mA out of the VDD pin that only the 200 ohm limits, and ends 1.24 to 1.33 V lower. Any CMOS output does the same, so a chip that must hold the electrode keeps VDD up.
 
-When the supply is lost, it falls from its corner value to 0 V in 10 us while the buffer holds the electrode at 2.8 V, and VIN, MODE, EN and the reference fall with it (power_loss bench). Once the supply falls below the electrode, the charge leaves through MOP's drain junction into the VDD rail. Of the electrode's 2.8 nC, 2.34 to 2.59 nC leaves through VOUT, and 2.17 to 2.43 nC in low-power mode and 1.67 to 1.94 nC in fast mode flows back out of the VDD pin. The rest, 0.12 to 0.17 nC in low-power mode and 0.65 to 0.90 nC in fast mode, is sunk to VSS by MON while the buffer still follows VIN down. The current out of VOUT peaks at 297 to 355 uA in low-power mode and 450 to 553 uA in fast mode. The output devices' own junction currents cannot be read apart in the extracted netlist, because the kit's MOS model keeps its junctions inside the device, so the VOUT current is their sum with the channel currents. The electrode is left at 0.26 to 0.53 V 10 us after the supply reaches 0 V, and at 0.21 to 0.46 V after 100 us, below the junction's turn-on.
+When the supply is lost, it falls from its corner value to 0 V in 10 us while the buffer holds the electrode at 2.8 V, and VIN, MODE, EN and the reference fall with it while DIS stays low (power_loss bench). Once the supply falls below the electrode, the charge leaves through MOP's drain junction into the VDD rail. Of the electrode's 2.8 nC, 2.34 to 2.58 nC leaves through VOUT, and 2.17 to 2.42 nC in low-power mode and 1.67 to 1.94 nC in fast mode flows back out of the VDD pin. The rest, 0.12 to 0.17 nC in low-power mode and 0.65 to 0.90 nC in fast mode, is sunk to VSS by MON while the buffer still follows VIN down. The current out of VOUT peaks at 297 to 355 uA in low-power mode and 450 to 554 uA in fast mode. The output devices' own junction currents cannot be read apart in the extracted netlist, because the kit's MOS model keeps its junctions inside the device, so the VOUT current is their sum with the channel currents. The electrode is left at 0.27 to 0.53 V 10 us after the supply reaches 0 V, and at 0.21 to 0.46 V after 100 us, below the junction's turn-on.
 
 | Corner | Electrode 10 us / 100 us after, low-power (V) | Out of the electrode / out of the VDD pin, low-power (nC) | Peak out of VOUT, low-power / fast (uA) |
 |---|---|---|---|
-| tt | 0.420 / 0.336 | 2.46 / 2.34 | 326 / 553 |
-| ss_3v0_85c | 0.339 / 0.248 | 2.55 / 2.43 | 312 / 450 |
-| ss_3v0_m20c | 0.529 / 0.458 | 2.34 / 2.17 | 297 / 494 |
-| ff_3v6_m20c | 0.448 / 0.376 | 2.42 / 2.30 | 355 / 523 |
+| tt | 0.422 / 0.339 | 2.46 / 2.33 | 326 / 554 |
+| ss_3v0_85c | 0.343 / 0.251 | 2.55 / 2.42 | 311 / 450 |
+| ss_3v0_m20c | 0.531 / 0.461 | 2.34 / 2.17 | 297 / 494 |
+| ff_3v6_m20c | 0.450 / 0.378 | 2.42 / 2.30 | 355 / 520 |
 
 ## Sensitivity to the reference current
 
