@@ -6,6 +6,7 @@
 .include ../../cells/vcom_adaptive_bias.spice
 .include ../../cells/vcom_input.spice
 .include ../../cells/vcom_summing.spice
+.include ../../cells/vcom_discharge.spice
 .include ../../cells/vcom_output.spice
 .include ../../cells/vcom_buffer.spice
 .param mode=0

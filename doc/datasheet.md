@@ -260,7 +260,7 @@ Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both mode
 
 ![supply rejection](psrr.png)
 
-Phase margin against the load capacitance from 100 pF to 1 nF, with the 200 ohm kept, at tt and at ss_3v0_m20c, for VIN of 0.2 V, VDD/2 and VDD - 0.2 V. It comes from the schematic with the loop-break method of the stability bench (`make plot-phase-margin`, benches/plots/phase_margin.sp). The lowest is 78.5 deg, at ss_3v0_m20c with 100 pF in low-power mode and VIN at VDD/2, and the lowest in fast mode is 84.8 deg at the same point. The extracted buffer gives 71.8 deg and 76.2 deg there, because of the wiring on the gate nodes (see the table above), and the dashed line marks the own rows' 60 deg.
+Phase margin against the load capacitance from 100 pF to 1 nF, with the 200 ohm kept, at tt and at ss_3v0_m20c, for VIN of 0.2 V, VDD/2 and VDD - 0.2 V. It comes from the schematic with the loop-break method of the stability bench (`make plot-phase-margin`, benches/plots/phase_margin.sp). The lowest is 78.5 deg, at ss_3v0_m20c with 100 pF in low-power mode and VIN at VDD/2, and the lowest in fast mode is 84.8 deg at the same point. The extracted buffer gives 71.7 deg and 76.1 deg there, because of the wiring on the gate nodes (see the table above), and the dashed line marks the own rows' 60 deg.
 
 ![phase margin](phase_margin.png)
 
@@ -270,7 +270,7 @@ The tail currents against VIN show the adaptive biasing at work, and the output 
 
 ![output quiescent current](output_quiescent.png)
 
-Quiescent current at the four corners in both modes, and its spread over 20 mismatch samples at tt, from the schematic (`make plot-quiescent`, benches/plots/quiescent.sp). At tt the 20 samples run from 6.24 to 6.87 uA in low-power mode (sigma 0.18 uA) and from 29.8 to 32.4 uA in fast mode (sigma 0.67 uA). The nominal tt figure, 6.69 uA, is the one that the specification limits, and the extracted buffer gives 6.69 uA too.
+Quiescent current at the four corners in both modes, and its spread over 20 mismatch samples at tt, from the schematic (`make plot-quiescent`, benches/plots/quiescent.sp). At tt the 20 samples run from 6.19 to 7.40 uA in low-power mode (sigma 0.31 uA) and from 29.6 to 33.7 uA in fast mode (sigma 1.0 uA). The added devices of the discharge and the keepers take mismatch draws of their own, so these are other samples than before, and the earlier 20 gave a sigma of 0.18 uA. The 50 samples of the row iq_lp_3sigma on the extracted buffer give 0.35 uA about a mean of 6.73 uA. The nominal tt figure, 6.69 uA, is the one that the specification limits, and the extracted buffer gives 6.69 uA too.
 
 ![quiescent current](quiescent_current.png)
 
