@@ -3,11 +3,16 @@ namespace eval netlist_rules {
     variable kit_devices {sg13_hv_nmos sg13_hv_pmos rppd cap_cmim}
 }
 
-# SPICE lines with continuations joined and comments removed
+# SPICE lines of a file with continuations joined and comments removed, each with its line number
 proc netlist_rules::logical_lines {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    logical_text $text $path
+}
+
+# the same for netlist text, where names the text in an error
+proc netlist_rules::logical_text {text {where netlist}} {
     set lines {}
     set number 0
     foreach raw [split $text \n] {
@@ -16,7 +21,7 @@ proc netlist_rules::logical_lines {path} {
         if {$line eq "" || [string index $line 0] eq "*"} continue
         if {[string index $line 0] eq "+"} {
             if {![llength $lines]} {
-                error "$path:$number: continuation with nothing before it"
+                error "$where:$number: continuation with nothing before it"
             }
             lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
             continue

@@ -1,4 +1,5 @@
 # Fits the real-number model's parameters to the characterisation runs of one corner
+source [file join [file dirname [file normalize [info script]]] .. .. scripts netlist_rules.tcl]
 
 namespace eval fit {
     variable grid 0.15
@@ -13,17 +14,8 @@ namespace eval fit {
 proc fit::flatten {text top} {
     set definitions {}
     set name ""
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line ";"] 0]]
-        if {[string match +* $line] && $lines ne ""} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        if {$line eq "" || [string match {\**} $line]} continue
-        lappend lines $line
-    }
-    foreach line $lines {
+    foreach entry [netlist_rules::logical_text $text] {
+        set line [lindex $entry 1]
         set fields [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $fields 0] .subckt]} {
             set name [string tolower [lindex $fields 1]]
