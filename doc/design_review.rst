@@ -315,3 +315,22 @@ the schematic. Two faults were shown, and both are fixed in the design.
        sleep_current, and the run fails if either pin rises or DCHG turns on); hold bench, its
        last sleep. With both keepers taken out of a copy of the schematic, EN rose past 10 V in that
        run at tt and the sleep bench printed no figure.
+
+Review of the datasheet's conditions
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The reference window and the PSRR rows claimed more than their runs: the sweep ran only at the
+       sign-off corners, the psrr bench only at VIN = VDD/2.
+     - overstated
+     - Both narrowed to the conditions run.
+     - reference sweep; psrr bench

@@ -51,8 +51,8 @@ Figures from the full sign-off run (`signoff run signoff/vcom.toml`, part of `ma
 | iq_fast | at most 40 uA | 31.3 uA | tt | extracted | iq bench, signoff run signoff/vcom.toml |
 | dc_error_lp | at most 20 mV | 13.8 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
 | dc_error_fast | at most 20 mV | 12.7 mV | ff_3v6_m20c, sample 14 | extracted | dc bench, signoff run signoff/vcom.toml |
-| psrr_lp | at least 40 dB | 61.0 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
-| psrr_fast | at least 40 dB | 62.6 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
+| psrr_lp, VIN = VDD/2 | at least 40 dB | 61.0 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
+| psrr_fast, VIN = VDD/2 | at least 40 dB | 62.6 dB | ss_3v0_85c | extracted | psrr bench, signoff run signoff/vcom.toml |
 | pm_lp | at least 45 deg | 71.7 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
 | pm_fast | at least 45 deg | 76.1 deg | ss_3v0_m20c, 100 pF | extracted | stability bench, signoff run signoff/vcom.toml |
 | function_tt | at most 20 mV | 2.97 mV | tt | extracted | function bench, signoff run signoff/vcom.toml |

@@ -52,8 +52,8 @@ Every row of the specification is judged at the four corners by the full sign-of
 | iq_fast | at most 40 uA | 31.3 uA | tt | extracted | iq bench |
 | dc_error_lp, worst \|VOUT - VIN\| from 0.15 V to VDD - 0.15 V | at most 20 mV | 13.8 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
 | dc_error_fast | at most 20 mV | 12.7 mV | ff_3v6_m20c, sample 14 | extracted | dc bench |
-| psrr_lp, worse of VDD and VSS at 10 kHz | at least 40 dB | 61.0 dB | ss_3v0_85c | extracted | psrr bench |
-| psrr_fast | at least 40 dB | 62.6 dB | ss_3v0_85c | extracted | psrr bench |
+| psrr_lp, worse of VDD and VSS at 10 kHz, VIN = VDD/2 | at least 40 dB | 61.0 dB | ss_3v0_85c | extracted | psrr bench |
+| psrr_fast, VIN = VDD/2 | at least 40 dB | 62.6 dB | ss_3v0_85c | extracted | psrr bench |
 | pm_lp, 100 pF, 330 pF and 1 nF with 200 ohm | at least 45 deg | 71.7 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
 | pm_fast | at least 45 deg | 76.1 deg | ss_3v0_m20c, 100 pF | extracted | stability bench |
 | function_tt, whole buffer from supply ramp through steps, a sleep and a mode change | at most 20 mV | 2.97 mV | tt | extracted | function bench |
@@ -246,7 +246,7 @@ The chip supplies IBIAS untrimmed, and every current in the buffer is a fixed mu
 | Quiescent current, fast, ss_3v0_85c (uA) | 24.3 | 27.3 | 30.3 | 33.3 | 36.3 |
 | Quiescent current, fast, ss_3v0_m20c (uA) | 25.0 | 28.0 | 31.1 | 34.1 | 37.1 |
 
-The sweep ran from 0.3 to 0.7 uA, and at ff_3v6_m20c too for settling. Every settling row holds at every corner for a reference from 0.35 uA upward (settle_lp 74.6 us at ff_3v6_m20c and settle_fast 19.0 us at ss_3v0_85c at 0.35 uA), and settle_lp fails at 0.30 uA (104.7 us at ff_3v6_m20c and 100.6 us at ss_3v0_85c). On the other side, the low-power quiescent current at tt reaches its 8 uA near 0.598 uA (8.02 uA at 0.60 uA, interpolated). The reference must therefore stay within 30% below and 20% above 0.5 uA, from 0.35 to 0.598 uA, over the bias generator's own process and temperature spread. The window is narrower above than it was before the NMOS bias master was corrected, because the low-power quiescent current at 0.5 uA rose with it from 6.14 to 6.69 uA.
+The sweep ran from 0.3 to 0.7 uA, and at ff_3v6_m20c too for settling. Every settling row holds at the four sign-off corners for a reference from 0.35 uA upward (settle_lp 74.6 us at ff_3v6_m20c and settle_fast 19.0 us at ss_3v0_85c at 0.35 uA), and settle_lp fails at 0.30 uA (104.7 us at ff_3v6_m20c and 100.6 us at ss_3v0_85c). On the other side, the low-power quiescent current at tt reaches its 8 uA near 0.598 uA (8.02 uA at 0.60 uA, interpolated). The reference must therefore stay within 30% below and 20% above 0.5 uA, from 0.35 to 0.598 uA, over the bias generator's own process and temperature spread. At 3.6 V and 85 C settle_lp fails at 0.35 uA, so there the window's lower end is not enough. The window is narrower above than it was before the NMOS bias master was corrected, because the low-power quiescent current at 0.5 uA rose with it from 6.14 to 6.69 uA.
 
 ![reference current](reference.png)
 
@@ -256,7 +256,7 @@ The step of the settle bench on the transistors and on the model, at tt. The tra
 
 ![settling](settling.png)
 
-Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both modes, with VIN at VDD/2 and the electrode load. It comes from the schematic (`make plot-psrr`, benches/plots/psrr.sp). At 10 kHz it reads 61.9 dB from VDD in low-power mode and 63.4 dB from VDD in fast mode, where VDD is the worse rail in both modes.
+Supply rejection from 10 Hz to 10 MHz at tt, from VDD and from VSS, in both modes, with VIN at VDD/2 and the electrode load. It comes from the schematic (`make plot-psrr`, benches/plots/psrr.sp). At 10 kHz it reads 61.9 dB from VDD in low-power mode and 63.4 dB from VDD in fast mode, where VDD is the worse rail in both modes. These figures hold at VIN = VDD/2, and near the ends of the input range the rejection is lower.
 
 ![supply rejection](psrr.png)
 
