@@ -332,5 +332,5 @@ Review of the datasheet's conditions
      - The reference window and the PSRR rows claimed more than their runs: the sweep ran only at the
        sign-off corners, the psrr bench only at VIN = VDD/2.
      - overstated
-     - Both narrowed to the conditions run.
-     - reference sweep; psrr bench
+     - Narrowed to the conditions run.
+     - make plot-reference; psrr bench
